@@ -1,0 +1,30 @@
+.include ../cells/canalmixer.sp
+.param vdd=3.3
+
+vsupply vcc 0 {vdd}
+vmode modesrc 0 {lp_level*vdd}
+rmode modesrc lp 1k
+
+* lo off, so the quad sits at balance
+vrf rfsrc 0 dc 0 ac 1
+rrf rfsrc rf 50
+cpadrf rf 0 40f
+rlo lo 0 50
+cpadlo lo 0 40f
+cpadif ifout 0 40f
+rif ifout 0 50
+
+xdut rf lo ifout lp vcc 0 canalmixer
+
+.ac lin 31 26.5g 29.5g
+
+.control
+run
+let gamma = 2*v(rf)/v(rfsrc) - 1
+let s11db = db(gamma)
+meas ac s11_max_db max s11db from=26.5g to=29.5g
+* impedance into the chip behind its pad
+let ichip = (v(rfsrc) - v(rf))/50 - j(2*pi*frequency*40e-15*v(rf))
+let rin = real(v(rf)/ichip)
+meas ac rin_ohm find rin at=28g
+.endc

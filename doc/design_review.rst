@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the
+plan, working concrete cases by hand from the kit's model cards. A second reading of the plan
+against the specification added cases R1 and R2. The table keeps each failing case, its
+severity, the fix and the testbench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - At 3.6 V and -40 C the tail and Q3/Q4 pass 1.4 V collector-emitter once the LO peak
+       (0.12 V) and a -10 dBm RF trough (0.1 V) lift the quad emitter.
+     - blocks vce_max
+     - Bias currents at about +900 ppm/K referenced to rppd, so every stack voltage is VCC less
+       a temperature-flat sum. NPN cascode on each tail, base 0.58 V below vlo.
+     - stress bench at every corner at 3.6 V, worst Vce printed per device class
+   * - 2
+     - An NPN follower cannot hold vb_cb (2.27 V) at 3.0 V and -40 C, so the RF current, Rin
+       and IIP3 collapse.
+     - blocks iip3_hl, bias_stability
+     - vb_cb driven by an HV PMOS current source and follower with at least 0.3 V of headroom.
+     - stability bench prints the RF branch current and the vb_cb headroom; conversion_hl at
+       slow_cold
+   * - 3
+     - The IF follower sees the RL drop plus its Vbe (about 1.25 V) plus 0.2 V of IF swing.
+     - blocks vce_max
+     - About 30 ohm of rppd in the follower collector, bypassed below the IF band.
+     - stress bench, buffer class
+   * - 4
+     - S11 misses -8 dB in LP at slow_cold once the internal emitter resistance and the DC block's
+       reactance are counted.
+     - blocks s11_lp
+     - Nx 4 RF devices, about 82 ohm external emitter resistors, at least 2 pF DC block.
+     - s11_hl and s11_lp at every corner, with rin_ohm at 28 GHz
+   * - 5
+     - LP gain at 29.5 GHz on the slow corner closes at 3.2 to 3.8 dB by the plan's own terms.
+     - blocks gain_lp_29g5
+     - RL 400 ohm, load node budget 50 fF, LP buffer at half current, Rc held at its HL value at
+       RF by a bypass capacitor in both modes.
+     - conversion_lp at slow_cold; quad_switching bench (26 GHz, 150 mV a side) prints the quad
+       conversion factor; rf_share bench prints the share of Q3's current that reaches the quad
+   * - 6
+     - The IF buffer cannot give -2 dB and a high IIP3 at 5 mA.
+     - blocks iip3_hl
+     - 10 mA HL output stack, Nx 8 follower and CE, follower emitter resistor and CE
+       degeneration.
+     - the model's buffer block run (not built yet, listed in signoff/pending)
+   * - 7
+     - A mode change from LP to HL restores Rc within 1 ns while the RF current needs about 12 ns
+       to rise, and the supply ramp leaves open bases, so Q3 and Q4 see about 2 V.
+     - blocks the 1.4 V rule
+     - Rc switch gate ordered and slowed, pull-downs on vb_cb and the cascode base, the bias
+       running before VCC passes 2 V.
+     - stress bench (1 us ramp to 3.6 V, lp toggled both ways, whole run)
+   * - 8
+     - Balun common-mode imbalance leaks about -39 dBm of LO to the IF port.
+     - minor
+     - The model's LO feedthrough includes the balun common-mode term.
+     - leakage bench against the LO bin of conversion_hl (not built yet, listed)
+   * - 9
+     - The stress bench with a ramp, toggles and two records is far slower than a plain record.
+     - minor
+     - CPU budget updated.
+     - CI time recorded in the README
+   * - R1
+     - The model's quad is linear in RF current, so switching IM3 is missing and iip3_hl can
+       pass while the circuit misses -2 dBm.
+     - blocks iip3_hl
+     - A quad IM3 term fitted from a two-tone transient of the transistor quad with the real
+       balun, and the extracted two-tone make target.
+     - not built yet, listed in signoff/pending with the model
+   * - R2
+     - With lp tied to VCC at power-up a gate that starts at 0 V turns the Rc switch on while the
+       bias comes up in LP, so Q3 and Q4 see about 1.95 V.
+     - blocks the 1.4 V rule
+     - The Rc switch gate follows VCC at power-up and falls only once the HL current is up, so
+       LP current never meets the low Rc.
+     - stress bench powers up one copy with lp low and one with lp tied to VCC; startup bench
+       does the same
