@@ -42,7 +42,7 @@ xmnd nbias nbias gnd gnd sg13_hv_nmos w=10u l=2u as=3p ad=3p ps=13u pd=13u
 
 * rc switch gate
 * hl_n has no capacitance to ground, so on a supply ramp it follows vcc and rc starts high.
-* it falls through a 2.5 uA sink that runs only with the reference, so rc drops about 0.3 us after the current is up
+* it falls through a 2.5 uA sink that runs only with the reference, so rc drops after the current is up
 xmhlup hl_n lpb vcc vcc sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=13u pd=13u
 xmhlsw hl_n lpb hlsink gnd sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
 xmhlsink hlsink nbias gnd gnd sg13_hv_nmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u $ 1/20 of nbias
