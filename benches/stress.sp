@@ -1,17 +1,17 @@
 Canalmixer device stress over power-up, mode changes and a -10 dBm tone
 .include ../cells/canalmixer.sp
 .param vdd=3.6
+.param ramp=1
 
-* 1 us supply ramp; xhl powers up with lp low and toggles, xlp powers up with lp tied to vcc
-vsupply vcc 0 pwl(0 0 1u {vdd})
-vmode lp_src 0 pwl(0 0 1.5u 0 1.502u {vdd} 2.5u {vdd} 2.502u 0 3.6u 0 3.602u {vdd})
+* supply ramp and lp toggles in the first analysis, a flat supply in the records
+vsupply vcc 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
+vmode lp_src 0 pwl(0 0 1.5u 0 1.502u {vdd*ramp} 2.5u {vdd*ramp} 2.502u 0)
 rmode_a lp_src lp_a 1k
 rmode_b vcc lp_b 1k
 
-* lo at 0 dBm and rf at -10 dBm during one record in each mode (from 3.5 us and from 4.5 us)
-venv env 0 pwl(0 0 3.5u 0 3.5005u 1 3.507u 1 3.5075u 0 4.5u 0 4.5005u 1 4.507u 1)
-brf rfsrc 0 v = v(env) * 0.2 * sin(2*pi*28.0e9*time)
-blo losrc 0 v = v(env) * 0.6325 * sin(2*pi*26e9*time)
+* lo at 0 dBm and rf at -10 dBm in the records only
+brf rfsrc 0 v = (1 - ramp) * min(time/0.5e-9, 1) * 0.2 * sin(2*pi*28.0e9*time)
+blo losrc 0 v = (1 - ramp) * min(time/0.5e-9, 1) * 0.6325 * sin(2*pi*26e9*time)
 rrf_a rfsrc rf_a 50
 rrf_b rfsrc rf_b 50
 rlo_a losrc lo_a 50
@@ -25,27 +25,42 @@ cpadif_b ifout_b 0 40f
 rif_a ifout_a 0 50
 rif_b ifout_b 0 50
 
+* xhl powers up with lp low and toggles to lp and back, xlp has lp tied to vcc
 xhl rf_a lo_a ifout_a lp_a vcc 0 canalmixer
 xlp rf_b lo_b ifout_b lp_b vcc 0 canalmixer
 
 .include stress_save.inc
-.tran 1p 4.507u uic
 
+* power-up and toggles, coarse step
 .control
-run
+echo power-up and lp toggles
+tran 2n 3.5u 0 2n uic
+set ramp_plot = $curplot
 .endc
 .include stress_probes.inc
+
+* both modes with lo and rf on, from a dc operating point, fine step over one 2 ns period
+.control
+alterparam ramp=0
+reset
+echo lo and rf records
+tran 0.5p 6n 3.9n 0.5p
+set record_plot = $curplot
+.endc
+.include stress_probes.inc
+
 .control
 let vce_max_v = 0
 foreach class rf quad tail cascode balun buffer bias
-  let worst = xhl_{$class}
-  let other = xlp_{$class}
-  if other > worst
-    let worst = other
+  let ramp_worst = {$ramp_plot}.stress_{$class}
+  let record_worst = {$record_plot}.stress_{$class}
+  echo vce_{$class}_ramp_v = $&ramp_worst
+  echo vce_{$class}_record_v = $&record_worst
+  if ramp_worst > vce_max_v
+    let vce_max_v = ramp_worst
   end
-  echo vce_{$class}_v = $&worst
-  if worst > vce_max_v
-    let vce_max_v = worst
+  if record_worst > vce_max_v
+    let vce_max_v = record_worst
   end
 end
 print vce_max_v

@@ -30,7 +30,9 @@ xrtop vcc cascode_base gnd rppd w=1u l=19u $ 5.0 kohm, base near 0.53 vcc splits
 xrbottom cascode_base gnd gnd rppd w=1u l=22.4u $ 5.9 kohm
 xccascode cascode_base gnd cap_cmim w=58u l=58u $ 5 pf
 
-* output dc block
+* output low-pass and dc block
+* the quad's common mode at twice the lo is not cancelled by the push-pull pair, so it is filtered here
+xcfilter drive gnd cap_cmim w=16.4u l=16.4u $ 0.4 pf, pole near 18 ghz with the output resistance and the load
 xcblock drive ifout cap_cmim w=141u l=141u $ 30 pf, 0.1 db into 50 ohm at 0.5 ghz
 
 .ends if_buffer

@@ -69,15 +69,16 @@ def tone_power_dbm(amplitude, bin_index, load_ohm):
 
 
 def conversion(time, values, tones_hz, lo_hz, pin_dbm, period, load_ohm=50.0):
-    """Conversion gain of each tone against the available input power, the LO bin at the output, and the DC power."""
+    """Conversion gain of each tone against the available input power, the LO and 2 LO bins at the output, and the DC power."""
     record, _ = window(time, values, period)
     amplitude = spectrum(record["ifout"])
     figures = {}
     for tone in tones_hz:
         intermediate = abs(tone - lo_hz)
         figures[f"cg_{tone_name(tone)}_db"] = tone_power_dbm(amplitude, tone_bin(intermediate, period), load_ohm) - pin_dbm
-    lo_peak = amplitude[tone_bin(lo_hz, period)]
-    figures["lo_ifout_dbm"] = 10 * math.log10(max(lo_peak, 1e-30) ** 2 / (2 * load_ohm) / 1e-3)
+    for harmonic, name in ((1, "lo_ifout_dbm"), (2, "lo2_ifout_dbm")):
+        peak = amplitude[tone_bin(harmonic * lo_hz, period)]
+        figures[name] = 10 * math.log10(max(peak, 1e-30) ** 2 / (2 * load_ohm) / 1e-3)
     if "vsupply" in record and "isupply" in record:
         figures["pdc_mw"] = float(numpy.mean(record["vsupply"] * record["isupply"])) * 1e3
     return figures

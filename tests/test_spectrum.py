@@ -22,6 +22,7 @@ def test_known_tones_are_recovered():
     assert figures["cg_28g0_db"] == pytest.approx(7.5, abs=0.05)
     assert figures["cg_29g5_db"] == pytest.approx(6.0, abs=0.05)
     assert figures["lo_ifout_dbm"] == pytest.approx(-45.0, abs=0.05)
+    assert figures["lo2_ifout_dbm"] == pytest.approx(-35.0, abs=0.05)
     assert figures["pdc_mw"] == pytest.approx(82.5, rel=1e-3)
 
 

@@ -11,6 +11,7 @@ LOAD = 50.0
 PIN_DBM = -30.0
 GAINS_DB = {0.5e9: 8.0, 2.0e9: 7.5, 3.5e9: 6.0}
 LO_DBM = -45.0
+LO2_DBM = -35.0
 
 
 def amplitude(dbm):
@@ -23,6 +24,7 @@ def record(stop, gains, shift=0.0):
     for frequency, gain in gains.items():
         ifout += amplitude(PIN_DBM + gain) * numpy.cos(2 * math.pi * (frequency + shift) * time + frequency * 1e-10)
     ifout += amplitude(LO_DBM) * numpy.sin(2 * math.pi * 26e9 * time)
+    ifout += amplitude(LO2_DBM) * numpy.cos(2 * math.pi * 52e9 * time)
     vsupply = numpy.full_like(time, 3.3)
     isupply = numpy.full_like(time, -25e-3) + 1e-3 * numpy.sin(2 * math.pi * 26e9 * time)
     return time, ifout, vsupply, isupply
@@ -35,7 +37,7 @@ def write(name, columns, note):
 
 
 def main():
-    write("three_tone.dat", record(4e-9, GAINS_DB), "gains 8.0, 7.5, 6.0 dB, LO -45 dBm, 82.5 mW")
+    write("three_tone.dat", record(4e-9, GAINS_DB), "gains 8.0, 7.5, 6.0 dB, LO -45 dBm, 2 LO -35 dBm, 82.5 mW")
     write("three_tone_gain_low.dat", record(4e-9, {**GAINS_DB, 2.0e9: GAINS_DB[2.0e9] - 6}), "as three_tone.dat with the 2.0 GHz tone 6 dB down")
     write("truncated.dat", record(1.5e-9, GAINS_DB), "stops after 1.5 ns, short of one 2 ns period")
     write("noncoherent.dat", record(4e-9, GAINS_DB, shift=0.05e9), "every tone 50 MHz off its bin")
