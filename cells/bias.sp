@@ -4,67 +4,107 @@
 
 * mode pin
 xrlp lp gnd gnd rppd w=1u l=190u $ 50 kohm, open pin selects hl
-xmi1n lpb lp gnd gnd sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
-xmi1p lpb lp vcc vcc sg13_hv_pmos w=4u l=0.45u as=2p ad=2p ps=9u pd=9u
-xmi2n lpd lpb gnd gnd sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
-xmi2p lpd lpb vcc vcc sg13_hv_pmos w=4u l=0.45u as=2p ad=2p ps=9u pd=9u
+xmi1n hl lp gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmi1p hl lp vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmi2n lp_buf hl gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmi2p lp_buf hl vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* reference, ptat plus vbe/r
-xqa ref_o ref_o gnd gnd npn13G2 Nx=1
-xr2 ref_o gnd gnd rppd w=1u l=71u $ 18.4 kohm takes the vbe/r share, about 43 uA
-xqb refc ref_i refe gnd npn13G2 Nx=8
-xr1 refe gnd gnd rppd w=1u l=1.25u $ 390 ohm sets the ptat share
-xrd pg refc gnd rppd w=1u l=44u $ 11.5 kohm, keeps qb under 1.4 V at 3.6 V
-xmpd pg pg vcc vcc sg13_hv_pmos w=90u l=2u ng=6 as=27p ad=27p ps=112u pd=112u $ 100 uA unit
-xmpa ref_o pg vcc vcc sg13_hv_pmos w=90u l=2u ng=6 as=27p ad=27p ps=112u pd=112u
-xcpg pg vcc cap_cmim w=10u l=10u
+* delta-vbe pair
+* the nmos cascodes hold both collectors near one vbe, so neither device sees the supply
+xqa collector_a ref_i gnd gnd npn13G2 Nx=1
+xqb collector_b ref_i emitter_b gnd npn13G2 Nx=8
+xr1 emitter_b gnd gnd rppd w=1u l=10.2u $ 2.7 kohm, 20 uA ptat
+xmca ref_gate ref_gate collector_a gnd sg13_hv_nmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.4u pd=40.8u
+xmcb ptat_gate ref_gate collector_b gnd sg13_hv_nmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.4u pd=40.8u
+xmpd ptat_gate ptat_gate vcc vcc sg13_hv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+xmpa ref_gate ptat_gate vcc vcc sg13_hv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+xcref ref_gate vcc cap_cmim w=26u l=26u $ dominant pole, and ref_gate follows a supply ramp
+
+* vbe/r share
+* the follower drives the pair's bases and the vbe/r resistor, so the resistor takes nothing from the pair
+xmf mirror_gate ref_gate ref_o gnd sg13_hv_nmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.4u pd=40.8u
+xr2 ref_i gnd gnd rppd w=1u l=150u $ 39 kohm, 19 uA
+
+* ptat share summed into the mirror
+xmpp ptat_sink ptat_gate vcc vcc sg13_hv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xmnp ptat_sink ptat_sink gnd gnd sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xmns mirror_gate ptat_sink gnd gnd sg13_hv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+xmpg mirror_gate mirror_gate vcc vcc sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.7u pd=40.7u $ 40 uA unit
+
+* nmos bias
+xmnfeed sink_gate mirror_gate vcc vcc sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xmnd sink_gate sink_gate gnd gnd sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
 * start-up
-* the weak pull-up wins only while nbias carries no current, and the kick device then pulls pg down
-xmoffup off gnd vcc vcc sg13_hv_pmos w=1u l=20u as=0.5p ad=0.5p ps=3u pd=3u $ about 5 uA
-xmoffdn off nbias gnd gnd sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=6u pd=6u $ 20 uA copy of nbias
-xmkick pgk off gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=6u pd=6u
-xrkick pg pgk gnd rppd w=1u l=77u $ 20 kohm limits the kick current
+* the kick holds while the ptat branch is idle and feeds ref_gate directly, so the sense never sees its
+* own current. alive sits low whenever the pair is off, in dc and on a supply ramp alike
+xmalive alive ptat_gate vcc vcc sg13_hv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+xmkeep alive vcc gnd gnd sg13_hv_nmos w=0.5u l=50u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 3 uA
+xmkick kick alive vcc vcc sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrkick kick ref_gate gnd rppd w=1u l=77u $ 20 kohm limits the kick current
+
+* vb_cb follows the supply until the reference runs.
+* the rf stack then conducts from about two vbe, so q3 and q4 never hold the supply with no current
+xmvbup vb_cb alive vcc vcc sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ holds vb_cb near the supply against the core pull-down
 
 * current outputs to the other blocks
-xmtail vtail pg vcc vcc sg13_hv_pmos w=198u l=2u ng=12 as=60p ad=60p ps=230u pd=230u $ 0.22 mA
-xmbal vbal pg vcc vcc sg13_hv_pmos w=270u l=2u ng=16 as=81p ad=81p ps=310u pd=310u $ 0.30 mA
-xmbuf1 vbuf pg vcc vcc sg13_hv_pmos w=225u l=2u ng=14 as=68p ad=68p ps=260u pd=260u $ 0.25 mA in both modes
-xmbuf2 bufhl pg vcc vcc sg13_hv_pmos w=225u l=2u ng=14 as=68p ad=68p ps=260u pd=260u $ 0.25 mA more in hl
-xsbuf vbuf lpd bufhl vcc sg13_hv_pmos w=20u l=0.45u ng=2 as=6p ad=6p ps=24u pd=24u
+xmtail vtail mirror_gate vcc vcc sg13_hv_pmos w=110u l=2u ng=6 as=26.4p ad=20.9p ps=150u pd=112u $ 0.22 mA
+xmbal vbal mirror_gate vcc vcc sg13_hv_pmos w=150u l=2u ng=8 as=34.1p ad=28.5p ps=191u pd=153u $ 0.30 mA
+xmbuf vbuf mirror_gate vcc vcc sg13_hv_pmos w=125u l=2u ng=6 as=30p ad=23.8p ps=170u pd=127u $ 0.25 mA in both modes
+xmbufhl buffer_hl mirror_gate vcc vcc sg13_hv_pmos w=125u l=2u ng=6 as=30p ad=23.8p ps=170u pd=127u $ 0.25 mA more in hl
+xsbuf vbuf lp_buf buffer_hl vcc sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 
 * vlo and vcas from one resistor string
 xrlo vcc vlo gnd rppd w=1u l=8.8u $ 2.34 kohm, 0.6 V at 0.256 mA
 xrcas vlo vcas gnd rppd w=1u l=8.5u $ 2.27 kohm, 0.58 V
-xmsink vcas nbias gnd gnd sg13_hv_nmos w=30u l=2u ng=2 as=9p ad=9p ps=36u pd=36u $ 150 uA, the core pull-down adds about 106 uA
-xmnfeed nbias pg vcc vcc sg13_hv_pmos w=45u l=2u ng=3 as=14p ad=14p ps=54u pd=54u $ 50 uA
-xmnd nbias nbias gnd gnd sg13_hv_nmos w=10u l=2u as=3p ad=3p ps=13u pd=13u
+xmsink vcas sink_gate gnd gnd sg13_hv_nmos w=75u l=2u ng=4 as=19.9p ad=14.2p ps=115u pd=76.5u $ 150 uA, the core pull-down adds about 106 uA
 
-* rc switch gate
-* hl_n has no capacitance to ground, so on a supply ramp it follows vcc and rc starts high.
-* it falls through a 2.5 uA sink that runs only with the reference, so rc drops after the current is up
-xmhlup hl_n lpb vcc vcc sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=13u pd=13u
-xmhlsw hl_n lpb hlsink gnd sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
-xmhlsink hlsink nbias gnd gnd sg13_hv_nmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u $ 1/20 of nbias
-
-* rf stack replica, 1:4 of q1 and q3 with the q2 mirror as the sense
-xq1r inr inr e1r gnd npn13G2 Nx=1
-xr1r e1r gnd gnd rppd w=1u l=1u $ 330 ohm, four times the core resistor
-xq3r c3r vb_fb e3r gnd npn13G2 Nx=1
-xr3r e3r inr gnd rppd w=1u l=1u
-xq2r err inr e2r gnd npn13G2 Nx=1
-xr2r e2r gnd gnd rppd w=1u l=1u
-xrc3r vcc3r c3r gnd rppd w=1u l=5.2u $ four times the core rc
-xrs3r vcc vcc3r gnd rppd w=1u l=8.7u
-xms3r vcc3r hl_n vcc vcc sg13_hv_pmos w=25u l=0.45u ng=3 as=8p ad=8p ps=31u pd=31u
+* rf stack replica, 1:16 of q1, q3 and q2 in emitter resistance
+* the replica runs at 1/13 of the core current to make up for its lower current density,
+* so its rc is 13 times the core's and both saturate together while rc is high
+xq1r rep_in rep_in rep_e1 gnd npn13G2 Nx=1
+xr1r rep_e1 gnd gnd rppd w=1u l=4.89u $ 1.32 kohm, sixteen times the core resistor
+xq3r rep_c3 vb_fb rep_e3 gnd npn13G2 Nx=1
+xr3r rep_e3 rep_in gnd rppd w=1u l=4.89u
+xq2r rep_c2 rep_in rep_e2 gnd npn13G2 Nx=1
+xr2r rep_e2 gnd gnd rppd w=1u l=4.89u
+xmc2r error vb_cb rep_c2 gnd sg13_hv_nmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.4u pd=40.8u $ gate on vb_cb holds q2r near vbc = 0, out of saturation
+xrc3r rep_rc rep_c3 gnd rppd w=1u l=17.6u $ 13 times the core rc
+xrs3r vcc rep_rc gnd rppd w=1u l=29u
+xms3r rep_rc hl_n vcc vcc sg13_hv_pmos w=7.7u l=0.45u as=2.62p ad=2.62p ps=16.1u pd=16.1u
 
 * vb_cb driver, current source and pmos follower
 * the error node is the dominant pole of the loop
-xmrep1 err pg vcc vcc sg13_hv_pmos w=293u l=2u ng=18 as=88p ad=88p ps=330u pd=330u $ 0.325 mA
-xmrep2 rephl pg vcc vcc sg13_hv_pmos w=293u l=2u ng=18 as=88p ad=88p ps=330u pd=330u $ 0.325 mA more in hl
-xsrep err lpd rephl vcc sg13_hv_pmos w=20u l=0.45u ng=2 as=6p ad=6p ps=24u pd=24u
-xcerr err gnd cap_cmim w=60u l=60u $ 5 pF
-xmsrc vb_cb pg vcc vcc sg13_hv_pmos w=270u l=2u ng=16 as=81p ad=81p ps=310u pd=310u $ 0.30 mA, covers the core pull-down and base currents
-xmfol gnd err vb_cb vb_cb sg13_hv_pmos w=20u l=0.45u ng=2 as=6p ad=6p ps=24u pd=24u
+xmrep error mirror_gate vcc vcc sg13_hv_pmos w=51.4u l=2u ng=2 as=17.5p ad=9.77p ps=104u pd=52.2u $ lp share
+xmrephl error_hl mirror_gate vcc vcc sg13_hv_pmos w=41.2u l=2u ng=2 as=14p ad=7.83p ps=83.8u pd=42u $ hl share
+xsrepmode error lp_buf error_hl vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsrephold error hl_n error_hl vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ keeps hl current until rc is up
+xcerr error vcc cap_cmim w=60u l=60u $ 5 pF to the supply, so vb_cb rises with the reference on a supply ramp
+xmsrc vb_cb mirror_gate vcc vcc sg13_hv_pmos w=85u l=2u ng=6 as=20.4p ad=16.1p ps=116u pd=87.3u $ 0.17 mA, covers the core pull-down and base currents
+xmfol gnd error vb_cb vb_cb sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+
+* rf current sense
+* qs never saturates: its cascode gate sits on vb_cb and the comparison is made on the pmos side.
+* a saturated hbt here stopped every transient at its first time point
+xqs sense_c rep_in sense_e gnd npn13G2 Nx=1
+xrs sense_e gnd gnd rppd w=1u l=81u $ 21 kohm, about 15 uA in hl
+xmscas sense_p vb_cb sense_c gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsp sense_p sense_p vcc vcc sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsm sensed sense_p vcc vcc sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsth sensed sink_gate gnd gnd sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 8 uA threshold
+xmlown rf_low sensed gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlowp rf_low sensed vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmupn rf_up rf_low gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmupp rf_up rf_low vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* rc switch gate
+* hl_n rises at once and falls through a 2 uA sink only in hl with the rf current up,
+* so rc drops well after the current has risen
+xmhlp1 hl_n hl vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmhlp2 hl_n rf_up vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmhln1 hl_n hl hl_stack1 gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhln2 hl_stack1 rf_up hl_stack2 gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhln3 hl_stack2 sink_gate gnd gnd sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xchl hl_n vcc cap_cmim w=26u l=26u
 
 .ends bias

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan, working concrete cases by hand from the kit's model cards. A second reading of the plan
-against the specification added cases R1 and R2. The table keeps each failing case, its
-severity, the fix and the testbench or run that covers it.
+against the specification added cases R1 and R2. A review of the first landed circuit added
+cases 10 to 14. The table keeps each failing case, its severity, the fix and the testbench or
+run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -85,3 +86,39 @@ severity, the fix and the testbench or run that covers it.
        LP current never meets the low Rc.
      - stress bench powers up one copy with lp low and one with lp tied to VCC; startup bench
        does the same
+   * - 10
+     - A two-tone record at 28.0 and 28.5 GHz repeats every 2 ns, so on one period the two IF
+       tones and their IM3 products fall in adjacent 0.5 GHz bins, and the spectrum code's
+       neighbour test refuses every such record.
+     - blocks iip3_hl, iip3_lp
+     - Two-tone records span two periods (4 ns, 0.25 GHz bins).
+     - not built yet (the IP3 fit and its tests come with the model), listed in signoff/pending
+   * - 11
+     - Once the core is extracted, probes through a MIM's internals and decks that instantiate the
+       core's wire loads void their runs, and a multi-emitter HBT drawn as repeated cells loses
+       its probe name.
+     - blocks iip3_hl, iip3_lp, model_gain
+     - Probes use names that survive extraction, block decks carry no wire loads, every
+       multi-emitter HBT is drawn as one device.
+     - not built yet (every deck runs once on the extracted core before the layout key goes in),
+       listed in signoff/pending with the core layout
+   * - 12
+     - The core's wire-load estimate holds routes that lie outside the drawn core. Dropping all of
+       it with the extracted core flatters S11 and the 29.5 GHz gain.
+     - blocks s11_lp, gain_lp_29g5
+     - The estimate is split, and the routes between blocks stay until the top level is drawn.
+     - not built yet, listed in signoff/pending with the core layout
+   * - 13
+     - A 60/40 PTAT to Vbe/R mix assumed a Vbe slope of -2 mV/K. At the measured slope the
+       currents rise at about +1250 ppm/K and Q3 ends near 1.41 V at 3.6 V and -40 C with the LO
+       and RF ripple.
+     - blocks vce_max
+     - The split follows the measured Vbe slope of the bias device.
+     - bias_reference bench at -40, 27 and 85 C; stress at slow_cold at 3.6 V
+   * - 14
+     - The second LO harmonic reached the IF port at -25.6 dBm (LP, tt, schematic), because the
+       push-pull buffer does not cancel the quad's common mode at 52 GHz.
+     - serious for the datasheet (the LO-to-IF row is the fundamental)
+     - A 0.4 pF shunt capacitor at the buffer output places a pole near 18 GHz. The design aims
+       the harmonic under -30 dBm.
+     - lo2_ifout_dbm from conversion_hl and conversion_lp at every corner
