@@ -66,7 +66,8 @@ foreach loop vb ref
       meas ac phase_{$loop}_{$side} find phase when gain=1 fall=1
       let margin = 180 + phase_{$loop}_{$side}
     else
-      let margin = 180
+      * a loop that cannot hold its own node, or a run with no operating point, has no margin
+      let margin = 0
     end
     echo pm_{$loop}_{$side}_deg = $&margin
     if margin < pm_deg
