@@ -11,7 +11,27 @@ Canalmixer is a 28 GHz active downconversion mixer on IHP SG13G2 npn13G2 HBTs fo
 
 ## Results
 
-No table of results exists yet. The bias cell is a first cut that has not run in the whole circuit, and no signoff run has been made. Every row of the specification is listed in signoff/pending with its reason.
+The table comes from `signoff run signoff/canalmixer.toml` (through `.ci/run`) on a clean clone of commit 401153f on 2026-12-22. Every figure is from the schematic with estimated wire loads. The margin is taken from the worst corner. Rows that are not met stand in signoff/pending with their best figures, and doc/design_notes.rst gives the causes.
+
+| Row | Limit | Worst | Corner | Margin | Status |
+| --- | --- | --- | --- | --- | --- |
+| function_tt, gain at 28.0 GHz, HL | at least 4 dB | 8.95 dB | tt | 4.95 dB | met |
+| function, gain at 28.0 GHz, HL | at least 4 dB | 8.64 dB | slow_cold | 4.64 dB | met |
+| gain_hl_26g5 | at least 4 dB | 9.20 dB | slow_cold | 5.20 dB | met |
+| gain_hl_28g0 | at least 4 dB | 8.64 dB | slow_cold | 4.64 dB | met |
+| gain_hl_29g5 | at least 4 dB | 7.76 dB | slow_cold | 3.76 dB | met |
+| gain_lp_26g5, 28g0, 29g5 | at least 4 dB | no value at tt | tt | | open |
+| s11_hl | at most -8 dB | -9.96 dB | slow_cold | 1.96 dB | met |
+| s11_lp | at most -8 dB | -9.40 dB | slow_cold | 1.40 dB | met |
+| power_hl | at most 110 mW | 86.8 mW | tt | 23.2 mW | met |
+| power_lp | at most 65 mW | no value at tt | tt | | open |
+| vce_max | at most 1.4 V | 1.89 V | slow_cold, 3.6 V | -0.49 V | missed |
+| bias_startup | at most 10 us | 0.76 us | slow_cold, 1 us ramp | 9.24 us | met |
+| bias_stability | at least 45 deg | no value at tt | tt | | open |
+| iip3_hl, iip3_lp, model_gain, lo_leakage, p1db_hl | | model not built | | | open |
+| nf_ssb (stretch, estimate) | at most 15 dB | no value at tt | tt | | open |
+
+LP converts at slow_cold and fast_hot (6.69 dB worst, at 29.5 GHz and slow_cold), and the bias loops show 75.6 deg at slow_cold. The tt runs of conversion_lp, stability and noise find no DC operating point. The planted fault (a load resistor length slip) fails function_tt, so it is caught. The whole `.ci/run` took 4 min 40 s on 8 cores, of which `make check` took 280 s.
 
 ## Tools
 
