@@ -30,9 +30,9 @@ let rf_branch_hl_ma = @q.xhl.xcore.xq3.qnpn13g2[ic]*1000
 let rf_branch_lp_ma = @q.xlp.xcore.xq3.qnpn13g2[ic]*1000
 let vb_headroom_hl_v = v(vcc) - v(vbo_a)
 let vb_headroom_lp_v = v(vcc) - v(vbo_b)
-let error_hl_v = v(xhl.xbias.error)
-let error_lp_v = v(xlp.xbias.error)
-print rf_branch_hl_ma rf_branch_lp_ma vb_headroom_hl_v vb_headroom_lp_v error_hl_v error_lp_v
+let replica_hl_ua = @q.xhl.xbias.xq1r.qnpn13g2[ic]*1e6
+let replica_lp_ua = @q.xlp.xbias.xq1r.qnpn13g2[ic]*1e6
+print rf_branch_hl_ma rf_branch_lp_ma vb_headroom_hl_v vb_headroom_lp_v replica_hl_ua replica_lp_ua
 
 * per loop, one run with the voltage probes and one with the current probes
 * the smallest margin lives in the const plot, because each ac run opens a new plot

@@ -16,42 +16,45 @@ xqb collector_b ref_i emitter_b gnd npn13G2 Nx=8
 xr1 emitter_b gnd gnd rppd w=1u l=10.2u $ 2.7 kohm, 20 uA ptat
 xmca ref_gate ref_gate collector_a gnd sg13_hv_nmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.4u pd=40.8u
 xmcb ptat_gate ref_gate collector_b gnd sg13_hv_nmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.4u pd=40.8u
-xmpd ptat_gate ptat_gate vcc vcc sg13_hv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-xmpa ref_gate ptat_gate vcc vcc sg13_hv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+xmpd ptat_gate ptat_gate vcc vcc sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xmpa ref_gate ptat_gate vcc vcc sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 xcref ref_gate vcc cap_cmim w=26u l=26u $ dominant pole, and ref_gate follows a supply ramp
 
 * vbe/r share
 * the follower drives the pair's bases and the vbe/r resistor, so the resistor takes nothing from the pair
-xmf mirror_gate ref_gate ref_o gnd sg13_hv_nmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.4u pd=40.8u
+xmf vbe_gate ref_gate ref_o gnd sg13_hv_nmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.4u pd=40.8u
 xr2 ref_i gnd gnd rppd w=1u l=150u $ 39 kohm, 19 uA
-
-* ptat share summed into the mirror
-xmpp ptat_sink ptat_gate vcc vcc sg13_hv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xmnp ptat_sink ptat_sink gnd gnd sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xmns mirror_gate ptat_sink gnd gnd sg13_hv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-xmpg mirror_gate mirror_gate vcc vcc sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.7u pd=40.7u $ 40 uA unit
+xmvd vbe_gate vbe_gate vcc vcc sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
 * nmos bias
-xmnfeed sink_gate mirror_gate vcc vcc sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xmnfv sink_gate vbe_gate vcc vcc sg13_hv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xmnfp sink_gate ptat_gate vcc vcc sg13_hv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.7u pd=10.7u
 xmnd sink_gate sink_gate gnd gnd sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
 * start-up
-* the kick holds while the ptat branch is idle and feeds ref_gate directly, so the sense never sees its
-* own current. alive sits low whenever the pair is off, in dc and on a supply ramp alike
-xmalive alive ptat_gate vcc vcc sg13_hv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-xmkeep alive vcc gnd gnd sg13_hv_nmos w=0.5u l=50u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 3 uA
-xmkick kick alive vcc vcc sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrkick kick ref_gate gnd rppd w=1u l=77u $ 20 kohm limits the kick current
+* the keeper wins until the pair's bases reach a vbe, and the kick then pulls the ptat mirror on
+xmkeep stopped gnd vcc vcc sg13_hv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 4 uA
+xmsense stopped ref_i gnd gnd sg13_hv_nmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.4u pd=40.8u $ 20 uA at one vbe
+xcstop stopped vcc cap_cmim w=8u l=8u $ stopped follows a fast supply ramp ahead of the keeper
+xmkick kick stopped gnd gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrkick ptat_gate kick gnd rppd w=1u l=77u $ 20 kohm limits the kick current
+xmrunn running stopped gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrunp running stopped vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * vb_cb follows the supply until the reference runs.
 * the rf stack then conducts from about two vbe, so q3 and q4 never hold the supply with no current
-xmvbup vb_cb alive vcc vcc sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ holds vb_cb near the supply against the core pull-down
+xmvbup vb_cb running vcc vcc sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ holds vb_cb near the supply against the core pull-down
 
 * current outputs to the other blocks
-xmtail vtail mirror_gate vcc vcc sg13_hv_pmos w=110u l=2u ng=6 as=26.4p ad=20.9p ps=150u pd=112u $ 0.22 mA
-xmbal vbal mirror_gate vcc vcc sg13_hv_pmos w=150u l=2u ng=8 as=34.1p ad=28.5p ps=191u pd=153u $ 0.30 mA
-xmbuf vbuf mirror_gate vcc vcc sg13_hv_pmos w=125u l=2u ng=6 as=30p ad=23.8p ps=170u pd=127u $ 0.25 mA in both modes
-xmbufhl buffer_hl mirror_gate vcc vcc sg13_hv_pmos w=125u l=2u ng=6 as=30p ad=23.8p ps=170u pd=127u $ 0.25 mA more in hl
+* each output sums a copy of the vbe/r gate and a copy of the ptat gate, 20 uA each per 10 um
+xmtailv vtail vbe_gate vcc vcc sg13_hv_pmos w=57.5u l=2u ng=6 as=13.8p ad=10.9p ps=79.5u pd=59.8u $ 0.22 mA
+xmtailp vtail ptat_gate vcc vcc sg13_hv_pmos w=57.5u l=2u ng=6 as=13.8p ad=10.9p ps=79.5u pd=59.8u
+xmbalv vbal vbe_gate vcc vcc sg13_hv_pmos w=77.5u l=2u ng=8 as=17.6p ad=14.7p ps=101u pd=80.5u $ 0.30 mA
+xmbalp vbal ptat_gate vcc vcc sg13_hv_pmos w=77.5u l=2u ng=8 as=17.6p ad=14.7p ps=101u pd=80.5u
+xmbufv vbuf vbe_gate vcc vcc sg13_hv_pmos w=64.5u l=2u ng=6 as=15.5p ad=12.3p ps=88.9u pd=66.8u $ 0.25 mA in both modes
+xmbufp vbuf ptat_gate vcc vcc sg13_hv_pmos w=64.5u l=2u ng=6 as=15.5p ad=12.3p ps=88.9u pd=66.8u
+xmbufhlv buffer_hl vbe_gate vcc vcc sg13_hv_pmos w=64.5u l=2u ng=6 as=15.5p ad=12.3p ps=88.9u pd=66.8u $ 0.25 mA more in hl
+xmbufhlp buffer_hl ptat_gate vcc vcc sg13_hv_pmos w=64.5u l=2u ng=6 as=15.5p ad=12.3p ps=88.9u pd=66.8u
 xsbuf vbuf lp_buf buffer_hl vcc sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 
 * vlo and vcas from one resistor string
@@ -59,29 +62,33 @@ xrlo vcc vlo gnd rppd w=1u l=8.8u $ 2.34 kohm, 0.6 V at 0.256 mA
 xrcas vlo vcas gnd rppd w=1u l=8.5u $ 2.27 kohm, 0.58 V
 xmsink vcas sink_gate gnd gnd sg13_hv_nmos w=75u l=2u ng=4 as=19.9p ad=14.2p ps=115u pd=76.5u $ 150 uA, the core pull-down adds about 106 uA
 
-* rf stack replica, 1:16 of q1, q3 and q2 in emitter resistance
-* the replica runs at 1/13 of the core current to make up for its lower current density,
-* so its rc is 13 times the core's and both saturate together while rc is high
+* rf stack replica
+* q3r is a diode whose loop closes through vb_fb, so vb_cb sits at the stack voltage of its own current.
+* the replica runs at 1/13 of the core current in 16 times the emitter resistance, which makes up
+* for its lower current density
 xq1r rep_in rep_in rep_e1 gnd npn13G2 Nx=1
 xr1r rep_e1 gnd gnd rppd w=1u l=4.89u $ 1.32 kohm, sixteen times the core resistor
-xq3r rep_c3 vb_fb rep_e3 gnd npn13G2 Nx=1
+xq3r vb_cb vb_fb rep_e3 gnd npn13G2 Nx=1
 xr3r rep_e3 rep_in gnd rppd w=1u l=4.89u
-xq2r rep_c2 rep_in rep_e2 gnd npn13G2 Nx=1
-xr2r rep_e2 gnd gnd rppd w=1u l=4.89u
-xmc2r error vb_cb rep_c2 gnd sg13_hv_nmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.4u pd=40.8u $ gate on vb_cb holds q2r near vbc = 0, out of saturation
-xrc3r rep_rc rep_c3 gnd rppd w=1u l=17.6u $ 13 times the core rc
-xrs3r vcc rep_rc gnd rppd w=1u l=29u
-xms3r rep_rc hl_n vcc vcc sg13_hv_pmos w=7.7u l=0.45u as=2.62p ad=2.62p ps=16.1u pd=16.1u
 
-* vb_cb driver, current source and pmos follower
-* the error node is the dominant pole of the loop
-xmrep error mirror_gate vcc vcc sg13_hv_pmos w=51.4u l=2u ng=2 as=17.5p ad=9.77p ps=104u pd=52.2u $ lp share
-xmrephl error_hl mirror_gate vcc vcc sg13_hv_pmos w=41.2u l=2u ng=2 as=14p ad=7.83p ps=83.8u pd=42u $ hl share
-xsrepmode error lp_buf error_hl vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsrephold error hl_n error_hl vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ keeps hl current until rc is up
-xcerr error vcc cap_cmim w=60u l=60u $ 5 pF to the supply, so vb_cb rises with the reference on a supply ramp
-xmsrc vb_cb mirror_gate vcc vcc sg13_hv_pmos w=85u l=2u ng=6 as=20.4p ad=16.1p ps=116u pd=87.3u $ 0.17 mA, covers the core pull-down and base currents
-xmfol gnd error vb_cb vb_cb sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+* vb_cb feed
+* the feed also carries the core's 20 kohm pull-down, whose current is mostly two vbe over a resistor.
+* that part comes from the vbe/r gate alone, so the replica current keeps the law of the other outputs
+xmfeedv vb_cb vbe_gate vcc vcc sg13_hv_pmos w=66.25u l=2u ng=8 as=15.1p ad=12.6p ps=86.5u pd=69.3u $ lp share and the pull-down
+xmfeedp vb_cb ptat_gate vcc vcc sg13_hv_pmos w=37.85u l=2u ng=4 as=10p ad=7.19p ps=58.9u pd=39.4u
+xmfeedhlv feed_hl vbe_gate vcc vcc sg13_hv_pmos w=25.75u l=2u ng=4 as=6.82p ad=4.89p ps=40.7u pd=27.3u $ hl share
+xmfeedhlp feed_hl ptat_gate vcc vcc sg13_hv_pmos w=28.15u l=2u ng=4 as=7.46p ad=5.35p ps=44.3u pd=29.7u
+xsfeedmode vb_cb lp_buf feed_hl vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsfeedhold vb_cb rc_off feed_hl vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ keeps hl current until rc is up
+
+* rc switch sense
+* a small copy of the rc switch with its source at the supply, so the hold above opens with the rc switch
+xmrcs rc_on hl_n vcc vcc sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrck rc_on vcc gnd gnd sg13_hv_nmos w=0.5u l=50u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 3 uA
+xmrcn rc_off rc_on gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrcp rc_off rc_on vcc vcc sg13_hv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the weak pull-up and the cap let the hl share fade out once rc is up, so q3 leaves saturation without a dip in current
+xcrc rc_off gnd cap_cmim w=26u l=26u
 
 * rf current sense
 * qs never saturates: its cascode gate sits on vb_cb and the comparison is made on the pmos side.
