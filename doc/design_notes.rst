@@ -59,77 +59,67 @@ CE cascode headroom at slow_cold
 Bias cell
 ---------
 
-The reference is a delta-Vbe pair (Nx 1 and Nx 8, 2.7 kohm rppd) whose collectors are held
-equal by a 1:1 HV PMOS mirror with NMOS cascodes, so the pair carries a fixed current ratio
-and a PTAT current. An NMOS follower drives the pair's bases and a 39 kohm rppd resistor to
-ground, which makes the Vbe/R share in a branch of its own. The two shares are summed in one
-PMOS mirror gate (mirror_gate) from which every output current is copied. A start-up device
-feeds ref_gate while a copy of the PTAT current is absent and draws nothing once it flows. The
-vb_cb loop compares a 1:16 replica of the RF stack against a PMOS current and drives vb_cb with
-an HV PMOS follower. The Rc switch gate (hl_n) rises at once and falls through a 2 uA sink only
-in HL and only once a sense copy of the replica current is above its threshold.
+The reference is a Brokaw-style pair (Nx 1 and Nx 8 on one base node, 2.7 kohm rppd) whose
+collectors are held equal by a 1:1 HV PMOS mirror with NMOS cascodes, so the pair carries a
+fixed current ratio and a PTAT current. An NMOS follower drives the base node and a 39 kohm
+rppd resistor, which makes the Vbe/R share in a branch of its own. Every output sums one PMOS
+copy of the Vbe/R gate and one of the PTAT gate, split about half and half from the measured
+Vbe slope of -1.03 mV/K. vb_cb comes from a diode-connected 1:16 replica of Q1 and Q3, fed so
+that the core's 20 kohm pull-down share comes from the Vbe/R gate alone. The Rc switch gate
+(hl_n) rises at once and falls through a 2 uA sink only in HL and only once a sense copy of
+the replica current is above its threshold. The cell draws 1.74 mA in HL and 1.37 mA in LP at
+tt. The reference delivers 213.6, 227.6 and 238.9 uA into the tail diode at -40, 27 and 85 C,
+which is +891 ppm/K (bias_reference at tt, schematic).
 
 Reference temperature coefficient
-   The first reference placed the Vbe/R resistor on the diode node of the delta-Vbe cell, so
-   the Vbe/R share was taken from the diode current and the log ratio of the two collector
-   currents grew with temperature (about +5700 ppm/K, bias cell alone, schematic, tt). The
-   Vbe/R share now has its own branch. The tail reference measured 216, 230 and 240 uA at -40,
-   27 and 85 C, which is +845 ppm/K (bias_reference, tt, schematic, on an earlier sizing of the
-   cell). With the present cell and the node shunt that bench found no operating point at tt.
+   The first reference placed the Vbe/R resistor on the diode node of the delta-Vbe cell, so the
+   Vbe/R share was taken from the diode current and the output rose at about +5700 ppm/K. The
+   Vbe/R share now has its own follower branch.
+
+Start-up sensed its own kick
+   With the start-up sense on the PTAT mirror the sense saw the kick's own current, and a 1 us
+   ramp gave a train of short kicks that started the reference near 2.7 V. With the sense on
+   the summed mirror the follower could run the Vbe/R resistor while the pair stayed off. The
+   sense now watches the pair's base node, and the kick pulls the mirror gate, so gmin leakage
+   helps the start. The startup bench settles in 0.51 us at worst (1 us ramp, slow_cold) and
+   within the ramp on a 100 us ramp.
+
+Operating point lost in gmin stepping
+   A closed PMOS loop on vb_cb added a large jump when the reference came on, and dynamic gmin
+   stepping stalled near 1e-6 S. The diode replica has no loop, and every bench of the last
+   signoff run reached a DC solution without a failed gmin step.
 
 Saturated HBTs stopped every transient
-   With the replica's Q2 cascode gate on ref_gate (1.66 V) the Q2 replica sat at 0.5 V forward
-   base-collector, and the RF current sense sank its current into a comparator node that fell
-   to 0.2 V. Both HBTs were saturated, and every HL transient stopped at its first time point
-   with the op converged. The cascode gate of both devices now sits on vb_cb (base-collector
-   near 0 V), and the sense current is mirrored to the PMOS side, where the comparator swings
-   rail to rail. conversion_hl then ran at tt with 8.95 dB at 28 GHz.
+   The RF current sense sank its current into a comparator node that fell to about 0.2 V, so
+   the sense HBT saturated, and every HL transient stopped at its first time point with the
+   operating point converged. The sense cascode gate now sits on vb_cb (base-collector near
+   0 V) and the comparison is made on the PMOS side, where the comparator swings rail to rail.
 
-Start-up injector into the diode node
-   A start-up current fed through 20 kohm into the diode node was shunted by the 18 kohm
-   Vbe/R resistor, and the instance powered up with lp tied to vcc stayed off. The kick now
-   feeds ref_gate and is sensed from the PTAT branch alone. The startup bench settles in
-   0.47, 0.76 and 0.24 us at tt, slow_cold and fast_hot on a 1 us ramp, and within the ramp
-   on a 100 us ramp, in both modes (signoff run, schematic).
+Mode ordering
+   The HL share of the vb_cb feed first opened at hl_n of about 1.2 V, long before the Rc
+   switch, which put Q3 at 1.63 V. A small copy of the Rc switch at the supply now drives it,
+   and a slow rise on its gate lets the share fade out after HL to LP, which had dipped the
+   branch to 1.15 mA with Q3 at 1.52 V.
+
+Mirror gates lagged a fast ramp
+   With 4 um mirror lengths vtail was still 0.86 V at VCC = 2.0 V on a 1 us ramp, and vb_cb
+   collapsed when its pull-up released, which took the LP cascode Q4 to 2.03 V. Every mirror is
+   now 2 um long, and vb_cb follows the supply until the reference runs, so the RF stack
+   conducts from about two Vbe on the ramp.
+
+RF branch spread over corners
+   The RF branch is 2.23, 2.65 and 3.15 mA in HL and 1.11, 1.31 and 1.56 mA in LP at slow_cold,
+   tt and fast_hot (stability bench). The rppd corner and the +900 ppm/K law set the spread.
+   Every I·R drop still cancels, and every gain and S11 row holds.
 
 Operating point
 ---------------
 
-The whole circuit's DC operating point is not reliable yet. ngspice often reports that the
-temperature limiting function of the HBT model received NaN, and the same deck then converges
-or fails depending on the run folder and on option values that should not matter. Without
-self-heating (a kit model copy with selft=0, used for diagnosis only) the same decks converge.
-The project keeps the kit's self-heating and sets rshunt=1e9 (1 Gohm from every node to
-ground, under 4 nA at 3.6 V). With it, conversion_hl converges by dynamic gmin stepping at tt
-and fast_hot and by source stepping at slow_cold, and every S11 run converges. The runs of the
-last whole signoff run that still have no DC solution, and so no result, are:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Corner
-     - Solver path
-   * - conversion_lp
-     - tt
-     - gmin and source stepping fail, transient operating point fails
-   * - stability
-     - tt
-     - the same
-   * - noise
-     - tt
-     - the same
-   * - stress (records)
-     - tt, fast_hot: dynamic gmin; slow_cold: source stepping
-     - converged; currents in the working state
-   * - conversion_hl, conversion_lp, s11_hl, s11_lp
-     - slow_cold
-     - source stepping; RF branch 2.18 mA (HL) and 1.12 mA (LP), the working state
-
-Setting rshunt to 1e8, 1e10, 1e11 or 1e12, or leaving it out, moves the failures to other
-benches and corners (six runs tried), which points to a numerical fault rather than a missing
-DC path. The solutions found after failed gmin
-stepping print their RF branch current, which shows the working state.
+ngspice reports that the temperature limiting function of the HBT model received NaN at the
+start of most whole-circuit runs. With the present bias cell every bench of the last signoff
+run still reaches a DC solution without a failed gmin step. With an earlier cell the same deck
+converged or failed depending on the run folder and on option values that should not matter,
+so a new failure of this kind is a numerical one first.
 
 Device stress
 -------------
@@ -150,83 +140,77 @@ with a 0.5 ps step.
      - fast_hot ramp
      - fast_hot record
    * - RF stage
-     - 1.82
-     - 1.43
-     - 1.89
-     - 1.45
-     - 1.72
-     - 1.42
-   * - quad
-     - 1.13
-     - 1.30
-     - 1.19
-     - 1.37
-     - 1.07
-     - 1.24
-   * - tail
-     - 1.11
-     - 0.98
-     - 1.13
-     - 1.01
-     - 1.11
-     - 0.97
-   * - tail cascode
-     - 0.97
-     - 0.98
-     - 1.11
-     - 0.95
-     - 0.82
-     - 1.01
-   * - LO balun
-     - 1.29
+     - 1.33
+     - 1.41
+     - 1.38
+     - 1.47
      - 1.27
-     - 1.38
-     - 1.37
-     - 1.18
-     - 1.22
-   * - IF buffer
-     - 1.25
-     - 1.38
+     - 1.35
+   * - quad
+     - 1.10
      - 1.29
-     - 1.42
+     - 1.18
+     - 1.36
+     - 1.04
      - 1.22
+   * - tail
+     - 1.10
+     - 1.00
+     - 1.11
+     - 1.02
+     - 1.10
+     - 0.99
+   * - tail cascode
+     - 0.94
+     - 0.97
+     - 1.05
+     - 0.94
+     - 0.82
+     - 1.00
+   * - LO balun
+     - 1.11
+     - 1.27
+     - 1.21
+     - 1.37
+     - 1.05
+     - 1.23
+   * - IF buffer
+     - 1.34
+     - 1.39
+     - 1.37
+     - 1.43
+     - 1.32
      - 1.35
    * - bias
-     - 1.70
-     - 1.27
-     - 1.79
-     - 1.32
-     - 1.60
-     - 1.23
+     - 0.94
+     - 0.81
+     - 1.05
+     - 0.87
+     - 0.80
+     - 0.75
 
-RF stack during the supply ramp (first attempt)
-   Traced at tt, Q3 follows the supply with no current until VCC passes about 1.8 V, where the
-   reference starts and vb_cb rises, so Q3 in both copies reaches 1.82 V at 0.51 us. The replica
-   Q3 does the same (1.70 V). Nothing in the stack can conduct below two Vbe plus the PMOS
-   driver's headroom, so the off state cannot be held under 1.4 V by the bias alone. The row
-   stays open with 1.89 V at slow_cold.
-
-RF stage and buffer in the records
-   Q4 in LP reaches 1.43 to 1.45 V and the IF follower 1.42 V at slow_cold with the LO and the
-   -10 dBm tone on. Both sit about 0.05 V over the limit, so a larger LP part of Rc and a little
-   more follower collector drop are the next changes to try.
+RF stage and buffer in the records (first attempt)
+   The power-up with lp low and with lp tied to VCC and both mode changes stay at or under
+   1.38 V. With the LO at 0 dBm and the -10 dBm tone on, the LP cascode Q4 reaches 1.41 V at tt
+   and 1.47 V at slow_cold, and the IF follower 1.43 V at slow_cold. A larger LP part of Rc and a
+   little more follower collector drop are the next changes to try.
 
 Q3 stack drop at 3.6 V and -40 C
    Q3 sees VCC less the Rc drop, the Q1 Vbe and both emitter resistor drops. At slow_cold the
-   RF branch is 2.18 mA in HL and 1.12 mA in LP (conversion benches), so with the nominal
-   420, 82 and 82 ohm the drop is 1.27 V plus a Vbe of about 0.92 V in HL, and with about
-   1 kohm in LP it is 1.30 V plus the Vbe. Q3 then sits at about 1.41 V in HL and 1.38 V in LP
-   before any ripple, and the records show 1.45 V on the LP cascode Q4.
+   RF branch is 2.23 mA in HL and 1.11 mA in LP, so with the nominal 420, 82 and 82 ohm the drop
+   is 1.30 V plus a Vbe of about 0.92 V in HL, and with about 1 kohm in LP it is 1.29 V plus
+   the Vbe. Q3 then sits at about 1.38 to 1.39 V before any ripple, which leaves no room for the
+   0.1 V of LO and RF ripple that the records add.
 
 Second LO harmonic at the IF port
    The quad's emitters move at twice the LO, and the common-mode current that follows reaches
    the IF port because the follower and the common-emitter half of the buffer do not cancel at
    52 GHz. The first circuit gave -25.6 dBm (LP, tt). A 0.4 pF shunt capacitor at the buffer
-   output forms a pole near 18 GHz with the output resistance and the load, which gave -37.3 dBm
-   (LP) and -36.1 dBm (HL) at tt and -34.3 dBm (HL) at fast_hot (conversion benches,
+   output forms a pole near 18 GHz with the output resistance and the load, which gave -37.2 dBm
+   (LP) and -36.0 dBm (HL) at tt and -34.3 dBm (HL) at fast_hot (conversion benches,
    schematic). It cost 0.26 dB at 29.5 GHz (LP, tt, with the previous bias cell).
 
 Low-power DC power
-   The first circuit drew 68.0 mW in LP at tt with the old bias cell. With the new cell the
-   conversion_lp run at tt without the node shunt gave 58.8 mW, with 1.29 mA in the RF branch.
-   The same run with the node shunt has no operating point, so the row is open.
+   The first circuit drew 68.0 mW in LP at tt with the old bias cell, which ran its outputs high
+   and took 2.5 mA itself. The new cell takes 1.37 mA in LP, and conversion_lp gives 58.4 mW at
+   tt with 1.31 mA in the RF branch.

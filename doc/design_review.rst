@@ -46,7 +46,7 @@ run that covers it.
      - blocks gain_lp_29g5
      - RL 400 ohm, load node budget 50 fF, LP buffer at half current, Rc held at its HL value at
        RF by a bypass capacitor in both modes.
-     - conversion_lp at slow_cold gave 6.69 dB at 29.5 GHz. quad_switching (26 GHz, 150 mV a
+     - conversion_lp at slow_cold gave 6.71 dB at 29.5 GHz. With the previous bias cell, quad_switching (26 GHz, 150 mV a
        side) gave a conversion factor of 0.598, 0.54 dB under 2/pi, at slow_cold and found no
        operating point at tt. rf_share gave 0.89 of Q3's current into the quad in both modes at
        tt and slow_cold (signoff sim, schematic)
@@ -86,9 +86,8 @@ run that covers it.
      - blocks the 1.4 V rule
      - The Rc switch gate follows VCC at power-up and falls only once the HL current is up, so
        LP current never meets the low Rc.
-     - stress bench powers up one copy with lp low and one with lp tied to VCC. During the ramp
-       Q3 reaches 1.82 V at tt and 1.89 V at slow_cold in both copies before the stack conducts,
-       so the case stays open (signoff/pending)
+     - stress bench powers up one copy with lp low and one with lp tied to VCC. The RF stage
+       stays at or under 1.38 V over the ramp and both toggles at every corner at 3.6 V
    * - 10
      - A two-tone record at 28.0 and 28.5 GHz repeats every 2 ns, so on one period the two IF
        tones and their IM3 products fall in adjacent 0.5 GHz bins, and the spectrum code's
@@ -117,13 +116,13 @@ run that covers it.
        and RF ripple.
      - blocks vce_max
      - The split follows the measured Vbe slope of the bias device.
-     - bias_reference gave +845 ppm/K at tt on an earlier sizing of the cell; stress at
-       slow_cold at 3.6 V gave 1.45 V in the records (signoff/pending)
+     - bias_reference gave +891 ppm/K at tt; stress at slow_cold at 3.6 V gave 1.47 V on the LP
+       cascode Q4 in the records (signoff/pending)
    * - 14
      - The second LO harmonic reached the IF port at -25.6 dBm (LP, tt, schematic), because the
        push-pull buffer does not cancel the quad's common mode at 52 GHz.
      - serious for the datasheet (the LO-to-IF row is the fundamental)
      - A 0.4 pF shunt capacitor at the buffer output places a pole near 18 GHz. The design aims
        the harmonic under -30 dBm.
-     - lo2_ifout_dbm from conversion_hl and conversion_lp: -34.3 to -38.5 dBm over the corners
-       that converged
+     - lo2_ifout_dbm from conversion_hl and conversion_lp: -34.3 to -38.4 dBm over the three
+       corners
