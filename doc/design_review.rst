@@ -46,10 +46,10 @@ run that covers it.
      - blocks gain_lp_29g5
      - RL 400 ohm, load node budget 50 fF, LP buffer at half current, Rc held at its HL value at
        RF by a bypass capacitor in both modes.
-     - conversion_lp at slow_cold gave 6.71 dB at 29.5 GHz. With the previous bias cell, quad_switching (26 GHz, 150 mV a
-       side) gave a conversion factor of 0.598, 0.54 dB under 2/pi, at slow_cold and found no
-       operating point at tt. rf_share gave 0.89 of Q3's current into the quad in both modes at
-       tt and slow_cold (signoff sim, schematic)
+     - conversion_lp at slow_cold gave 6.71 dB at 29.5 GHz. quad_switching (26 GHz, 150 mV a
+       side) gave a conversion factor of 0.548 (1.29 dB under 2/pi) at tt and 0.598 (0.55 dB)
+       at slow_cold. rf_share gave 0.89 of Q3's current into the quad in both modes at tt and
+       slow_cold (signoff sim, schematic)
    * - 6
      - The IF buffer cannot give -2 dB and a high IIP3 at 5 mA.
      - blocks iip3_hl
