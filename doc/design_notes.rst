@@ -86,14 +86,15 @@ Start-up sensed its own kick
 
 Operating point lost in gmin stepping
    A closed PMOS loop on vb_cb added a large jump when the reference came on, and dynamic gmin
-   stepping stalled near 1e-6 S. The diode replica has no loop, and every bench of the last
-   signoff run reached a DC solution without a failed gmin step.
+   stepping stalled near 1e-6 S. A diode-connected replica replaces that loop, and every bench
+   of the last signoff run reached a DC solution without a failed gmin step.
 
 Saturated HBTs stopped every transient
    The RF current sense sank its current into a comparator node that fell to about 0.2 V, so
    the sense HBT saturated, and every HL transient stopped at its first time point with the
-   operating point converged. The sense cascode gate now sits on vb_cb (base-collector near
-   0 V) and the comparison is made on the PMOS side, where the comparator swings rail to rail.
+   operating point converged. The sense cascode gate now sits on vb_cb, which leaves at most
+   0.15 V forward on the base-collector junction at the three corners, and the comparison is
+   made on the PMOS side, where the comparator swings rail to rail.
 
 Mode ordering
    The HL share of the vb_cb feed first opened at hl_n of about 1.2 V, long before the Rc
