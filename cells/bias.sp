@@ -56,6 +56,7 @@ xmbufp vbuf ptat_gate vcc vcc sg13_hv_pmos w=64.5u l=2u ng=6 as=15.5p ad=12.3p p
 xmbufhlv buffer_hl vbe_gate vcc vcc sg13_hv_pmos w=64.5u l=2u ng=6 as=15.5p ad=12.3p ps=88.9u pd=66.8u $ 0.25 mA more in hl
 xmbufhlp buffer_hl ptat_gate vcc vcc sg13_hv_pmos w=64.5u l=2u ng=6 as=15.5p ad=12.3p ps=88.9u pd=66.8u
 xsbuf vbuf lp_buf buffer_hl vcc sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+xlkbuf buffer_hl lp_buf gnd gnd sg13_hv_nmos w=0.5u l=50u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ parks the idle hl copy in lp, so it has a dc path with the reference off
 
 * vlo and vcas from one resistor string
 xrlo vcc vlo gnd rppd w=1u l=8.8u $ 2.34 kohm, 0.6 V at 0.256 mA
@@ -80,6 +81,7 @@ xmfeedhlv feed_hl vbe_gate vcc vcc sg13_hv_pmos w=25.75u l=2u ng=4 as=6.82p ad=4
 xmfeedhlp feed_hl ptat_gate vcc vcc sg13_hv_pmos w=28.15u l=2u ng=4 as=7.46p ad=5.35p ps=44.3u pd=29.7u
 xsfeedmode vb_cb lp_buf feed_hl vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsfeedhold vb_cb rc_off feed_hl vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ keeps hl current until rc is up
+xlkfeed feed_hl lp_buf gnd gnd sg13_hv_nmos w=0.5u l=50u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ parks the idle hl share in lp, a few ua against the copy's 50 ua
 
 * rc switch sense
 * a small copy of the rc switch with its source at the supply, so the hold above opens with the rc switch
@@ -99,19 +101,20 @@ xmscas sense_p vb_cb sense_c gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.6
 xmsp sense_p sense_p vcc vcc sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsm sensed sense_p vcc vcc sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsth sensed sink_gate gnd gnd sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 8 uA threshold
+xmslk sensed vcc gnd gnd sg13_hv_nmos w=0.5u l=200u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ under 1 ua, a dc path with the reference off
+xmslp sensed lp_buf gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ lp holds rf_up low, so hl_n needs no series mode switch
 xmlown rf_low sensed gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmlowp rf_low sensed vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmupn rf_up rf_low gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmupp rf_up rf_low vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * rc switch gate
-* hl_n rises at once and falls through a 2 uA sink only in hl with the rf current up,
-* so rc drops well after the current has risen
-xmhlp1 hl_n hl vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* hl_n rises at once and falls through a few ua sink only with the rf current up,
+* which the sense allows in hl alone, so rc drops well after the current has risen
+xmhlp1 hl_n hl vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ lp lifts hl_n at once
 xmhlp2 hl_n rf_up vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmhln1 hl_n hl hl_stack1 gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmhln2 hl_stack1 rf_up hl_stack2 gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmhln3 hl_stack2 sink_gate gnd gnd sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhln hl_n rf_up hl_sink gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhlk hl_sink vcc gnd gnd sg13_hv_nmos w=0.5u l=50u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ always on, about 3 ua, so hl_sink has a dc path in every state
 xchl hl_n vcc cap_cmim w=26u l=26u
 
 .ends bias

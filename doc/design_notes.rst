@@ -66,8 +66,8 @@ rppd resistor, which makes the Vbe/R share in a branch of its own. Every output 
 copy of the Vbe/R gate and one of the PTAT gate, split about half and half from the measured
 Vbe slope of -1.03 mV/K. vb_cb comes from a diode-connected 1:16 replica of Q1 and Q3, fed so
 that the core's 20 kohm pull-down share comes from the Vbe/R gate alone. The Rc switch gate
-(hl_n) rises at once and falls through a 2 uA sink only in HL and only once a sense copy of
-the replica current is above its threshold. The cell draws 1.74 mA in HL and 1.37 mA in LP at
+(hl_n) rises at once and falls through a sink of about 3 uA only once a sense copy of the
+replica current is above its threshold, which LP holds off. The cell draws 1.74 mA in HL and 1.37 mA in LP at
 tt. The reference delivers 213.6, 227.6 and 238.9 uA into the tail diode at -40, 27 and 85 C,
 which is +891 ppm/K (bias_reference at tt, schematic).
 
@@ -101,6 +101,19 @@ Mode ordering
    switch, which put Q3 at 1.63 V. A small copy of the Rc switch at the supply now drives it,
    and a slow rise on its gate lets the share fade out after HL to LP, which had dipped the
    branch to 1.15 mA with Q3 at 1.52 V.
+
+Switched nodes floating while the reference was off
+   Four nodes hung between devices that were all off while the reference was off (before the
+   kick, or in LP): the HL buffer copy (buffer_hl) and the HL feed share (feed_hl) behind their
+   open mode switches, and the two inner nodes of the three-high hl_n sink stack (hl, rf_up,
+   and a sink_gate mirror). The comparator node of the RF sense was a fifth: its PMOS copy and
+   its sink_gate threshold are both off with no current. The two HL copies now park on weak
+   NMOS devices gated by lp_buf (w 0.5 um, l 50 um). LP now holds the sense low with its own
+   NMOS, so rf_up already means "HL and current up" and hl_n needs a single series switch,
+   whose source sits on an always-on 0.5/50 um NMOS (about 3 uA) instead of the sink_gate
+   mirror. The sense node has an always-on 0.5/200 um NMOS under 1 uA beside its 8 uA
+   threshold. conversion_hl, conversion_lp, startup and stability at tt give the same figures
+   as before to within 0.01 dB and 0.01 mW.
 
 Mirror gates lagged a fast ramp
    With 4 um mirror lengths vtail was still 0.86 V at VCC = 2.0 V on a 1 us ramp, and vb_cb
