@@ -1,7 +1,7 @@
 .subckt if_buffer outp outn ifout vbuf vcc gnd
 
 * follower
-xrcollector vcc follower_collector gnd rppd w=20u l=2u $ 30 ohm, takes 0.3 v off the follower vce at 10 ma
+xrcollector vcc follower_collector gnd rppd w=20u l=2.75u $ 40 ohm, takes 0.4 v off the follower vce at 10 ma
 xcbypass follower_collector gnd cap_cmim w=115u l=115u $ 20 pf, bypass corner 0.27 ghz
 xqfollow follower_collector outp follower_emitter gnd npn13G2 Nx=8 $ 10 ma at 1.25 ma per stripe, below the knee
 * most of the gain is the ce current developed across this resistor, which lets the ce run with

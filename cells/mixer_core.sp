@@ -17,12 +17,12 @@ xr2 e2 gnd gnd rppd w=4u l=1u
 xq4 c4 vb_cb c2 gnd npn13G2 Nx=4 $ keeps q2 at about 1.1 V
 
 * collector resistors, lp part shorted in hl
-xrc3 vcc3 c3 gnd rppd w=4u l=5.2u $ 355 ohm fixed part
-xrs3 vcc vcc3 gnd rppd w=2u l=4.2u $ 580 ohm, lp only
+xrc3 vcc3 c3 gnd rppd w=4u l=5.45u $ 370 ohm fixed part
+xrs3 vcc vcc3 gnd rppd w=2u l=4.85u $ 655 ohm, lp only, lp sits at the hl vce
 xms3 vcc3 hl_n vcc vcc sg13_hv_pmos w=100u l=0.45u ng=10 as=34p ad=34p ps=220u pd=220u $ about 60 ohm on
 xcs3 vcc3 vcc cap_cmim w=20u l=20u $ holds rc at its hl value at rf in both modes
-xrc4 vcc4 c4 gnd rppd w=4u l=5.2u
-xrs4 vcc vcc4 gnd rppd w=2u l=4.2u
+xrc4 vcc4 c4 gnd rppd w=4u l=5.45u
+xrs4 vcc vcc4 gnd rppd w=2u l=4.85u
 xms4 vcc4 hl_n vcc vcc sg13_hv_pmos w=100u l=0.45u ng=10 as=34p ad=34p ps=220u pd=220u
 xcs4 vcc4 vcc cap_cmim w=20u l=20u
 

@@ -130,10 +130,13 @@ Operating point
 ---------------
 
 ngspice reports that the temperature limiting function of the HBT model received NaN at the
-start of most whole-circuit runs. With the present bias cell every bench of the last signoff
-run still reaches a DC solution without a failed gmin step. With an earlier cell the same deck
-converged or failed depending on the run folder and on option values that should not matter,
-so a new failure of this kind is a numerical one first.
+start of most whole-circuit runs. With the parked HL copies the startup deck's DC operating
+point failed at fast_hot (1 us ramp) after dynamic gmin, true gmin and source stepping, and
+every node went to NaN, while the same circuit with other collector resistor values
+converged. Both KLU and a junction gmin of 1e-10 S (ten times the default) solved it. The
+configuration now sets gmin=1e-10 for every simulation, because KLU breaks .noise. The leak is
+0.36 nA a junction at 3.6 V, against the 4 uA of the smallest start-up current. With it every
+bench of the signoff run reached a DC solution without a failed gmin step.
 
 Device stress
 -------------
@@ -143,7 +146,7 @@ and back at 2.5 us) and one with lp tied to VCC, with a 2 ns step, then takes bo
 a DC operating point through a 6 ns record with the LO at 0 dBm and a -10 dBm tone at 28 GHz,
 with a 0.5 ps step.
 
-.. list-table:: Worst collector-emitter voltage by class (stress, schematic, 3.6 V)
+.. list-table:: Worst collector-emitter voltage by class (stress, schematic, 3.6 V, signoff run of the second attempt)
    :header-rows: 1
 
    * - Class
@@ -154,23 +157,23 @@ with a 0.5 ps step.
      - fast_hot ramp
      - fast_hot record
    * - RF stage
-     - 1.33
-     - 1.41
-     - 1.38
-     - 1.47
-     - 1.27
-     - 1.35
+     - 1.20
+     - 1.31
+     - 1.26
+     - 1.36
+     - 1.13
+     - 1.24
    * - quad
-     - 1.10
-     - 1.29
+     - 1.09
+     - 1.30
      - 1.18
      - 1.36
      - 1.04
      - 1.22
    * - tail
-     - 1.10
-     - 1.00
      - 1.11
+     - 1.00
+     - 1.12
      - 1.02
      - 1.10
      - 0.99
@@ -189,12 +192,12 @@ with a 0.5 ps step.
      - 1.05
      - 1.23
    * - IF buffer
+     - 1.33
      - 1.34
-     - 1.39
-     - 1.37
-     - 1.43
-     - 1.32
-     - 1.35
+     - 1.36
+     - 1.38
+     - 1.30
+     - 1.30
    * - bias
      - 0.94
      - 0.81
@@ -205,16 +208,26 @@ with a 0.5 ps step.
 
 RF stage and buffer in the records (first attempt)
    The power-up with lp low and with lp tied to VCC and both mode changes stay at or under
-   1.38 V. With the LO at 0 dBm and the -10 dBm tone on, the LP cascode Q4 reaches 1.41 V at tt
-   and 1.47 V at slow_cold, and the IF follower 1.43 V at slow_cold. A larger LP part of Rc and a
-   little more follower collector drop are the next changes to try.
+   1.38 V. With the LO at 0 dBm and the -10 dBm tone on, the LP cascode Q4 reached 1.41 V at tt
+   and 1.47 V at slow_cold, and the IF follower 1.43 V at slow_cold (signoff run, schematic).
+
+RF stage and buffer in the records (second attempt)
+   A DC deck showed that the whole 0.6 V of supply lands on Q3 and Q4, and that LP sat 0.07 V
+   above HL because its Rc drop was smaller. The records add 0.11 to 0.12 V to the mean of Q3
+   and Q4, and 0.26 V to the follower, whose emitter follows the IF swing. The LP part of Rc
+   went from 580 to 655 ohm, which puts LP at the HL collector-emitter voltage, the fixed part
+   from 355 to 370 ohm, and the follower collector resistor from 30 to 40 ohm. The worst is now
+   1.380 V on the IF follower at slow_cold (LP), with the RF stage at 1.359 V and the balun at
+   1.371 V (stress, signoff run, schematic). At 3.0 V and slow_cold, Q3 sits at 0.66 V in HL
+   and 0.67 V in LP, and the worst gains are 7.83 dB (HL) and 6.74 dB (LP) at 29.5 GHz.
 
 Q3 stack drop at 3.6 V and -40 C
    Q3 sees VCC less the Rc drop, the Q1 Vbe and both emitter resistor drops. At slow_cold the
-   RF branch is 2.23 mA in HL and 1.11 mA in LP, so with the nominal 420, 82 and 82 ohm the drop
-   is 1.30 V plus a Vbe of about 0.92 V in HL, and with about 1 kohm in LP it is 1.29 V plus
-   the Vbe. Q3 then sits at about 1.38 to 1.39 V before any ripple, which leaves no room for the
-   0.1 V of LO and RF ripple that the records add.
+   RF branch is 2.23 mA in HL and 1.11 mA in LP. With the first Rc (about 420 ohm in HL and
+   1 kohm in LP) Q3 sat at 1.28 V in HL and 1.35 V in LP before any ripple, and the records add
+   0.11 V. With about 435 ohm and 1.09 kohm it sits at 1.24 and 1.23 V (record means at
+   slow_cold and 3.6 V, schematic), and the Vbe of Q1 and Q3 at 2.2 mA and -40 C takes about
+   0.92 V each.
 
 Second LO harmonic at the IF port
    The quad's emitters move at twice the LO, and the common-mode current that follows reaches
