@@ -228,3 +228,91 @@ Low-power DC power
    The first circuit drew 68.0 mW in LP at tt with the old bias cell, which ran its outputs high
    and took 2.5 mA itself. The new cell takes 1.37 mA in LP, and conversion_lp gives 58.4 mW at
    tt with 1.31 mA in the RF branch.
+
+Mismatch
+--------
+
+The offsets bench takes the whole circuit in HL with the LO off to a DC operating point, sweeps a
+differential current into the quad bases to find the lop minus lon voltage that balances each
+switching pair, and drives the LO input in a small-signal analysis at 26 GHz. The figures are from
+the schematic, run as ``signoff sim signoff/canalmixer.toml offsets --corner tt --samples 30``
+(seeds 1 to 30 at tt, with HBT, rppd, MIM and MOS mismatch). Worst is the sample of largest
+magnitude, the highest for balun_cm_db and the lowest for tail_ma.
+
+.. list-table:: DC mismatch over 30 samples (offsets, schematic, tt)
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Nominal
+     - Mean
+     - Sigma
+     - Worst
+   * - tail_mismatch_pct
+     - %
+     - 0.00
+     - 0.02
+     - 1.80
+     - 4.65
+   * - quad_offset_mv
+     - mV
+     - 0.07
+     - 0.21
+     - 7.58
+     - 17.19
+   * - pair_a_offset_mv
+     - mV
+     - 0.04
+     - 1.30
+     - 6.24
+     - 17.28
+   * - pair_b_offset_mv
+     - mV
+     - -0.04
+     - 1.10
+     - 6.14
+     - 12.50
+   * - out_offset_mv
+     - mV
+     - -7.0
+     - -7.8
+     - 37.4
+     - 73.4
+   * - balun_dc_mv
+     - mV
+     - 0.00
+     - 0.08
+     - 0.32
+     - 0.70
+   * - balun_cm_db
+     - dB
+     - -54.8
+     - -43.4
+     - 5.4
+     - -35.9
+   * - balun_amp_db
+     - dB
+     - -0.06
+     - -0.09
+     - 0.27
+     - -0.54
+   * - balun_phase_deg
+     - deg
+     - -0.17
+     - 0.10
+     - 0.98
+     - 2.46
+   * - tail_ma
+     - mA
+     - 1.107
+     - 1.106
+     - 0.034
+     - 1.025
+
+With equal tails the quad output does not follow lop minus lon, so quad_offset_mv is the difference
+of the two pair offsets, which is the part that reaches the output. Runs with one device type's
+mismatch at a time show that the HBT draws set the pair offsets and most of the tail mismatch, that
+rppd adds about 0.5 % of tail mismatch, and that MIM mismatch moves only the 26 GHz balun figures.
+The Canalmixer architecture (LO drive and leakage) expects about -45 dBm of LO at the IF port from
+tail mismatch for the worst of 30 samples. That row needs the model, which does not exist yet, so no
+leakage figure is given here.
