@@ -331,10 +331,10 @@ tail mismatch for the worst of 30 samples. That row needs the model, which does 
 leakage figure is given here.
 
 The kit's resistor mismatch library draws the number of standard deviations for rsh, w and l of
-rppd, rhigh and rsil as gauss(1, 1, ...), so each draw has a mean of one sigma rather than zero
-(0.73 to 1.48 over the 30 seeds). Every resistor in a mismatch sample therefore sits about one
-of its own sigmas high: the 4 by 5.6 um tail resistor averaged 381.3 ohm against 380.4 ohm
-nominal. Two equal resistors move together, so the pair figures above are not biased by it, but
+rppd, rhigh and rsil as gauss(1, 1, ...), which in ngspice has a mean of one rather than zero
+(read from the kit's model file). Every resistor in a mismatch sample therefore sits about one
+of its own sigmas high on average: the 4 by 5.6 um tail resistor averaged 381.3 ohm over the
+30 samples against 380.4 ohm nominal. Two equal resistors move together, so the pair figures above are not biased by it, but
 the mean of a figure that compares resistors of different sizes is. The HBT mismatch in the kit
 scales the emitter area by a 10 % sigma that does not depend on Nx, so a larger HBT does not
 match better in simulation.
