@@ -12,6 +12,8 @@ xdut rf lo ifout lp vcc 0 canalmixer
 
 * iref is the tail reference that the bias cell delivers into the core's diode
 .control
+* no transient operating point: a failed dc solution ends the run
+optran 1 1 1 0 10u 0
 foreach celsius -40 27 85
   option temp=$celsius
   set label = $celsius

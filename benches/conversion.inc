@@ -22,6 +22,8 @@ xdut rf lo ifout lp vcc 0 canalmixer
 .tran 1p 6n 3.9n 0.5p
 
 .control
+* no transient operating point: a failed dc solution ends the run
+optran 1 1 1 0 10u 0
 run
 meas tran rf_branch_a avg @q.xdut.xchip.xcore.xq3.qnpn13g2[ic] from=4n to=6n
 let rf_branch_ma = rf_branch_a*1000

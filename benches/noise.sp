@@ -23,6 +23,8 @@ rbal vbal 0 4k
 
 
 .control
+* no transient operating point: a failed dc solution ends the run
+optran 1 1 1 0 10u 0
 tran 1p 6n 3.9n 0.5p
 let ifc = v(ifout)*cos(2*pi*2e9*time)
 let ifs = v(ifout)*sin(2*pi*2e9*time)

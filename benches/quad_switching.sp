@@ -26,6 +26,8 @@ rbal vbal 0 4k
 .tran 1p 6n 3.9n 0.5p
 
 .control
+* no transient operating point: a failed dc solution ends the run
+optran 1 1 1 0 10u 0
 run
 let period = 2e-9
 let rfd = @r.xcore.xcc3.r1[i] - @r.xcore.xcc4.r1[i]

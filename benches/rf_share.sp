@@ -19,6 +19,8 @@ xhl rf_a lo_a ifout_a lp_a vcc 0 canalmixer
 xlp rf_b lo_b ifout_b lp_b vcc 0 canalmixer
 
 .control
+* no transient operating point: a failed dc solution ends the run
+optran 1 1 1 0 10u 0
 op
 * dc value of each fixed collector resistor, from its drop and q3's current
 let rc_hl = (v(xhl.xchip.xcore.vcc3) - v(xhl.xchip.xcore.c3))/@q.xhl.xchip.xcore.xq3.qnpn13g2[ic]

@@ -19,6 +19,8 @@ xdut rf lo ifout lp vcc 0 canalmixer
 .ac lin 31 26.5g 29.5g
 
 .control
+* no transient operating point: a failed dc solution ends the run
+optran 1 1 1 0 10u 0
 run
 let gamma = 2*v(rf)/v(rfsrc) - 1
 let s11db = db(gamma)

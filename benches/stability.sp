@@ -25,6 +25,8 @@ vref_b refi_b refo_b dc 0 ac 0
 iref_b 0 refo_b dc 0 ac 0
 
 .control
+* no transient operating point: a failed dc solution ends the run
+optran 1 1 1 0 10u 0
 op
 let rf_branch_hl_ma = @q.xhl.xcore.xq3.qnpn13g2[ic]*1000
 let rf_branch_lp_ma = @q.xlp.xcore.xq3.qnpn13g2[ic]*1000

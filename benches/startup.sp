@@ -21,6 +21,8 @@ xlp rf_b lo_b ifout_b lp_b vcc 0 canalmixer
 .tran 10n {vcc_ramp_us*1e-6 + 20e-6} uic
 
 .control
+* no transient operating point: a failed dc solution ends the run
+optran 1 1 1 0 10u 0
 * the dc operating point is the value every current must end at
 op
 let dc_hl_rf = @q.xhl.xchip.xcore.xq3.qnpn13g2[ic]*1000

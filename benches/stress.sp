@@ -33,6 +33,8 @@ xlp rf_b lo_b ifout_b lp_b vcc 0 canalmixer
 
 * power-up and toggles, coarse step
 .control
+* no transient operating point: a failed dc solution ends the run
+optran 1 1 1 0 10u 0
 echo power-up and lp toggles
 tran 2n 3.5u 0 2n uic
 set ramp_plot = $curplot
