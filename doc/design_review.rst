@@ -22,7 +22,8 @@ run that covers it.
      - blocks vce_max
      - Bias currents at about +900 ppm/K referenced to rppd, so every stack voltage is VCC less
        a temperature-flat sum. NPN cascode on each tail, base 0.58 V below vlo.
-     - stress bench at every corner at 3.6 V, worst Vce printed per device class
+     - stress bench at every corner at 3.6 V, worst Vce printed per device class: RF stage
+       1.36 V, quad 1.36 V, tail 1.02 V at slow_cold (signoff run, schematic)
    * - 2
      - An NPN follower cannot hold vb_cb (2.27 V) at 3.0 V and -40 C, so the RF current, Rin
        and IIP3 collapse.
@@ -33,8 +34,9 @@ run that covers it.
    * - 3
      - The IF follower sees the RL drop plus its Vbe (about 1.25 V) plus 0.2 V of IF swing.
      - blocks vce_max
-     - About 30 ohm of rppd in the follower collector, bypassed below the IF band.
-     - stress bench, buffer class
+     - About 40 ohm of rppd in the follower collector, bypassed below the IF band.
+     - stress bench, buffer class: 1.38 V at slow_cold and 3.6 V in the LP record, the worst of
+       the circuit (signoff run, schematic)
    * - 4
      - S11 misses -8 dB in LP at slow_cold once the internal emitter resistance and the DC block's
        reactance are counted.
@@ -116,8 +118,9 @@ run that covers it.
        and RF ripple.
      - blocks vce_max
      - The split follows the measured Vbe slope of the bias device.
-     - bias_reference gave +891 ppm/K at tt; stress at slow_cold at 3.6 V gave 1.47 V on the LP
-       cascode Q4 in the records (signoff/pending)
+     - bias_reference gave +891 ppm/K at tt. Stress at slow_cold and 3.6 V gave 1.47 V on the LP
+       cascode Q4 in the records, and 1.36 V once the LP part of Rc was raised to put LP at the
+       HL collector-emitter voltage (signoff run, schematic)
    * - 14
      - The second LO harmonic reached the IF port at -25.6 dBm (LP, tt, schematic), because the
        push-pull buffer does not cancel the quad's common mode at 52 GHz.
