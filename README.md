@@ -47,5 +47,6 @@ From a fresh clone:
 | --- | --- |
 | `make conversion` | the whole-circuit conversion bench in HL mode at the typical corner |
 | `make check` | the spectrum tests, then `signoff run signoff/canalmixer.toml` |
+| `make crossings` | each block's shortest bench once at each crossing of process, supply and temperature, then the Crossing runs document from their output |
 
 `.ci/run` installs the packages it needs and then runs `make check`.
