@@ -19,10 +19,10 @@ rif ifout 0 50
 xcore rf lop lon outp outn vb_cb vlo vtail vcas hl_n vcc 0 mixer_core
 xbuffer outp outn ifout vbuf vcc 0 if_buffer
 xbias lp vb_cb vb_cb ref ref vlo vcas vtail vbal vbuf hl_n vcc 0 bias
-xwcore rf lop lon outp outn vb_cb vlo vtail vcas hl_n 0 wires_mixer_core
 rbal vbal 0 4k
 
-.save v(outp) v(outn) v(lop) v(lon) @r.xcore.xcc3.r1[i] @r.xcore.xcc4.r1[i]
+.save v(outp) v(outn) v(lop) v(lon) @q.xcore.xq5.qnpn13g2[ie] @q.xcore.xq6.qnpn13g2[ie] @q.xcore.xqca.qnpn13g2[ic]
+.save @q.xcore.xq7.qnpn13g2[ie] @q.xcore.xq8.qnpn13g2[ie] @q.xcore.xqcb.qnpn13g2[ic]
 .tran 1p 6n 3.9n 0.5p
 
 .control
@@ -30,7 +30,10 @@ rbal vbal 0 4k
 optran 1 1 1 0 10u 0
 run
 let period = 2e-9
-let rfd = @r.xcore.xcc3.r1[i] - @r.xcore.xcc4.r1[i]
+* coupling capacitor currents from the device currents at each quad emitter node, so the probe survives extraction
+let rfa = @q.xcore.xqca.qnpn13g2[ic] + @q.xcore.xq5.qnpn13g2[ie] + @q.xcore.xq6.qnpn13g2[ie]
+let rfb = @q.xcore.xqcb.qnpn13g2[ic] + @q.xcore.xq7.qnpn13g2[ie] + @q.xcore.xq8.qnpn13g2[ie]
+let rfd = rfa - rfb
 let ifd = v(outp) - v(outn)
 let lod = v(lop) - v(lon)
 let rfc = rfd*cos(2*pi*28e9*time)

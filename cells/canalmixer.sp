@@ -16,14 +16,17 @@ xbalun lo lop lon vbal vcc gnd lo_balun
 xbuffer outp outn ifout vbuf vcc gnd if_buffer
 xbias lp vb_cb vb_fb ref_o ref_i vlo vcas vtail vbal vbuf hl_n vcc gnd bias
 
-xwcore rf lop lon outp outn vb_cb vlo vtail vcas hl_n gnd wires_mixer_core
+xwcore rf lop lon outp outn vb_cb vlo vtail vcas hl_n gnd routes_mixer_core
 xwbalun lo lop lon vbal gnd wires_lo_balun
 xwbuffer ifout vbuf gnd wires_if_buffer
 xwbias lp vb_cb vlo vcas vtail vbal vbuf hl_n gnd wires_bias
 .ends canalmixer_open
 
 * estimated wire loads, one subcircuit a block, dropped once the block is drawn
-.subckt wires_mixer_core rf lop lon outp outn vb_cb vlo vtail vcas hl_n gnd
+
+* routes from the other blocks to the core's ports. the core's own wiring comes from its
+* extraction, but these stay until the top level is drawn
+.subckt routes_mixer_core rf lop lon outp outn vb_cb vlo vtail vcas hl_n gnd
 cwrf rf gnd 8f $ pad to the dc block
 cwlop lop gnd 10f $ balun to the quad bases
 cwlon lon gnd 10f
@@ -34,7 +37,7 @@ cwvlo vlo gnd 5f
 cwtail vtail gnd 5f
 cwcas vcas gnd 5f
 cwhl hl_n gnd 10f
-.ends wires_mixer_core
+.ends routes_mixer_core
 
 .subckt wires_lo_balun lo lop lon vbal gnd
 cwlo lo gnd 8f
