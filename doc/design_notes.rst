@@ -228,3 +228,79 @@ Low-power DC power
    The first circuit drew 68.0 mW in LP at tt with the old bias cell, which ran its outputs high
    and took 2.5 mA itself. The new cell takes 1.37 mA in LP, and conversion_lp gives 58.4 mW at
    tt with 1.31 mA in the RF branch.
+
+Layout
+------
+
+The core is drawn from the kit's PCells by its layout script (``make layout``). Every HBT is a
+single npn13G2 PCell at its schematic Nx, so its name survives extraction, and the PCell passed
+the kit's DRC deck at Nx 1, 2 and 4. The loads and the fixed collector resistors are parallel
+rppd stripes in the orders p n n p and 3 4 4 3, which LVS merges. The figures below come from
+the extracted core (Magic, capacitance only) in the core_match bench, run by
+``signoff run signoff/mixer_core.toml`` and ``signoff sim signoff/mixer_core.toml core_match
+--corner C``.
+
+HV PMOS without gate contacts or well tap
+   The kit's HV PMOS PCell at ng 10 leaves its ten gates apart and its NWell untapped, and the
+   kit deck reported LU.a (P+ Activ more than 20 um from an NWell tie) on the device alone
+   (DRC of the PCell by itself). The script joins the gates with a contacted poly bar below
+   the device and puts a 1 um ntap1 on the outer side, tied to the source bar.
+
+Resistor stripes too close
+   With 0.8 um between stripes the salicide blocks of neighbouring rppd stripes were 0.40 um
+   apart, under the 0.42 um of Sal.b (``signoff run signoff/mixer_core.toml --only drc,lvs``,
+   first layout). The stripes are now 1 um apart.
+
+Metal2 beside the emitter strips
+   Metal2 bars over the kit's base and collector strips sat 0.235 um from the emitter's Metal2,
+   and M2.e asks for 0.24 um beside lines wider than 0.195 um over runs longer than 1 um. The bars
+   are now 0.23 um wide. A quad collector jog that came 0.16 um from an emitter strip (M2.b) now
+   ends on its bar, and lone via-stack pads, under the 0.144 um² minimum area of Metal2 to
+   Metal4, are grown to 0.15 um².
+
+Input match of the extracted core
+   The first layout gave -7.63, -7.38 and -7.90 dB (LP, the worse mode) at tt, slow_cold and
+   fast_hot, against -10.62, -10.28 and -10.95 dB for the schematic core in the same bench. The
+   input node carried 30 fF of extracted capacitance, of which 21 fF went to ground, mostly
+   through the DC block's Metal5 bottom plate, and 3.6 and 2.1 fF went to e1 and e2 through
+   Metal2 bars beside the Q1 and Q2 emitter strips. The input now runs in Metal1, with the Q1
+   collector and base joined at their inner end and R3 beside it, so that the longer run is on
+   e3. That gave -7.55 dB at slow_cold. Moving Cpb 10 um away from the DC block removed 1.6 fF
+   of plate-edge coupling onto rf and gave the figures in the table below.
+
+   The DC block's own parasitics, 15.4 fF of bottom plate on in and 4.8 fF of top-plate fringe
+   on rf, take the schematic core from -10.28 to -8.19 dB at slow_cold with no other wiring
+   added. The layout alone therefore cannot meet core_s11 at slow_cold and tt, and the row is
+   listed as open. Turning the DC block over moves the same capacitance onto the pad and gains
+   0.04 dB. A 26 um DC block would gain about 0.3 dB.
+
+Two operating points in one deck
+   With an HL and an LP copy of core and bias in one deck, gmin stepping and source stepping
+   failed at fast_hot and ngspice fell back to a transient operating point. Each mode alone
+   converged, so the bench now runs the modes in turn with alterparam, each from its own DC
+   solution. No run of the last signoff has a transient operating point or a failed stepping,
+   and Q3 carries 2.23, 2.65 and 3.15 mA in HL and 1.11, 1.31 and 1.56 mA in LP at slow_cold,
+   tt and fast_hot.
+
+.. list-table:: Input match of the extracted core alone (core_match, ``signoff run signoff/mixer_core.toml``)
+   :header-rows: 1
+
+   * - Corner
+     - HL (dB)
+     - LP (dB)
+     - core_s11 (dB, limit -8)
+   * - tt
+     - -8.45
+     - -7.93
+     - -7.93
+   * - slow_cold
+     - -8.15
+     - -7.67
+     - -7.67
+   * - fast_hot
+     - -8.68
+     - -8.22
+     - -8.22
+
+The drawn core measures 15,639 um² (mixer_core.area_um2, bounding box), most of it in the eight
+MIM capacitors.
