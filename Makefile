@@ -24,8 +24,11 @@ lock:
 test: all
 	python3 -m pytest -q tests
 
-signoff: all
-	signoff run signoff/canalmixer.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# every configuration runs, and the target fails if any of them fails
+signoff: all layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 

@@ -414,3 +414,26 @@ Two operating points in one deck
 
 The drawn core measures 15,639 um² (mixer_core.area_um2, bounding box), most of it in the eight
 MIM capacitors.
+
+Extracted core in the whole circuit
+-----------------------------------
+
+With the layout key in signoff/canalmixer.toml every whole-circuit bench runs on the extracted
+core, and the routes between blocks stay as estimates. Against the schematic core the gains
+fall by 1.1 to 1.6 dB, most at 29.5 GHz, because the quad emitters carry about 20 fF of wiring
+each and c3 and c4 about 13 fF. The worst gain is 5.18 dB (LP, 29.5 GHz, slow_cold). The LO
+at the IF port rises from about -62 to -55 dBm and the second LO harmonic reaches -30.6 dBm
+(HL, fast_hot), so the drawn core is less balanced than the schematic (signoff run,
+extracted core).
+
+Input match on the extracted core
+   S11 misses -8 dB: -7.51 dB in HL and -7.07 dB in LP at slow_cold, and HL meets it only at
+   fast_hot (-8.03 dB). The input behind the pad measures 16.3 to 20.7 mS and 54 to 56 fF,
+   against 16.7 mS and 29 fF with the schematic core (LP, slow_cold), so the input match
+   budget's 30 fF beyond the pad is exceeded by about 25 fF. The 2 pF DC block's own plates
+   are 20 fF of it. At 16.3 mS, -8 dB at 29.5 GHz needs the total with the pad under about
+   80 fF, and at the present capacitance it needs about 20 mS. Neither the layout (three
+   attempts above) nor the 30 fF budget can reach that with a 2 pF block. Lower emitter
+   resistors would raise the conductance but move them away from the specification's 90 ohm
+   and cost linearity, and a smaller DC block goes below the plan's 2 pF, so both rows stay
+   open with their figures.

@@ -104,14 +104,20 @@ run that covers it.
      - blocks iip3_hl, iip3_lp, model_gain
      - Probes use names that survive extraction, block decks carry no wire loads, every
        multi-emitter HBT is drawn as one device.
-     - not built yet (every deck runs once on the extracted core before the layout key goes in),
-       listed in signoff/pending with the core layout
+     - Every deck ran once at tt on the extracted core before the layout key went in, with no
+       ngspice error, no transient operating point and no failed gmin step (signoff sim on a
+       copy of the configuration with the key). quad_switching and rf_share now take the
+       coupling-cap current from HBT currents at the quad emitter node, and the noise and
+       quad_switching decks carry no wire loads. Every HBT keeps its schematic name after
+       extraction
    * - 12
      - The core's wire-load estimate holds routes that lie outside the drawn core. Dropping all of
        it with the extracted core flatters S11 and the 29.5 GHz gain.
      - blocks s11_lp, gain_lp_29g5
      - The estimate is split, and the routes between blocks stay until the top level is drawn.
-     - not built yet, listed in signoff/pending with the core layout
+     - The estimate held only routes between blocks, so it stays whole as routes_mixer_core
+       in the top level, and the core's own wiring comes from its extraction. conversion and S11
+       run at every corner on the extracted core with the routes kept (signoff run)
    * - 13
      - A 60/40 PTAT to Vbe/R mix assumed a Vbe slope of -2 mV/K. At the measured slope the
        currents rise at about +1250 ppm/K and Q3 ends near 1.41 V at 3.6 V and -40 C with the LO

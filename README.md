@@ -37,7 +37,7 @@ The planted fault (a load resistor length slip) fails function_tt, so it is caug
 
 ## Tools
 
-`signoff` is a required tool: it runs the benches at every corner and judges each figure against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. ngspice and the IHP SG13G2 kit under $PDK_ROOT are also required.
+`signoff` is a required tool: it runs the benches at every corner, checks the drawn core (DRC, LVS, extraction) and judges each figure against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. ngspice, KLayout with its Python module (found through $PYTHON_EXE), Magic, netgen and the IHP SG13G2 kit under $PDK_ROOT are also required.
 
 ## Commands
 
@@ -46,7 +46,11 @@ From a fresh clone:
 | Command | What it runs |
 | --- | --- |
 | `make conversion` | the whole-circuit conversion bench in HL mode at the typical corner |
-| `make check` | the spectrum tests, then `signoff run signoff/canalmixer.toml` |
-| `make crossings` | each block's shortest bench once at each crossing of process, supply and temperature, then the Crossing runs document from their output |
+| `make check` | the spectrum and crossing-report tests, then the core layout, then `signoff run` on every configuration in signoff/ |
+| `make layout` | the drawn core, build/layout/mixer_core.gds, from layout/mixer_core.py |
+| `make layout-plot` | the core layout picture in doc/ |
+| `make crossings` | each block's shortest bench once at each crossing of process, supply and temperature, then the crossing runs document from their output |
 
 `.ci/run` installs the packages it needs and then runs `make check`.
+
+The IP has no clocked logic. The lp pin is static and is decoded by HV CMOS inverters in the bias cell, which every bench simulates as transistors, so no logic testbench, reset test or digital flow applies.
