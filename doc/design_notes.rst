@@ -422,8 +422,8 @@ With the layout key in signoff/canalmixer.toml every whole-circuit bench runs on
 core, and the routes between blocks stay as estimates. Against the schematic core the gains
 fall by 1.1 to 1.6 dB, most at 29.5 GHz, because the quad emitters carry about 20 fF of wiring
 each and c3 and c4 about 13 fF. The worst gain is 5.18 dB (LP, 29.5 GHz, slow_cold). The LO
-at the IF port rises from about -62 to -55 dBm and the second LO harmonic reaches -30.6 dBm
-(HL, fast_hot), so the drawn core is less balanced than the schematic (signoff run,
+at the IF port rises from -69.0 to -55.3 dBm (HL, tt) and the second LO harmonic reaches
+-30.6 dBm (HL, fast_hot), so the drawn core is less balanced than the schematic (signoff run,
 extracted core).
 
 Input match on the extracted core
