@@ -427,13 +427,15 @@ at the IF port rises from -69.0 to -55.3 dBm (HL, tt) and the second LO harmonic
 extracted core).
 
 Input match on the extracted core
-   S11 misses -8 dB: -7.51 dB in HL and -7.07 dB in LP at slow_cold, and HL meets it only at
-   fast_hot (-8.03 dB). The input behind the pad measures 16.3 to 20.7 mS and 54 to 56 fF,
-   against 16.7 mS and 29 fF with the schematic core (LP, slow_cold), so the input match
-   budget's 30 fF beyond the pad is exceeded by about 25 fF. The 2 pF DC block's own plates
-   are 20 fF of it. At 16.3 mS, -8 dB at 29.5 GHz needs the total with the pad under about
-   80 fF, and at the present capacitance it needs about 20 mS. Neither the layout (three
-   attempts above) nor the 30 fF budget can reach that with a 2 pF block. Lower emitter
-   resistors would raise the conductance but move them away from the specification's 90 ohm
-   and cost linearity, and a smaller DC block goes below the plan's 2 pF, so both rows stay
-   open with their figures.
+   With the first drawn core S11 missed -8 dB: -7.51 dB in HL and -7.07 dB in LP at
+   slow_cold. The input behind the pad measured 16.3 mS and 54 fF against 16.7 mS and 29 fF
+   with the schematic core (LP, slow_cold), so the input match budget's 30 fF beyond the pad
+   was exceeded by about 25 fF, 20 fF of it the 2 pF DC block's own plates. The layout could
+   not recover it (three attempts above). A deck that swapped single devices showed that Q1
+   and Q2 at Nx 4 put about 16 fF of junction and substrate capacitance on the input, half of
+   which goes with Nx 2. Q1 and Q2 are now Nx 2 with their internal re of 14 ohm, the three
+   emitter resistors 69 ohm instead of 82 ohm, so the branch resistance stays about 100 ohm,
+   and the replica resistors follow (1.26 and 1.17 kohm, which holds 2.64 and 1.31 mA at tt).
+   The fixed part of Rc went from 370 to 394 ohm to take back the 45 mV that Q3 and Q4 gain.
+   The input now measures 17.6 mS and 47 fF (LP, slow_cold), and S11 is -8.01 dB there, the
+   worst of both modes and three corners (signoff run, extracted core).

@@ -41,8 +41,10 @@ run that covers it.
      - S11 misses -8 dB in LP at slow_cold once the internal emitter resistance and the DC block's
        reactance are counted.
      - blocks s11_lp
-     - Nx 4 RF devices, about 82 ohm external emitter resistors, at least 2 pF DC block.
-     - s11_hl and s11_lp at every corner, with rin_ohm at 28 GHz
+     - Nx 4 RF devices, about 82 ohm external emitter resistors, at least 2 pF DC block. Once
+       the DC block's plates were extracted, Q1 and Q2 went to Nx 2 with 69 ohm emitter
+       resistors, which takes 8 fF off the input and keeps the branch near 100 ohm.
+     - s11_hl and s11_lp at every corner on the extracted core, with rin_ohm at 28 GHz
    * - 5
      - LP gain at 29.5 GHz on the slow corner closes at 3.2 to 3.8 dB by the plan's own terms.
      - blocks gain_lp_29g5

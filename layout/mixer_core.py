@@ -13,8 +13,8 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/mixer_core.gds"
 # device sizes of the core schematic (um)
 # a resistor with fingers is drawn as equal parallel stripes, which LVS merges
 SIZES = {
-    "q1": {"Nx": 4},
-    "q2": {"Nx": 4},
+    "q1": {"Nx": 2},
+    "q2": {"Nx": 2},
     "q3": {"Nx": 4},
     "q4": {"Nx": 4},
     "q5": {"Nx": 1},
@@ -26,11 +26,11 @@ SIZES = {
     "qta": {"Nx": 2},
     "qtb": {"Nx": 2},
     "qref": {"Nx": 1},
-    "r1": {"w": 4.0, "l": 1.0},
-    "r2": {"w": 4.0, "l": 1.0},
-    "r3": {"w": 4.0, "l": 1.0},
-    "rc3": {"w": 4.0, "l": 5.45, "fingers": 2},
-    "rc4": {"w": 4.0, "l": 5.45, "fingers": 2},
+    "r1": {"w": 4.0, "l": 0.8},
+    "r2": {"w": 4.0, "l": 0.8},
+    "r3": {"w": 4.0, "l": 0.8},
+    "rc3": {"w": 4.0, "l": 5.8, "fingers": 2},
+    "rc4": {"w": 4.0, "l": 5.8, "fingers": 2},
     "rs3": {"w": 2.0, "l": 4.85},
     "rs4": {"w": 2.0, "l": 4.85},
     "rbp": {"w": 1.0, "l": 7.4},
@@ -442,15 +442,16 @@ inner = q1.right + 0.05
 metal(1, inner - 0.2, IN_Y - 0.2, -inner + 0.2, IN_Y + 0.2)
 metal(1, q1.right - 0.1, q1.cy - 0.22, inner + 0.2, q1.cy + 0.22)
 metal(1, inner - 0.2, IN_Y, inner + 0.2, q1.cy)
-stack(12.0, q4.ey, 2, 3)
-vwire(3, 12.0, q4.ey, q2.cy)
-stack(12.0, q2.cy, 2, 3)
+link = RF_X + min(q4.half, q2.half) - 0.4
+stack(link, q4.ey, 2, 3)
+vwire(3, link, q4.ey, q2.cy)
+stack(link, q2.cy, 2, 3)
 
 # emitter resistors
 for side, device, name in ((-1, q1, "r1"), (1, q2, "r2")):
     upper = device.ey - 4.6
     resistor = stripe(name, side * RF_X - SIZES[name]["w"] / 2, upper - 0.28 - SIZES[name]["l"])
-    x = side * 12.4
+    x = side * (RF_X + device.half - 0.4)
     stack(x, device.ey, 2, 3)
     vwire(3, x, device.ey, upper)
     hwire(3, upper, x, side * RF_X)
