@@ -146,7 +146,7 @@ and back at 2.5 us) and one with lp tied to VCC, with a 2 ns step, then takes bo
 a DC operating point through a 6 ns record with the LO at 0 dBm and a -10 dBm tone at 28 GHz,
 with a 0.5 ps step.
 
-.. list-table:: Worst collector-emitter voltage by class (stress, schematic, 3.6 V, signoff run of the second attempt)
+.. list-table:: Worst collector-emitter voltage by class (stress, extracted core, 3.6 V, last signoff run)
    :header-rows: 1
 
    * - Class
@@ -157,19 +157,19 @@ with a 0.5 ps step.
      - fast_hot ramp
      - fast_hot record
    * - RF stage
-     - 1.20
-     - 1.31
-     - 1.26
-     - 1.36
-     - 1.13
-     - 1.24
-   * - quad
-     - 1.09
-     - 1.30
      - 1.18
-     - 1.36
+     - 1.26
+     - 1.23
+     - 1.31
+     - 1.12
+     - 1.19
+   * - quad
+     - 1.10
+     - 1.27
+     - 1.19
+     - 1.34
      - 1.04
-     - 1.22
+     - 1.21
    * - tail
      - 1.11
      - 1.00
@@ -178,17 +178,17 @@ with a 0.5 ps step.
      - 1.10
      - 0.99
    * - tail cascode
+     - 0.93
      - 0.94
+     - 1.04
+     - 0.90
+     - 0.81
      - 0.97
-     - 1.05
-     - 0.94
-     - 0.82
-     - 1.00
    * - LO balun
      - 1.11
-     - 1.27
+     - 1.25
      - 1.21
-     - 1.37
+     - 1.35
      - 1.05
      - 1.23
    * - IF buffer
@@ -197,7 +197,7 @@ with a 0.5 ps step.
      - 1.36
      - 1.38
      - 1.30
-     - 1.30
+     - 1.31
    * - bias
      - 0.94
      - 0.81
@@ -216,9 +216,10 @@ RF stage and buffer in the records (second attempt)
    above HL because its Rc drop was smaller. The records add 0.11 to 0.12 V to the mean of Q3
    and Q4, and 0.26 V to the follower, whose emitter follows the IF swing. The LP part of Rc
    went from 580 to 655 ohm, which puts LP at the HL collector-emitter voltage, the fixed part
-   from 355 to 370 ohm, and the follower collector resistor from 30 to 40 ohm. The worst is now
-   1.380 V on the IF follower at slow_cold (LP), with the RF stage at 1.359 V and the balun at
-   1.371 V (stress, signoff run, schematic). At 3.0 V and slow_cold, Q3 sits at 0.66 V in HL
+   from 355 to 370 ohm, and the follower collector resistor from 30 to 40 ohm. The worst was
+   then 1.380 V on the IF follower at slow_cold (LP), with the RF stage at 1.359 V and the
+   balun at 1.371 V (stress, signoff run, schematic). On the extracted core, with the input
+   change below, the worst is 1.375 V on the IF follower and 1.31 V on the RF stage (table). At 3.0 V and slow_cold, Q3 sits at 0.66 V in HL
    and 0.67 V in LP, and the worst gains are 7.83 dB (HL) and 6.74 dB (LP) at 29.5 GHz.
 
 Q3 stack drop at 3.6 V and -40 C
@@ -380,9 +381,10 @@ Input match of the extracted core
 
    The DC block's own parasitics, 15.4 fF of bottom plate on in and 4.8 fF of top-plate fringe
    on rf, take the schematic core from -10.28 to -8.19 dB at slow_cold with no other wiring
-   added. The layout alone therefore cannot meet core_s11 at slow_cold and tt, and the row is
-   listed as open. Turning the DC block over moves the same capacitance onto the pad and gains
+   added. The layout alone therefore could not meet core_s11 at slow_cold and tt. Turning the DC block over moves the same capacitance onto the pad and gains
    0.04 dB. A 26 um DC block would gain about 0.3 dB.
+   With Q1 and Q2 at Nx 2 and 69 ohm emitter resistors (see the extracted core below) the
+   core alone gives the figures in the table.
 
 Two operating points in one deck
    With an HL and an LP copy of core and bias in one deck, gmin stepping and source stepping
@@ -392,7 +394,7 @@ Two operating points in one deck
    and Q3 carries 2.23, 2.65 and 3.15 mA in HL and 1.11, 1.31 and 1.56 mA in LP at slow_cold,
    tt and fast_hot.
 
-.. list-table:: Input match of the extracted core alone (core_match, ``signoff run signoff/mixer_core.toml``)
+.. list-table:: Input match of the extracted core alone, Q1 and Q2 at Nx 2 (core_match, ``signoff run signoff/mixer_core.toml``)
    :header-rows: 1
 
    * - Corner
@@ -400,17 +402,17 @@ Two operating points in one deck
      - LP (dB)
      - core_s11 (dB, limit -8)
    * - tt
-     - -8.45
-     - -7.93
-     - -7.93
+     - -9.36
+     - -8.93
+     - -8.93
    * - slow_cold
-     - -8.15
-     - -7.67
-     - -7.67
+     - -9.17
+     - -8.72
+     - -8.72
    * - fast_hot
-     - -8.68
-     - -8.22
-     - -8.22
+     - -9.40
+     - -9.11
+     - -9.11
 
 The drawn core measures 15,639 um² (mixer_core.area_um2, bounding box), most of it in the eight
 MIM capacitors.
@@ -421,10 +423,10 @@ Extracted core in the whole circuit
 With the layout key in signoff/canalmixer.toml every whole-circuit bench runs on the extracted
 core, and the routes between blocks stay as estimates. Against the schematic core the gains
 fall by 1.1 to 1.6 dB, most at 29.5 GHz, because the quad emitters carry about 20 fF of wiring
-each and c3 and c4 about 13 fF. The worst gain is 5.18 dB (LP, 29.5 GHz, slow_cold). The LO
-at the IF port rises from -69.0 to -55.3 dBm (HL, tt) and the second LO harmonic reaches
--30.6 dBm (HL, fast_hot), so the drawn core is less balanced than the schematic (signoff run,
-extracted core).
+each and c3 and c4 about 13 fF. With the input change below the worst gain is 5.77 dB (LP,
+29.5 GHz, slow_cold). The LO at the IF port rises from -69.0 to -55.4 dBm (HL, tt) and the
+second LO harmonic reaches -30.6 dBm (HL, fast_hot), so the drawn core is less balanced than
+the schematic (signoff run, extracted core).
 
 Input match on the extracted core
    With the first drawn core S11 missed -8 dB: -7.51 dB in HL and -7.07 dB in LP at
