@@ -23,7 +23,7 @@ run that covers it.
      - Bias currents at about +900 ppm/K referenced to rppd, so every stack voltage is VCC less
        a temperature-flat sum. NPN cascode on each tail, base 0.58 V below vlo.
      - stress bench at every corner at 3.6 V, worst Vce printed per device class: RF stage
-       1.36 V, quad 1.36 V, tail 1.02 V at slow_cold (signoff run, schematic)
+       1.31 V, quad 1.34 V, tail 1.02 V at slow_cold (signoff run, extracted core)
    * - 2
      - An NPN follower cannot hold vb_cb (2.27 V) at 3.0 V and -40 C, so the RF current, Rin
        and IIP3 collapse.
@@ -35,8 +35,8 @@ run that covers it.
      - The IF follower sees the RL drop plus its Vbe (about 1.25 V) plus 0.2 V of IF swing.
      - blocks vce_max
      - About 40 ohm of rppd in the follower collector, bypassed below the IF band.
-     - stress bench, buffer class: 1.38 V at slow_cold and 3.6 V in the LP record, the worst of
-       the circuit (signoff run, schematic)
+     - stress bench, buffer class: 1.375 V at slow_cold and 3.6 V in the LP record, the worst of
+       the circuit (signoff run, extracted core)
    * - 4
      - S11 misses -8 dB in LP at slow_cold once the internal emitter resistance and the DC block's
        reactance are counted.
@@ -135,5 +135,5 @@ run that covers it.
      - serious for the datasheet (the LO-to-IF row is the fundamental)
      - A 0.4 pF shunt capacitor at the buffer output places a pole near 18 GHz. The design aims
        the harmonic under -30 dBm.
-     - lo2_ifout_dbm from conversion_hl and conversion_lp: -34.3 to -38.4 dBm over the three
-       corners
+     - lo2_ifout_dbm from conversion_hl and conversion_lp: -30.6 to -36.5 dBm over the three
+       corners on the extracted core (-34.3 to -38.4 dBm on the schematic core)
