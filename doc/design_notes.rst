@@ -237,6 +237,8 @@ Second LO harmonic at the IF port
    output forms a pole near 18 GHz with the output resistance and the load, which gave -37.2 dBm
    (LP) and -36.0 dBm (HL) at tt and -34.3 dBm (HL) at fast_hot (conversion benches,
    schematic). It cost 0.26 dB at 29.5 GHz (LP, tt, with the previous bias cell).
+   On the extracted core the harmonic rises to -30.6 dBm (HL, fast_hot), 0.6 dB inside the
+   -30 dBm aim, because the drawn quad is less balanced (signoff run, extracted core).
 
 Low-power DC power
    The first circuit drew 68.0 mW in LP at tt with the old bias cell, which ran its outputs high
