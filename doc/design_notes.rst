@@ -371,6 +371,11 @@ Metal2 beside the emitter strips
    ends on its bar, and lone via-stack pads, under the 0.144 um² minimum area of Metal2 to
    Metal4, are grown to 0.15 um².
 
+Links placed for Nx 4
+   When Q1 and Q2 went to Nx 2, LVS found the Q2 collector and both emitter resistor links
+   open, because the script placed their via stacks at fixed x positions on the Nx 4 devices.
+   The stacks now sit a fixed distance inside each device's own end.
+
 Input match of the extracted core
    The first layout gave -7.63, -7.38 and -7.90 dB (LP, the worse mode) at tt, slow_cold and
    fast_hot, against -10.62, -10.28 and -10.95 dB for the schematic core in the same bench. The
