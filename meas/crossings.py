@@ -73,6 +73,7 @@ class Run:
     transient_op: bool = False
     gmin_failed: bool = False
     source_stepped: bool = False
+    schematic: list = None
 
     @property
     def name(self):
@@ -180,6 +181,17 @@ def judge(run, limits):
             (run.misses if limit.binding else run.notes).append(name)
 
 
+def read_schematic_cells(path):
+    """The blocks that signoff sim simulated from their schematics, or None if it did not say."""
+    if not path.exists():
+        return None
+    for line in path.read_text(errors="replace").splitlines():
+        found = re.match(r"Not a sign-off\. Schematic of (.*?); runs in ", line)
+        if found:
+            return [cell.strip() for cell in found.group(1).split(",")]
+    return None
+
+
 def collect(folder, limits):
     """Every expected run of every crossing, with a failed entry for each that is missing."""
     runs = []
@@ -187,10 +199,11 @@ def collect(folder, limits):
         for bench in FIGURES:
             base = folder / crossing
             command, printed, problems = read_console(base / f"{bench}.log", bench)
+            schematic = read_schematic_cells(base / f"{bench}.log")
             status = base / f"{bench}.status"
             exit_code = status.read_text().strip() if status.exists() else None
             for point in POINTS.get(bench, [""]):
-                run = Run(crossing, bench, point, command=command)
+                run = Run(crossing, bench, point, command=command, schematic=schematic)
                 runs.append(run)
                 run.problems.extend(problems)
                 matches = [label for label in printed if not point or point in label.split()]
@@ -259,6 +272,27 @@ def conditions_text(run):
             f"{float(found['vdd']):.1f} V" if "vdd" in found else "?", f"{float(found['temp']):g} C" if "temp" in found else "?"]
 
 
+def netlist_text(runs):
+    """What was simulated, as signoff sim reported it for each run."""
+    known = [run for run in runs if run.schematic is not None]
+    drawn = sorted({run.crossing for run in known if "mixer_core" not in run.schematic})
+    schematic = sorted({run.crossing for run in known if "mixer_core" in run.schematic})
+    unknown = len(known) < len(runs)
+    if drawn and not schematic and not unknown:
+        return ("on the extracted mixer core with the other blocks as schematics and estimated wire loads between "
+                "the blocks")
+    if schematic and not drawn and not unknown:
+        return "on the schematics with estimated wire loads"
+    parts = []
+    if drawn:
+        parts.append("on the extracted mixer core at " + ", ".join(drawn))
+    if schematic:
+        parts.append("on the schematic core at " + ", ".join(schematic))
+    if unknown:
+        parts.append("with no netlist reported for some runs")
+    return "; ".join(parts)
+
+
 def write(runs, limits, units, path):
     by_key = {(run.crossing, run.bench, run.point): run for run in runs}
 
@@ -277,7 +311,7 @@ def write(runs, limits, units, path):
         "",
         "The signoff corners pair slow devices with cold and the lowest supply, and fast devices with hot and the highest supply.",
         "The crossing runs take the other pairings that the specification's ranges of 3.0 to 3.6 V and -40 to 85 C allow.",
-        "Each block's shortest bench runs once at each crossing, on the schematics with estimated wire loads, and its figures",
+        f"Each block's shortest bench runs once at each crossing, {netlist_text(runs)}, and its figures",
         "are held to the rows of the locked limits file. This document is generated from the runs' own output by",
         f"``{COMMAND}``, failures and misses included.",
         "",

@@ -106,3 +106,16 @@ def test_stress_ranking_in_either_order():
 def test_stress_device_is_not_guessed_from_a_short_list():
     run = crossings.Run("slow_cold", "stress", figures={"vce_rf_record_v": 1.41}, devices={"rf": ["xq3"]})
     assert crossings.stress_ranking(run) == [(1.41, "rf", "record", "not read")]
+
+
+def test_netlist_is_read_from_what_signoff_reported(tmp_path):
+    place(tmp_path, FIGURES)
+    log = tmp_path / "slow_cold" / "conversion_hl.log"
+    log.write_text(log.read_text() + "Not a sign-off. Schematic of lo_balun, if_buffer, bias; runs in x/spec\n")
+    run = run_of(tmp_path)
+    assert run.schematic == ["lo_balun", "if_buffer", "bias"]
+    assert crossings.netlist_text([run]).startswith("on the extracted mixer core")
+    run.schematic = ["mixer_core", "lo_balun", "if_buffer", "bias"]
+    assert crossings.netlist_text([run]) == "on the schematics with estimated wire loads"
+    run.schematic = None
+    assert "no netlist reported" in crossings.netlist_text([run])
