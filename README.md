@@ -11,29 +11,37 @@ Canalmixer is a 28 GHz active downconversion mixer on IHP SG13G2 npn13G2 HBTs fo
 
 ## Results
 
-The table comes from `signoff run signoff/canalmixer.toml` (through `.ci/run`) on a clean clone of commit 258d2e9 on 2026-12-23. Every figure is from the schematic with estimated wire loads. The margin is taken from the worst corner. Rows that are not met stand in signoff/pending with their best figures, and the design notes give the causes.
+The tables come from `.ci/run` on a clean clone of commit 0ed8f57 on 2026-12-23, which runs `signoff run` on signoff/canalmixer.toml and signoff/mixer_core.toml. The mixer core is the extracted layout (Magic, capacitance only). The LO balun, IF buffer and bias cell are schematics, and the routes between the blocks are estimated wire loads. The margin is taken from the worst corner. Rows that are not met stand in signoff/pending with their best figures, and the design notes give the causes.
 
 | Row | Limit | Worst | Corner | Margin | Status |
 | --- | --- | --- | --- | --- | --- |
-| function_tt, gain at 28.0 GHz, HL | at least 4 dB | 9.02 dB | tt | 5.02 dB | met |
-| function, gain at 28.0 GHz, HL | at least 4 dB | 8.71 dB | slow_cold | 4.71 dB | met |
-| gain_hl_26g5 | at least 4 dB | 9.27 dB | slow_cold | 5.27 dB | met |
-| gain_hl_28g0 | at least 4 dB | 8.71 dB | slow_cold | 4.71 dB | met |
-| gain_hl_29g5 | at least 4 dB | 7.83 dB | slow_cold | 3.83 dB | met |
-| gain_lp_26g5 | at least 4 dB | 8.15 dB | slow_cold | 4.15 dB | met |
-| gain_lp_28g0 | at least 4 dB | 7.62 dB | slow_cold | 3.62 dB | met |
-| gain_lp_29g5 | at least 4 dB | 6.74 dB | slow_cold | 2.74 dB | met |
-| s11_hl | at most -8 dB | -9.97 dB | slow_cold | 1.97 dB | met |
-| s11_lp | at most -8 dB | -9.39 dB | slow_cold | 1.39 dB | met |
-| power_hl | at most 110 mW | 86.5 mW | tt | 23.5 mW | met |
-| power_lp | at most 65 mW | 58.3 mW | tt | 6.7 mW | met |
-| vce_max | at most 1.4 V | 1.380 V | slow_cold, 3.6 V | 0.020 V | met |
-| bias_startup | at most 10 us | 0.50 us | slow_cold, 1 us ramp | 9.50 us | met |
+| function_tt, gain at 28.0 GHz, HL | at least 4 dB | 8.47 dB | tt | 4.47 dB | met |
+| function, gain at 28.0 GHz, HL | at least 4 dB | 8.03 dB | slow_cold | 4.03 dB | met |
+| gain_hl_26g5 | at least 4 dB | 8.72 dB | slow_cold | 4.72 dB | met |
+| gain_hl_28g0 | at least 4 dB | 8.03 dB | slow_cold | 4.03 dB | met |
+| gain_hl_29g5 | at least 4 dB | 6.90 dB | slow_cold | 2.90 dB | met |
+| gain_lp_26g5 | at least 4 dB | 7.60 dB | slow_cold | 3.60 dB | met |
+| gain_lp_28g0 | at least 4 dB | 6.90 dB | slow_cold | 2.90 dB | met |
+| gain_lp_29g5 | at least 4 dB | 5.77 dB | slow_cold | 1.77 dB | met |
+| s11_hl | at most -8 dB | -8.44 dB | slow_cold | 0.44 dB | met |
+| s11_lp | at most -8 dB | -8.01 dB | slow_cold | 0.01 dB | met |
+| power_hl | at most 110 mW | 86.3 mW | tt | 23.7 mW | met |
+| power_lp | at most 65 mW | 58.2 mW | tt | 6.8 mW | met |
+| vce_max | at most 1.4 V | 1.375 V | slow_cold, 3.6 V | 0.025 V | met |
+| bias_startup | at most 10 us | 0.50 us | tt, 1 us ramp | 9.50 us | met |
 | bias_stability | at least 45 deg | 68.7 deg | fast_hot | 23.7 deg | met |
-| nf_ssb (stretch, estimate) | at most 15 dB | 17.1 dB | fast_hot | -2.1 dB | missed |
+| nf_ssb (stretch, estimate) | at most 15 dB | 17.6 dB | fast_hot | -2.6 dB | missed |
 | iip3_hl, iip3_lp, model_gain, lo_leakage, p1db_hl | | model not built | | | open |
 
-The planted fault (a load resistor length slip) fails function_tt, so it is caught. `make check` took 176 s on 8 cores in that run. No bench of that run fell back to a transient operating point or failed a gmin step, and every bench now ends its run if the DC solution fails.
+| Drawn core (signoff/mixer_core.toml) | Limit | Worst | Corner | Margin | Status |
+| --- | --- | --- | --- | --- | --- |
+| drc (kit KLayout deck), lvs | zero errors, match | passed | | | met |
+| core_s11, extracted core alone | at most -8 dB | -8.72 dB | slow_cold | 0.72 dB | met |
+| core_area (stretch) | | 15,639 um² | | | reported |
+
+Two planted faults are caught: a load resistor length slip in the core's schematic and layout fails function_tt, and a tail emitter via drawn on the collector fails lvs. `.ci/run` took 3 min 27 s on 8 cores, of which `make check` took 206 s. No bench of that run fell back to a transient operating point or failed a gmin step, and every bench ends its run if the DC solution fails. The runs at the crossings of process, supply and temperature are in the Crossing runs document, and the drawn core is pictured below.
+
+![mixer core layout](doc/mixer_core_layout.png)
 
 ## Tools
 
