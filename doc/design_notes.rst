@@ -112,8 +112,9 @@ Switched nodes floating while the reference was off
    NMOS, so rf_up already means "HL and current up" and hl_n needs a single series switch,
    whose source sits on an always-on 0.5/50 um NMOS (about 3 uA) instead of the sink_gate
    mirror. The sense node has an always-on 0.5/200 um NMOS under 1 uA beside its 8 uA
-   threshold. conversion_hl, conversion_lp, startup and stability at tt give the same figures
-   as before to within 0.01 dB and 0.01 mW.
+   threshold. conversion_hl, conversion_lp, startup and stability at tt then gave 8.98 dB,
+   86.5 mW, 58.4 mW, 0.51 us and 70.9 deg, the figures of the signoff run before the change
+   (signoff sim, schematic).
 
 Mirror gates lagged a fast ramp
    With 4 um mirror lengths vtail was still 0.86 V at VCC = 2.0 V on a 1 us ramp, and vb_cb
