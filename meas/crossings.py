@@ -320,7 +320,7 @@ def write(runs, limits, units, path):
         "",
         "The conditions below are read back from the models and parameters of each simulated deck. The crossings that mix",
         "the MOS corner against the passive and HBT corners use a configuration of their own with two extra corners, ss_bcs",
-        "and ff_wcs, which has the same cells, benches and simulator options as the signoff configuration and no rows.",
+        "and ff_wcs, which includes the signoff configuration and adds only those two corners.",
         "",
     ]
     rows = []
