@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all check test signoff conversion crossings crossing-runs probes cases lock clean layout layout-plot core
+.PHONY: all check test signoff conversion crossings crossing-runs probes cases lock clean layout layout-plot
 
 all: $(VENV)/ready probes
 
@@ -39,9 +39,6 @@ build/layout/mixer_core.gds: layout/mixer_core.py
 
 layout-plot: build/layout/mixer_core.gds
 	$(KLAYOUT_PYTHON) layout/plot_core.py $< doc/mixer_core_layout.png
-
-core: all layout
-	signoff run signoff/mixer_core.toml
 
 conversion: all
 	signoff sim signoff/canalmixer.toml conversion_hl --corner tt
