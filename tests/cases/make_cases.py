@@ -14,7 +14,7 @@ LO_DBM = -45.0
 LO2_DBM = -35.0
 
 # two-tone sweeps through y = a1 x - a3 x^3, with x and y in volts at 50 ohm
-TWO_TONE_STEP = 0.5e-12
+TWO_TONE_STEP = 4e-12
 TWO_TONE_START = 4e-9
 TWO_TONE_PERIOD = 4e-9
 IF_TONES = (2.0e9, 2.5e9)

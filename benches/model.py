@@ -1,0 +1,276 @@
+"""Model bench: fits the real-number model to block runs at this corner, then judges it.
+
+Runs as a signoff command bench from the project root. Each block deck in benches/model/ and the
+whole-circuit conversion run through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in their own folders
+under $SIGNOFF_DIR. Any failed simulation or fit ends the bench with a non-zero exit."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from meas import ip3, model_fit, spectrum  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "build" / "model" / "Vtestbench"
+LO_HZ = 26e9
+LO_EMF = 2 * math.sqrt(2 * 50 * 1e-3)
+TONES_HZ = (26.5e9, 28.0e9, 29.5e9)
+TWO_TONES_HZ = (28.0e9, 28.5e9)
+MODES = {"hl": 0, "lp": 1}
+# two-tone level of the block fits, well inside the weakly nonlinear range of each mode
+FIT_PIN_DBM = {"hl": -20.0, "lp": -25.0}
+MODEL_STEP_S = 0.5e-12
+WORKERS = 2
+BOLTZMANN_OVER_Q = 8.617333e-5
+
+
+class BenchError(Exception):
+    pass
+
+
+def emf(pin_dbm):
+    return 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
+
+
+def dbm(amplitude, load=50.0):
+    return 10 * math.log10(max(abs(amplitude), 1e-30) ** 2 / (2 * load) / 1e-3)
+
+
+class Corner:
+    def __init__(self):
+        try:
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set; run this through signoff") from None
+        top = [line for line in (ROOT / "cells" / "canalmixer.sp").read_text().splitlines()
+               if not line.lower().startswith(".include")]
+        self.top = self.folder / "canalmixer_top.sp"
+        self.top.write_text("\n".join(top) + "\n")
+
+    def simulate(self, name, deck_text, params, csparams=None):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = [f".include {self.header}", f".include {self.netlist}", f".include {self.top}"]
+        lines += [f".param {key}={value:.9g}" for key, value in params.items()]
+        lines += [f".csparam {key}={value:.9g}" for key, value in (csparams or {}).items()]
+        (folder / "circuit.inc").write_text("\n".join(lines) + "\n")
+        (folder / "deck.sp").write_text(deck_text)
+        with open(folder / "run.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+        text = (folder / "run.log").read_text(errors="replace")
+        for pattern in ("Transient op started", "gmin stepping failed", "Error", "error:", "doAnalyses", "Timestep too small"):
+            if pattern.lower() in text.lower() and not (pattern == "Error" and "Errors" not in text and "Error" not in text):
+                raise BenchError(f"{name}: the simulation log says '{pattern}' (see {folder / 'run.log'})")
+        if status != 0:
+            raise BenchError(f"{name}: ngspice exited {status} (see {folder / 'run.log'})")
+        return folder, text
+
+
+def block_deck(name):
+    return (ROOT / "benches" / "model" / f"{name}.sp").read_text()
+
+
+def conversion_deck(mode):
+    body = [line for line in (ROOT / "benches" / "conversion.inc").read_text().splitlines()
+            if not line.lower().startswith(".include")]
+    return "\n".join([f"Canalmixer conversion gain, {mode} mode", ".include circuit.inc", *body, ".end", ""])
+
+
+def read(folder, columns, name="record.dat"):
+    return spectrum.load_record(folder / name, columns)
+
+
+def printed(text, name):
+    match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+    if not match:
+        raise BenchError(f"the log does not print {name}")
+    return float(match.group(1))
+
+
+def fit_mode(corner, mode, pool):
+    level = MODES[mode]
+    pin = FIT_PIN_DBM[mode]
+    jobs = {
+        "rf_small": pool.submit(corner.simulate, f"{mode}_rf_small", block_deck("rf_stage"),
+                                {"lp_level": level, "amplitude": emf(-30), "tone1": TONES_HZ[0], "tone2": TONES_HZ[1], "tone3": TONES_HZ[2]},
+                                {"settle": 4e-9, "stop_time": 6e-9}),
+        "rf_two": pool.submit(corner.simulate, f"{mode}_rf_two", block_deck("rf_stage"),
+                              {"lp_level": level, "amplitude": emf(pin), "tone1": TWO_TONES_HZ[0], "tone2": TWO_TONES_HZ[1], "tone3": 0},
+                              {"settle": 4e-9, "stop_time": 8e-9}),
+        "quad": pool.submit(corner.simulate, f"{mode}_quad", block_deck("quad"),
+                            {"lp_level": level, "amplitude": emf(pin), "lo_amplitude": LO_EMF, "tone1": TWO_TONES_HZ[0], "tone2": TWO_TONES_HZ[1]},
+                            {"settle": 4e-9, "stop_time": 8e-9}),
+        "load": pool.submit(corner.simulate, f"{mode}_load", block_deck("load"), {"lp_level": level}),
+        "conversion": pool.submit(corner.simulate, f"{mode}_conversion", conversion_deck(mode), {"lp_level": level}),
+    }
+    runs = {name: job.result() for name, job in jobs.items()}
+    parameters = {}
+
+    # rf stage: one pole and gm from the small-signal tones, share at 28 GHz, cubic from two tones
+    folder, text = runs["rf_small"]
+    time, values = read(folder, ["i_rf", "i_quad", "v_source"])
+    small = model_fit.phasors(time, values, 2e-9, TONES_HZ, coherent=("i_rf", "v_source"))
+    gains = [small["i_rf"][f] / small["v_source"][f] for f in TONES_HZ]
+    parameters["rf_gm"], parameters["rf_pole_hz"] = model_fit.one_pole(TONES_HZ, gains)
+    parameters["share"] = abs(small["i_quad"][28.0e9] / small["i_rf"][28.0e9])
+    branch = printed(text, "branch_a")
+    parameters["rf_limit"] = 2 * branch
+
+    folder, _ = runs["rf_two"]
+    time, values = read(folder, ["i_rf", "i_quad", "v_source"])
+    low, high = TWO_TONES_HZ
+    product = 2 * low - high
+    two = model_fit.phasors(time, values, 4e-9, (low, high, product), coherent=("i_rf", "v_source"))
+    gm_here = abs(two["i_rf"][low] / two["v_source"][low])
+    observed = model_fit.cubic(gm_here, two["i_rf"][low], two["i_rf"][high], two["i_rf"][product])
+    # the soft limit adds gm^3 / (3 limit^2) of its own
+    parameters["rf_g3"] = observed - gm_here ** 3 / (3 * parameters["rf_limit"] ** 2)
+
+    # quad: conversion over that of an ideal tanh pair at the measured lo swing, then its own cubic
+    folder, _ = runs["quad"]
+    time, values = read(folder, ["i_quad", "i_out", "v_lo_differential", "v_lo_common", "v_load", "v_if"])
+    intermediate = [abs(f - LO_HZ) for f in (low, high, product)]
+    quad = model_fit.phasors(time, values, 4e-9, (low, high, product, LO_HZ, *intermediate), coherent=("i_quad", "v_lo_differential"))
+    swing = abs(quad["v_lo_differential"][LO_HZ])
+    parameters["balun_gain"] = swing / LO_EMF
+    parameters["quad_vt2"] = 2 * BOLTZMANN_OVER_Q * (corner.temp + 273.15)
+    conversion = abs(quad["i_out"][intermediate[0]] / quad["i_quad"][low])
+    parameters["quad_efficiency"] = conversion / (model_fit.switching_fundamental(swing, parameters["quad_vt2"]) / 2)
+    own = model_fit.cubic(conversion, quad["i_out"][intermediate[0]], quad["i_out"][intermediate[1]], quad["i_out"][intermediate[2]],
+                          quad["i_quad"][low], quad["i_quad"][product])
+    # the model's pair cubic acts on half the differential current
+    parameters["quad_b3"] = 4 * own / conversion
+
+    # load and buffer: one pole each over the if band and 26 GHz
+    folder, _ = runs["load"]
+    band = numpy.loadtxt(folder / "if_band.dat", ndmin=2)
+    lo_band = numpy.loadtxt(folder / "lo_band.dat", ndmin=2)
+    rows = numpy.vstack([band, lo_band])
+    frequencies = rows[:, 0]
+    impedance = rows[:, 1] + 1j * rows[:, 3]
+    transfer = rows[:, 5] + 1j * rows[:, 7]
+    parameters["load_r"], parameters["load_pole_hz"] = model_fit.one_pole(frequencies, impedance)
+    parameters["buffer_gain"], parameters["buffer_pole_hz"] = model_fit.one_pole(frequencies, transfer)
+    impedance_if = abs(numpy.interp(2e9, band[:, 0], band[:, 1] + 1j * band[:, 3]))
+    transfer_if = abs(numpy.interp(2e9, band[:, 0], band[:, 5] + 1j * band[:, 7]))
+
+    # buffer: two if tones sized for -5 dBm each at the if port
+    drive = math.sqrt(2 * 50 * 1e-3 * 10 ** (-5 / 10)) / transfer_if / (2 * impedance_if)
+    folder, _ = corner.simulate(f"{mode}_buffer", block_deck("buffer"), {"lp_level": level, "amplitude": drive},
+                                {"settle": 8e-9, "stop_time": 12e-9})
+    time, values = read(folder, ["v_load", "v_if"])
+    buffer = model_fit.phasors(time, values, 4e-9, (2.0e9, 2.5e9, 1.5e9), coherent=("v_if",))
+    buffer_gain_here = abs(buffer["v_if"][2.0e9] / buffer["v_load"][2.0e9])
+    parameters["buffer_g3"] = model_fit.cubic(buffer_gain_here, buffer["v_if"][2.0e9], buffer["v_if"][2.5e9], buffer["v_if"][1.5e9],
+                                              buffer["v_load"][2.0e9], buffer["v_load"][1.5e9])
+    fundamental = dbm(buffer["v_if"][2.0e9])
+    own_product = buffer["v_if"][1.5e9] - buffer["v_if"][2.0e9] / buffer["v_load"][2.0e9] * buffer["v_load"][1.5e9]
+    report = {"buffer_out_dbm": fundamental, "buffer_im3_dbc": dbm(own_product) - fundamental}
+    report["buffer_oip3_dbm"] = fundamental - report["buffer_im3_dbc"] / 2
+
+    # the whole circuit on transistors, three -30 dBm tones
+    folder, _ = runs["conversion"]
+    time, values = read(folder, ["ifout", "vsupply", "isupply"])
+    values["isupply"] = -values["isupply"]
+    transistors = spectrum.conversion(time, values, TONES_HZ, LO_HZ, -30.0, 2e-9)
+    return parameters, report, transistors
+
+
+def run_model(corner, parameters, name, tones, pin_dbm, period):
+    folder = corner.folder / "model_runs"
+    folder.mkdir(exist_ok=True)
+    path = folder / f"{name}.dat"
+    arguments = [str(MODEL), f"+out={path}", f"+step_s={MODEL_STEP_S}", f"+stop_s={2 * period + 2e-9}", f"+record_s={period}",
+                 f"+pin_dbm={pin_dbm}", "+lo_dbm=0", f"+lo_hz={LO_HZ}"]
+    arguments += [f"+tone{index + 1}_hz={tone}" for index, tone in enumerate(tones)]
+    # a matched quad in a balanced drive: the lo leakage terms belong to the leakage bench
+    fixed = {"balun_cm_re": 0, "balun_cm_im": 0, "feed_cm_re": 0, "feed_cm_im": 0, "tail_a": 0, "tail_b": 0, "offset_a": 0, "offset_b": 0}
+    arguments += [f"+{key}={value:.9g}" for key, value in {**parameters, **fixed, "lo_hz": LO_HZ}.items() if key != "lo_hz"]
+    result = subprocess.run(arguments, capture_output=True, text=True)
+    if result.returncode != 0 or not path.exists():
+        raise BenchError(f"model run {name} failed: {result.stdout[-400:]} {result.stderr[-400:]}")
+    time, values = spectrum.load_record(path, ["ifout"])
+    return time, values
+
+
+def model_ip3(corner, parameters, mode):
+    pins = [float(p) for p in numpy.arange(-40.0, 4.01, 2.0)]
+    sides = {"low": ([], [], []), "high": ([], [], [])}
+    rows = []
+    for pin in pins:
+        time, values = run_model(corner, parameters, f"{mode}_two_tone_{pin:+.0f}", TWO_TONES_HZ, pin, 4e-9)
+        tones = ip3.two_tone(time, values["ifout"], TWO_TONES_HZ, LO_HZ, 4e-9)
+        rows.append((pin, tones))
+        for side in sides:
+            sides[side][0].append(tones[f"fund_{side}_dbm"])
+            sides[side][1].append(tones[f"im3_{side}_dbm"])
+            sides[side][2].append(tones[f"im3_{side}_floor"])
+    fits = {side: ip3.fit_ip3(pins, fund, im3, floor) for side, (fund, im3, floor) in sides.items()}
+    worst = min(fits.values(), key=lambda fit: fit["iip3_dbm"])
+    folder = corner.folder / f"ip3_{mode}"
+    folder.mkdir(exist_ok=True)
+    lines = ["pin_dbm,fund_low_dbm,fund_high_dbm,im3_low_dbm,im3_high_dbm,used"]
+    for pin, tones in rows:
+        used = all(fit["fit_from_dbm"] <= pin <= fit["fit_to_dbm"] for fit in fits.values())
+        lines.append(f"{pin:.2f},{tones['fund_low_dbm']:.4f},{tones['fund_high_dbm']:.4f},{tones['im3_low_dbm']:.4f},{tones['im3_high_dbm']:.4f},{int(used)}")
+    (folder / "ip3.csv").write_text("\n".join(lines) + "\n")
+    (folder / "figures.txt").write_text("".join(f"{key} = {value:.4f}\n" for key, value in worst.items()))
+    return worst
+
+
+def model_p1db(corner, parameters, mode):
+    pins = [float(p) for p in numpy.arange(-40.0, 10.01, 1.0)]
+    gains = []
+    for pin in pins:
+        time, values = run_model(corner, parameters, f"{mode}_one_tone_{pin:+.0f}", (28.0e9,), pin, 2e-9)
+        gains.append(spectrum.conversion(time, values, (28.0e9,), LO_HZ, pin, 2e-9)["cg_28g0_db"])
+    return ip3.fit_p1db(pins, gains)
+
+
+def main():
+    if not MODEL.exists():
+        print(f"model: {MODEL} is not built (make model)", file=sys.stderr)
+        return 1
+    try:
+        corner = Corner()
+        figures = {}
+        errors = []
+        with ThreadPoolExecutor(WORKERS) as pool:
+            fitted = {mode: fit_mode(corner, mode, pool) for mode in MODES}
+        for mode, (parameters, report, transistors) in fitted.items():
+            time, values = run_model(corner, parameters, f"{mode}_three_tone", TONES_HZ, -30.0, 2e-9)
+            model = spectrum.conversion(time, values, TONES_HZ, LO_HZ, -30.0, 2e-9)
+            for tone in TONES_HZ:
+                key = f"cg_{spectrum.tone_name(tone)}_db"
+                figures[f"{mode}_{key}"] = transistors[key]
+                figures[f"{mode}_model_{key}"] = model[key]
+                errors.append(abs(model[key] - transistors[key]))
+            figures[f"iip3_{mode}_dbm"] = model_ip3(corner, parameters, mode)["iip3_dbm"]
+            if mode == "hl":
+                figures["p1db_hl_dbm"] = model_p1db(corner, parameters, mode)
+            for key, value in report.items():
+                figures[f"{mode}_{key}"] = value
+            for key, value in parameters.items():
+                figures[f"{mode}_{key}"] = value
+        figures["gain_error_db"] = max(errors)
+    except (BenchError, spectrum.RecordError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

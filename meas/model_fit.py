@@ -1,0 +1,64 @@
+"""Model parameters from the block records: phasors, one-pole fits and cubic terms."""
+
+import math
+
+import numpy
+
+from meas.spectrum import RecordError, tone_bin, window
+
+LEAKAGE_LIMIT_DBC = -30.0
+
+
+def phasors(time, values, period, frequencies, coherent=()):
+    """Complex peak amplitude of each named column at each frequency, over the record's last period.
+
+    Columns named in coherent must show empty neighbour bins beside each of their tones."""
+    record, _ = window(time, values, period)
+    result = {}
+    for name, samples in record.items():
+        spectrum = numpy.fft.rfft(samples) / len(samples)
+        spectrum[1:] *= 2
+        result[name] = {}
+        for frequency in frequencies:
+            index = tone_bin(frequency, period)
+            result[name][frequency] = complex(spectrum[index])
+            if name in coherent:
+                peak = abs(spectrum[index])
+                for side in (index - 1, index + 1):
+                    if peak <= 0 or 20 * math.log10(abs(spectrum[side]) / peak) > LEAKAGE_LIMIT_DBC:
+                        raise RecordError(f"{name}: the record is not coherent beside {frequency / 1e9:g} GHz")
+    return result
+
+
+def one_pole(frequencies, gains):
+    """Gain magnitude at zero frequency and the pole that best fit |g| = g0 / sqrt(1 + (f/fp)^2).
+
+    The fit is linear in 1/|g|^2 against f^2. A response that does not fall gives no pole (infinity)."""
+    squares = numpy.array(frequencies, dtype=float) ** 2
+    inverse = 1.0 / numpy.abs(numpy.array(gains)) ** 2
+    slope, intercept = numpy.polyfit(squares, inverse, 1)
+    if intercept <= 0:
+        raise ValueError("the response cannot be fitted by one pole")
+    if slope <= 0:
+        return float(1 / math.sqrt(numpy.mean(inverse))), math.inf
+    return float(1 / math.sqrt(intercept)), float(math.sqrt(intercept / slope))
+
+
+def cubic(gain, output_first, output_second, output_product, input_first=None, input_product=0j):
+    """Coefficient k of y = gain u - k u^3 from the output phasors of a two-tone measurement.
+
+    output_product is the output at 2 f1 - f2. When the block's input already carries a product
+    (input_product, with input_first as the matching fundamental), that part is carried to the
+    output at the fundamental's transfer and taken off, so only the block's own cubic is left.
+    Positive k compresses."""
+    own = output_product
+    if input_first is not None:
+        own = output_product - output_first / input_first * input_product
+    return float((-own * gain ** 3 / (0.75 * output_first ** 2 * numpy.conj(output_second))).real)
+
+
+def switching_fundamental(amplitude, vt2, points=4096):
+    """Fundamental amplitude of tanh(amplitude sin(theta) / vt2), which is 4/pi for a hard switch."""
+    theta = 2 * math.pi * numpy.arange(points) / points
+    steer = numpy.tanh(amplitude * numpy.sin(theta) / vt2)
+    return float(2 * numpy.mean(steer * numpy.sin(theta)))

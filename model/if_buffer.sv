@@ -1,0 +1,26 @@
+// ce/cc if buffer: differential load voltage to the 50 ohm if port
+module if_buffer (
+    input  logic clk,
+    input  real  v_in,
+    output real  v_if
+);
+  real step_s;
+  real gain;        // load run, ac gain at the if into 50 ohm
+  real pole_hz;     // load run, ac gain from the if to 26 GHz
+  real g3;          // buffer run, two if tones
+  real alpha;
+  real v_filtered;
+
+  initial begin
+    v_filtered = 0.0;
+    if (!$value$plusargs("step_s=%f", step_s)) $fatal(1, "step_s missing");
+    if (!$value$plusargs("buffer_gain=%f", gain)) $fatal(1, "buffer_gain missing");
+    if (!$value$plusargs("buffer_pole_hz=%f", pole_hz)) $fatal(1, "buffer_pole_hz missing");
+    if (!$value$plusargs("buffer_g3=%f", g3)) $fatal(1, "buffer_g3 missing");
+    alpha = 1.0 - $exp(-2.0 * 3.14159265358979 * pole_hz * step_s);
+  end
+
+  always @(posedge clk) v_filtered <= v_filtered + alpha * (v_in - v_filtered);
+
+  assign v_if = gain * v_filtered - g3 * v_filtered * v_filtered * v_filtered;
+endmodule

@@ -1,0 +1,36 @@
+// gilbert quad: each pair steers its tail and its share of the rf current by a tanh of its base drive
+module quad (
+    input  real v_lo,
+    input  real i_quad,
+    output real i_out
+);
+  real vt2;         // 2 kT/q at the corner temperature
+  real efficiency;  // quad run, conversion factor over that of an ideal tanh pair
+  real b3;          // quad run, two tones with the lo on
+  real tail_a;      // offsets run, dc tail currents
+  real tail_b;
+  real offset_a;    // offsets run, pair offsets at the quad bases
+  real offset_b;
+  real steer_a, steer_b;
+  real rf_a, rf_b;
+
+  initial begin
+    if (!$value$plusargs("quad_vt2=%f", vt2)) $fatal(1, "quad_vt2 missing");
+    if (!$value$plusargs("quad_efficiency=%f", efficiency)) $fatal(1, "quad_efficiency missing");
+    if (!$value$plusargs("quad_b3=%f", b3)) $fatal(1, "quad_b3 missing");
+    if (!$value$plusargs("tail_a=%f", tail_a)) $fatal(1, "tail_a missing");
+    if (!$value$plusargs("tail_b=%f", tail_b)) $fatal(1, "tail_b missing");
+    if (!$value$plusargs("offset_a=%f", offset_a)) $fatal(1, "offset_a missing");
+    if (!$value$plusargs("offset_b=%f", offset_b)) $fatal(1, "offset_b missing");
+  end
+
+  assign steer_a = $tanh((v_lo + offset_a) / vt2);
+  assign steer_b = $tanh((v_lo + offset_b) / vt2);
+
+  // the rf current splits in antiphase between the pairs, and each pair adds its own cubic
+  assign rf_a = efficiency * (i_quad / 2.0 - b3 * (i_quad / 2.0) * (i_quad / 2.0) * (i_quad / 2.0));
+  assign rf_b = -rf_a;
+
+  // outp minus outn; a tail mismatch is commutated by the lo
+  assign i_out = steer_a * (tail_a + rf_a) - steer_b * (tail_b + rf_b);
+endmodule
