@@ -4,9 +4,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all check test signoff conversion crossings crossing-runs probes cases lock clean layout layout-plot
+.PHONY: all model check test signoff conversion crossings crossing-runs probes cases lock clean layout layout-plot
 
-all: $(VENV)/ready probes
+all: $(VENV)/ready probes model
 
 $(VENV)/ready:
 	$(PYTHON_BASE) -m venv --system-site-packages $(VENV)
@@ -14,6 +14,13 @@ $(VENV)/ready:
 
 probes:
 	python3 benches/make_probes.py
+
+model: build/model/Vtestbench
+
+# one thread and no -march flags, so that every host builds the same binary
+build/model/Vtestbench: $(wildcard model/*.sv)
+	mkdir -p build/model/obj
+	verilator --binary -j 1 -Wall --top-module testbench --Mdir build/model/obj -o ../Vtestbench $^
 
 cases:
 	python3 tests/cases/make_cases.py

@@ -117,31 +117,33 @@ def fit_mode(corner, mode, pool):
     runs = {name: job.result() for name, job in jobs.items()}
     parameters = {}
 
-    # rf stage: one pole and gm from the small-signal tones, share at 28 GHz, cubic from two tones
+    # rf stage: one pole and gm from the small-signal tones, cubic from two tones
     folder, text = runs["rf_small"]
-    time, values = read(folder, ["i_rf", "i_quad", "v_source"])
-    small = model_fit.phasors(time, values, 2e-9, TONES_HZ, coherent=("i_rf", "v_source"))
+    time, values = read(folder, ["i_rf", "v_source"])
+    small = model_fit.phasors(time, values, 2e-9, TONES_HZ, coherent={"i_rf": TONES_HZ, "v_source": TONES_HZ})
     gains = [small["i_rf"][f] / small["v_source"][f] for f in TONES_HZ]
     parameters["rf_gm"], parameters["rf_pole_hz"] = model_fit.one_pole(TONES_HZ, gains)
-    parameters["share"] = abs(small["i_quad"][28.0e9] / small["i_rf"][28.0e9])
     branch = printed(text, "branch_a")
     parameters["rf_limit"] = 2 * branch
 
     folder, _ = runs["rf_two"]
-    time, values = read(folder, ["i_rf", "i_quad", "v_source"])
+    time, values = read(folder, ["i_rf", "v_source"])
     low, high = TWO_TONES_HZ
     product = 2 * low - high
-    two = model_fit.phasors(time, values, 4e-9, (low, high, product), coherent=("i_rf", "v_source"))
+    two = model_fit.phasors(time, values, 4e-9, (low, high, product), coherent={"i_rf": TWO_TONES_HZ, "v_source": TWO_TONES_HZ})
     gm_here = abs(two["i_rf"][low] / two["v_source"][low])
     observed = model_fit.cubic(gm_here, two["i_rf"][low], two["i_rf"][high], two["i_rf"][product])
     # the soft limit adds gm^3 / (3 limit^2) of its own
     parameters["rf_g3"] = observed - gm_here ** 3 / (3 * parameters["rf_limit"] ** 2)
 
-    # quad: conversion over that of an ideal tanh pair at the measured lo swing, then its own cubic
+    # the division is taken with the lo on, because a switching quad takes about 15 % less of the
+    # rf current than a balanced one. then the quad's conversion over that of an ideal tanh pair
+    # at the measured lo swing, and its own cubic
     folder, _ = runs["quad"]
-    time, values = read(folder, ["i_quad", "i_out", "v_lo_differential", "v_lo_common", "v_load", "v_if"])
+    time, values = read(folder, ["i_rf", "i_quad", "i_out", "v_lo_differential", "v_lo_common", "v_load", "v_if"])
     intermediate = [abs(f - LO_HZ) for f in (low, high, product)]
-    quad = model_fit.phasors(time, values, 4e-9, (low, high, product, LO_HZ, *intermediate), coherent=("i_quad", "v_lo_differential"))
+    quad = model_fit.phasors(time, values, 4e-9, (low, high, product, LO_HZ, *intermediate), coherent={"i_quad": TWO_TONES_HZ, "v_lo_differential": (LO_HZ,)})
+    parameters["share"] = abs(quad["i_quad"][low] / quad["i_rf"][low])
     swing = abs(quad["v_lo_differential"][LO_HZ])
     parameters["balun_gain"] = swing / LO_EMF
     parameters["quad_vt2"] = 2 * BOLTZMANN_OVER_Q * (corner.temp + 273.15)
@@ -170,7 +172,7 @@ def fit_mode(corner, mode, pool):
     folder, _ = corner.simulate(f"{mode}_buffer", block_deck("buffer"), {"lp_level": level, "amplitude": drive},
                                 {"settle": 8e-9, "stop_time": 12e-9})
     time, values = read(folder, ["v_load", "v_if"])
-    buffer = model_fit.phasors(time, values, 4e-9, (2.0e9, 2.5e9, 1.5e9), coherent=("v_if",))
+    buffer = model_fit.phasors(time, values, 4e-9, (2.0e9, 2.5e9, 1.5e9), coherent={"v_if": (2.0e9, 2.5e9)})
     buffer_gain_here = abs(buffer["v_if"][2.0e9] / buffer["v_load"][2.0e9])
     parameters["buffer_g3"] = model_fit.cubic(buffer_gain_here, buffer["v_if"][2.0e9], buffer["v_if"][2.5e9], buffer["v_if"][1.5e9],
                                               buffer["v_load"][2.0e9], buffer["v_load"][1.5e9])

@@ -28,12 +28,13 @@ op
 let tail_a = @q.xdut.xchip.xcore.xqta.qnpn13g2[ic]
 let tail_b = @q.xdut.xchip.xcore.xqtb.qnpn13g2[ic]
 let tail_ma = tail_a*1000
+let tail_b_ma = tail_b*1000
 let tail_mismatch_pct = 200*(tail_a - tail_b)/(tail_a + tail_b)
 * the balun is capacitively coupled, so its dc imbalance is that of the quad base bias
 let balun_dc_mv = (v(xdut.xchip.lop) - v(xdut.xchip.lon))*1000
 let out_offset_mv = (v(xdut.xchip.outp) - v(xdut.xchip.outn))*1000
 * a missing vector leaves found at zero
-foreach figure tail_ma tail_mismatch_pct balun_dc_mv out_offset_mv
+foreach figure tail_ma tail_b_ma tail_mismatch_pct balun_dc_mv out_offset_mv
   let found = 0
   let found = length($figure)
   if found = 0
@@ -68,7 +69,7 @@ foreach figure pair_a_offset_mv pair_b_offset_mv quad_offset_mv
     quit 1
   end
 end
-print quad_offset_mv
+print pair_a_offset_mv pair_b_offset_mv quad_offset_mv
 
 * balun at 26 GHz
 ac lin 1 26g 26g
@@ -78,7 +79,9 @@ let differential = v(xdut.xchip.lop) - v(xdut.xchip.lon)
 let balun_cm_db = db(common/differential)
 let balun_amp_db = db(ratio)
 let balun_phase_deg = cph(ratio)*180/pi
-foreach figure balun_cm_db balun_amp_db balun_phase_deg
+let balun_cm_re = real(common/differential)
+let balun_cm_im = imag(common/differential)
+foreach figure balun_cm_db balun_amp_db balun_phase_deg balun_cm_re balun_cm_im
   let found = 0
   let found = length($figure)
   if found = 0

@@ -9,10 +9,11 @@ from meas.spectrum import RecordError, tone_bin, window
 LEAKAGE_LIMIT_DBC = -30.0
 
 
-def phasors(time, values, period, frequencies, coherent=()):
+def phasors(time, values, period, frequencies, coherent=None):
     """Complex peak amplitude of each named column at each frequency, over the record's last period.
 
-    Columns named in coherent must show empty neighbour bins beside each of their tones."""
+    coherent maps a column to its tones, whose neighbour bins must be empty."""
+    coherent = coherent or {}
     record, _ = window(time, values, period)
     result = {}
     for name, samples in record.items():
@@ -22,7 +23,7 @@ def phasors(time, values, period, frequencies, coherent=()):
         for frequency in frequencies:
             index = tone_bin(frequency, period)
             result[name][frequency] = complex(spectrum[index])
-            if name in coherent:
+            if frequency in coherent.get(name, ()):
                 peak = abs(spectrum[index])
                 for side in (index - 1, index + 1):
                     if peak <= 0 or 20 * math.log10(abs(spectrum[side]) / peak) > LEAKAGE_LIMIT_DBC:

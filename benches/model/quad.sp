@@ -19,6 +19,7 @@ rif ifout 0 50
 xdut rf lo ifout lp vcc 0 canalmixer
 
 .save v(xdut.xchip.lop) v(xdut.xchip.lon) v(xdut.xchip.outp) v(xdut.xchip.outn) v(ifout)
+.save @q.xdut.xchip.xcore.xq3.qnpn13g2[ic] @q.xdut.xchip.xcore.xq4.qnpn13g2[ic]
 .save @q.xdut.xchip.xcore.xqca.qnpn13g2[ic] @q.xdut.xchip.xcore.xqcb.qnpn13g2[ic]
 .save @q.xdut.xchip.xcore.xq5.qnpn13g2[ie] @q.xdut.xchip.xcore.xq6.qnpn13g2[ie]
 .save @q.xdut.xchip.xcore.xq7.qnpn13g2[ie] @q.xdut.xchip.xcore.xq8.qnpn13g2[ie]
@@ -31,6 +32,8 @@ set num_threads=1
 optran 1 1 1 0 10u 0
 tran 0.5p $&stop_time $&settle 0.5p
 
+let i_rf = @q.xdut.xchip.xcore.xq3.qnpn13g2[ic] - @q.xdut.xchip.xcore.xq4.qnpn13g2[ic]
+* coupling capacitor currents from the device currents at each quad emitter node
 let i_quad_a = @q.xdut.xchip.xcore.xqca.qnpn13g2[ic] + @q.xdut.xchip.xcore.xq5.qnpn13g2[ie] + @q.xdut.xchip.xcore.xq6.qnpn13g2[ie]
 let i_quad_b = @q.xdut.xchip.xcore.xqcb.qnpn13g2[ic] + @q.xdut.xchip.xcore.xq7.qnpn13g2[ie] + @q.xdut.xchip.xcore.xq8.qnpn13g2[ie]
 let i_quad = i_quad_a - i_quad_b
@@ -40,7 +43,7 @@ let v_lo_differential = v(xdut.xchip.lop) - v(xdut.xchip.lon)
 let v_lo_common = (v(xdut.xchip.lop) + v(xdut.xchip.lon))/2
 let v_load = v(xdut.xchip.outp) - v(xdut.xchip.outn)
 let v_if = v(ifout)
-linearize i_quad i_out v_lo_differential v_lo_common v_load v_if
-wrdata record.dat i_quad i_out v_lo_differential v_lo_common v_load v_if
+linearize i_rf i_quad i_out v_lo_differential v_lo_common v_load v_if
+wrdata record.dat i_rf i_quad i_out v_lo_differential v_lo_common v_load v_if
 .endc
 .end

@@ -1,4 +1,4 @@
-Canalmixer rf stage and current division, lo off
+Canalmixer rf stage, lo off
 * circuit.inc holds the corner, the cells and the run's parameters: lp_level, tone1 to tone3 in Hz,
 * amplitude (emf per tone) and settle and record in seconds
 .include circuit.inc
@@ -19,8 +19,6 @@ xdut rf lo ifout lp vcc 0 canalmixer
 
 .save v(rfsrc)
 .save @q.xdut.xchip.xcore.xq3.qnpn13g2[ic] @q.xdut.xchip.xcore.xq4.qnpn13g2[ic]
-.save @q.xdut.xchip.xcore.xqca.qnpn13g2[ic] @q.xdut.xchip.xcore.xq5.qnpn13g2[ie] @q.xdut.xchip.xcore.xq6.qnpn13g2[ie]
-.save @q.xdut.xchip.xcore.xqcb.qnpn13g2[ic] @q.xdut.xchip.xcore.xq7.qnpn13g2[ie] @q.xdut.xchip.xcore.xq8.qnpn13g2[ie]
 
 .control
 set num_threads=1
@@ -30,13 +28,9 @@ tran 0.5p $&stop_time $&settle 0.5p
 meas tran branch_a avg @q.xdut.xchip.xcore.xq3.qnpn13g2[ic] from=$&settle to=$&stop_time
 print branch_a
 
-* coupling capacitor currents from the device currents at each quad emitter node
 let i_rf = @q.xdut.xchip.xcore.xq3.qnpn13g2[ic] - @q.xdut.xchip.xcore.xq4.qnpn13g2[ic]
-let i_quad_a = @q.xdut.xchip.xcore.xqca.qnpn13g2[ic] + @q.xdut.xchip.xcore.xq5.qnpn13g2[ie] + @q.xdut.xchip.xcore.xq6.qnpn13g2[ie]
-let i_quad_b = @q.xdut.xchip.xcore.xqcb.qnpn13g2[ic] + @q.xdut.xchip.xcore.xq7.qnpn13g2[ie] + @q.xdut.xchip.xcore.xq8.qnpn13g2[ie]
-let i_quad = i_quad_a - i_quad_b
 let v_source = v(rfsrc)
-linearize i_rf i_quad v_source
-wrdata record.dat i_rf i_quad v_source
+linearize i_rf v_source
+wrdata record.dat i_rf v_source
 .endc
 .end

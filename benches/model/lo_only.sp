@@ -1,0 +1,31 @@
+Canalmixer lo feedthrough to the if port, lo alone
+* circuit.inc holds the corner, the cells, lo_amplitude (emf) and settle and stop_time in seconds
+.include circuit.inc
+
+vsupply vcc 0 {vdd}
+rmode lp 0 1k
+
+rrf rf 0 50
+cpadrf rf 0 40f
+blo losrc 0 v = min(time/0.5e-9, 1) * lo_amplitude * sin(2*pi*26e9*time)
+rlo losrc lo 50
+cpadlo lo 0 40f
+cpadif ifout 0 40f
+rif ifout 0 50
+
+xdut rf lo ifout lp vcc 0 canalmixer
+
+.save v(xdut.xchip.lop) v(xdut.xchip.lon) v(ifout)
+
+.control
+set num_threads=1
+* no transient operating point: a failed dc solution ends the run
+optran 1 1 1 0 10u 0
+tran 0.5p $&stop_time $&settle 0.5p
+let v_lo_differential = v(xdut.xchip.lop) - v(xdut.xchip.lon)
+let v_lo_common = (v(xdut.xchip.lop) + v(xdut.xchip.lon))/2
+let v_if = v(ifout)
+linearize v_lo_differential v_lo_common v_if
+wrdata record.dat v_lo_differential v_lo_common v_if
+.endc
+.end
