@@ -29,4 +29,6 @@ meas ac s11_max_db max s11db from=26.5g to=29.5g
 let ichip = (v(rfsrc) - v(rf))/50 - j(2*pi*frequency*40e-15*v(rf))
 let rin = real(v(rf)/ichip)
 meas ac rin_ohm find rin at=28g
+* the curve stays in the run folder for the datasheet plot
+wrdata s11.dat s11db
 .endc
