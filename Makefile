@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all check test signoff conversion crossings crossing-runs probes cases lock clean layout layout-plot
+.PHONY: all check test signoff conversion crossings crossing-runs probes cases lock clean layout layout-plot plots results
 
 all: $(VENV)/ready probes
 
@@ -39,6 +39,16 @@ build/layout/mixer_core.gds: layout/mixer_core.py
 
 layout-plot: build/layout/mixer_core.gds
 	$(KLAYOUT_PYTHON) layout/plot_core.py $< doc/mixer_core_layout.png
+
+# datasheet plots and tables from the last runs, outside check
+RUN ?= signoff run of commit $(shell git describe --always --dirty)
+PLOTS ?=
+
+plots: $(VENV)/ready layout-plot results
+	python3 doc/plots.py --run "$(RUN)" $(PLOTS)
+
+results: $(VENV)/ready
+	python3 doc/results.py --run "$(RUN)"
 
 conversion: all
 	signoff sim signoff/canalmixer.toml conversion_hl --corner tt

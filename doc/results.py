@@ -1,0 +1,239 @@
+import argparse
+import csv
+import itertools
+import math
+import os
+import sys
+import tomllib
+
+SPEC = "build/signoff/canalmixer/spec"
+LIMITS = "signoff/canalmixer.limits.toml"
+CORE_NETLIST = "build/signoff/canalmixer/netlists/mixer_core.spice"
+MODEL_BENCHES = ("model", "leakage")
+DECIMALS = {"dB": 2, "dBm": 1, "mW": 1, "V": 3, "us": 2, "deg": 1}
+CONDITION_WORDS = {"vdd": "{} V", "temp": "{} C", "vcc_ramp_us": "{} us ramp"}
+CORNERS = ("tt", "slow_cold", "fast_hot")
+MODES = ("hl", "lp")
+SPURS = ("lo_ifout_dbm", "lo2_ifout_dbm")
+
+
+class InputError(Exception):
+    pass
+
+
+def read_limits(path):
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise InputError(f"{path}: cannot read the limits ({error})") from None
+    corners = [corner["name"] for corner in limits.get("corner", [])]
+    rows = limits.get("spec", [])
+    if not corners or not rows:
+        raise InputError(f"{path}: no corners or no rows")
+    return corners, rows
+
+
+def read_values(path):
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            missing = {"row", "where", "value", "unit"} - set(reader.fieldnames or ())
+            if missing:
+                raise InputError(f"{path}: no column {', '.join(sorted(missing))}")
+            values = {}
+            for line, entry in enumerate(reader, start=2):
+                try:
+                    value = float(entry["value"])
+                    if not math.isfinite(value):
+                        raise ValueError
+                    values[(entry["row"], entry["where"])] = (value, entry["unit"])
+                except (TypeError, ValueError):
+                    raise InputError(f"{path}, line {line}: value {entry['value']!r} is not a number") from None
+    except OSError as error:
+        raise InputError(f"{path}: cannot read the signoff values ({error}); run signoff first") from None
+    return values
+
+
+def check_extracted(path):
+    try:
+        with open(path) as handle:
+            first = handle.readline()
+    except OSError as error:
+        raise InputError(f"{path}: cannot read the core netlist of the run ({error})") from None
+    if "extracted" not in first:
+        raise InputError(f"{path}: the run did not simulate the extracted core (first line {first.strip()!r})")
+
+
+def conditions(row, corners):
+    """Every (corner, at) combination a row is judged at, spelt as signoff spells its 'where'."""
+    judged = row.get("corners") or (["tt"] if "samples" in row else corners)
+    at = row.get("at", {})
+    keys = list(at)
+    choices = [value if isinstance(value, list) else [value] for value in at.values()]
+    for corner in judged:
+        for combination in itertools.product(*choices):
+            yield " ".join([corner] + [f"{key}={value}" for key, value in zip(keys, combination)])
+
+
+def condition_text(where):
+    corner, *settings = where.split()
+    words = [corner]
+    for setting in settings:
+        key, _, value = setting.partition("=")
+        words.append(CONDITION_WORDS.get(key, key + " = {}").format(value))
+    return ", ".join(words)
+
+
+def number(value, unit, signed=False):
+    text = f"{value:+.{DECIMALS.get(unit, 3)}f}" if signed else f"{value:.{DECIMALS.get(unit, 3)}f}"
+    return f"{text} {unit}"
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    bounds = []
+    if "min" in row:
+        bounds.append(f"at least {row['min']:g} {unit}")
+    if "max" in row:
+        bounds.append(f"at most {row['max']:g} {unit}")
+    return " and ".join(bounds)
+
+
+def margin(row, value):
+    margins = []
+    if "min" in row:
+        margins.append(value - row["min"])
+    if "max" in row:
+        margins.append(row["max"] - value)
+    return min(margins)
+
+
+def source(row):
+    if row["figure"].split(".")[0] in MODEL_BENCHES:
+        return "model"
+    return "transistors, extracted core"
+
+
+def cell(text):
+    return f"     - {text}" if text else "     -"
+
+
+def list_table(caption, header, lines, widths):
+    out = [f".. list-table:: {caption}", "   :header-rows: 1", f"   :widths: {' '.join(str(width) for width in widths)}", ""]
+    for entries in [header] + lines:
+        out.append(f"   * - {entries[0]}" if entries[0] else "   * -")
+        out.extend(cell(entry) for entry in entries[1:])
+    return out + [""]
+
+
+def results(corners, rows, values, run):
+    described = []
+    judged = []
+    used = set()
+    for row in rows:
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        described.append([name, row.get("about", ""), f"``{row['figure']}``"])
+        for index, where in enumerate(conditions(row, corners)):
+            first = name if index == 0 else ""
+            unit = row.get("unit", "")
+            if (row["name"], where) not in values:
+                judged.append([first, condition_text(where), "not measured", limit_text(row), "", "", source(row)])
+                continue
+            used.add((row["name"], where))
+            value, printed_unit = values[(row["name"], where)]
+            if printed_unit != unit:
+                raise InputError(f"{row['name']} at {where}: values.csv gives {printed_unit!r}, the limits {unit!r}")
+            slack = margin(row, value)
+            status = "met" if slack >= 0 else "missed"
+            judged.append([first, condition_text(where), number(value, unit), limit_text(row),
+                           number(slack, unit, signed=True), status, source(row)])
+
+    # a figure that no row and condition claims means the conditions above are spelt wrongly
+    stray = sorted(set(values) - used)
+    if stray:
+        raise InputError("values.csv holds figures that no row of the limits claims: "
+                         + ", ".join(f"{name} at {where}" for name, where in stray))
+
+    text = [
+        f"The figures come from the {run}. The mixer core is simulated as extracted from its layout",
+        "(Magic, capacitance only) in every whole-circuit bench, and the LO balun, IF buffer and bias cell",
+        "are schematics joined by estimated wire loads. Every row must hold at each corner listed, and the",
+        "margin is positive when the limit is met. Stretch rows are printed and gate nothing.",
+    ]
+    if any(line[2] == "not measured" for line in judged):
+        text.append("A row with no figure in this run is marked not measured.")
+    text.append("")
+    text += list_table("Specification rows", ["Row", "Measures", "Bench figure"], described, (18, 60, 22))
+    text += list_table(f"Figures by corner ({run})",
+                       ["Row", "Corner", "Figure", "Limit", "Margin", "Status", "Source"], judged,
+                       (16, 18, 13, 14, 12, 10, 17))
+    return text
+
+
+def read_printed(path, names):
+    printed = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                name, separator, value = line.partition("=")
+                if separator and name.strip() in names:
+                    try:
+                        printed[name.strip()] = float(value)
+                        if not math.isfinite(printed[name.strip()]):
+                            raise ValueError
+                    except ValueError:
+                        raise InputError(f"{path}: {name.strip()} is {value.strip()!r}, not a number") from None
+    except OSError as error:
+        raise InputError(f"{path}: cannot read the conversion bench's figures ({error})") from None
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise InputError(f"{path}: no {', '.join(missing)}")
+    return printed
+
+
+def spurs(spec_folder, run):
+    lines = []
+    for mode in MODES:
+        for corner in CORNERS:
+            printed = read_printed(os.path.join(spec_folder, f"conversion_{mode}", corner, "post.log"), SPURS)
+            lines.append([mode.upper(), corner] + [number(printed[name], "dBm").removesuffix(" dBm") for name in SPURS])
+    return list_table(f"LO products at the IF port ({run}, extracted core)",
+                      ["Mode", "Corner", "LO, 26 GHz (dBm)", "2 LO, 52 GHz (dBm)"], lines, (15, 25, 30, 30))
+
+
+def write(path, first_line, lines):
+    with open(path, "w") as handle:
+        handle.write("\n".join([first_line, ""] + lines).rstrip("\n") + "\n")
+    print(f"results: wrote {path}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Datasheet results and LO product tables from the last signoff run.")
+    parser.add_argument("--run", required=True, help="the run named in the tables, such as 'signoff run of commit abc1234'")
+    parser.add_argument("--spec", default=SPEC)
+    parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--core", default=CORE_NETLIST, help="the core netlist that the run simulated")
+    parser.add_argument("--out", default="doc/results.rst")
+    parser.add_argument("--spurs", default="doc/spurs.rst")
+    arguments = parser.parse_args()
+
+    command = f"python3 doc/results.py --run '{arguments.run}'"
+    try:
+        check_extracted(arguments.core)
+        corners, rows = read_limits(arguments.limits)
+        values = read_values(os.path.join(arguments.spec, "values.csv"))
+        table = results(corners, rows, values, arguments.run)
+        spur_table = spurs(arguments.spec, arguments.run)
+    except InputError as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
+
+    write(arguments.out, f".. Generated by ``make results`` ({command}) from the signoff run's values. Do not edit.", table)
+    write(arguments.spurs, f".. Generated by ``make results`` ({command}) from the conversion benches' output. Do not edit.",
+          spur_table)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

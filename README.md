@@ -58,7 +58,11 @@ From a fresh clone:
 | `make layout` | the drawn core, build/layout/mixer_core.gds, from layout/mixer_core.py |
 | `make layout-plot` | the core layout picture in doc/ |
 | `make crossings` | each block's shortest bench once at each crossing of process, supply and temperature, then the crossing runs document from their output |
+| `make results` | the datasheet's results and LO product tables in doc/ from the last `signoff run signoff/canalmixer.toml` |
+| `make plots` | the results tables, the core layout picture and the datasheet plots in doc/ (gain, S11, two-tone fits) from the runs' own output |
 
 `.ci/run` installs the packages it needs and then runs `make check`.
 
-The IP has no clocked logic. The lp pin is static and is decoded by HV CMOS inverters in the bias cell, which every bench simulates as transistors, so no logic testbench, reset test or digital flow applies.
+The datasheet is a reference manual in doc/. Its tables and plots are not part of `make check`. After `signoff run signoff/canalmixer.toml`, `make plots RUN="signoff run of commit abc1234"` rebuilds them, where RUN names the run in every table and plot title (by default the checked-out commit). The plots need matplotlib (`apt-get install -y python3-matplotlib`). The two-tone plot reads build/two_tone/ from `make two-tone` and the model's ip3_hl and ip3_lp folders, and `make plots` fails until those runs exist. `PLOTS="gain s11"` limits it to the plots whose runs are there.
+
+The IP has no clocked logic. The lp pin is static and is decoded by HV CMOS inverters in the bias cell, which every bench simulates as transistors, so no logic testbench, Icarus reset test, OpenROAD flow or logic fault applies.
