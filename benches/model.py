@@ -5,20 +5,15 @@ whole-circuit conversion run through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in the
 under $SIGNOFF_DIR. Any failed simulation or fit ends the bench with a non-zero exit."""
 
 import math
-import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from blocks import ROOT, BenchError, Corner, conversion_deck, dbm, emf, printed, read
+from meas import ip3, model_fit, spectrum
 
-from meas import ip3, model_fit, spectrum  # noqa: E402
-
-ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build" / "model" / "Vtestbench"
 LO_HZ = 26e9
 LO_EMF = 2 * math.sqrt(2 * 50 * 1e-3)
@@ -32,70 +27,8 @@ WORKERS = 2
 BOLTZMANN_OVER_Q = 8.617333e-5
 
 
-class BenchError(Exception):
-    pass
-
-
-def emf(pin_dbm):
-    return 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
-
-
-def dbm(amplitude, load=50.0):
-    return 10 * math.log10(max(abs(amplitude), 1e-30) ** 2 / (2 * load) / 1e-3)
-
-
-class Corner:
-    def __init__(self):
-        try:
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.temp = float(os.environ["SIGNOFF_TEMP"])
-        except KeyError as missing:
-            raise BenchError(f"{missing} is not set; run this through signoff") from None
-        top = [line for line in (ROOT / "cells" / "canalmixer.sp").read_text().splitlines()
-               if not line.lower().startswith(".include")]
-        self.top = self.folder / "canalmixer_top.sp"
-        self.top.write_text("\n".join(top) + "\n")
-
-    def simulate(self, name, deck_text, params, csparams=None):
-        folder = self.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
-        lines = [f".include {self.header}", f".include {self.netlist}", f".include {self.top}"]
-        lines += [f".param {key}={value:.9g}" for key, value in params.items()]
-        lines += [f".csparam {key}={value:.9g}" for key, value in (csparams or {}).items()]
-        (folder / "circuit.inc").write_text("\n".join(lines) + "\n")
-        (folder / "deck.sp").write_text(deck_text)
-        with open(folder / "run.log", "w") as log:
-            status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-        text = (folder / "run.log").read_text(errors="replace")
-        for pattern in ("Transient op started", "gmin stepping failed", "Error", "error:", "doAnalyses", "Timestep too small"):
-            if pattern.lower() in text.lower() and not (pattern == "Error" and "Errors" not in text and "Error" not in text):
-                raise BenchError(f"{name}: the simulation log says '{pattern}' (see {folder / 'run.log'})")
-        if status != 0:
-            raise BenchError(f"{name}: ngspice exited {status} (see {folder / 'run.log'})")
-        return folder, text
-
-
 def block_deck(name):
     return (ROOT / "benches" / "model" / f"{name}.sp").read_text()
-
-
-def conversion_deck(mode):
-    body = [line for line in (ROOT / "benches" / "conversion.inc").read_text().splitlines()
-            if not line.lower().startswith(".include")]
-    return "\n".join([f"Canalmixer conversion gain, {mode} mode", ".include circuit.inc", *body, ".end", ""])
-
-
-def read(folder, columns, name="record.dat"):
-    return spectrum.load_record(folder / name, columns)
-
-
-def printed(text, name):
-    match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
-    if not match:
-        raise BenchError(f"the log does not print {name}")
-    return float(match.group(1))
 
 
 def fit_mode(corner, mode, pool):

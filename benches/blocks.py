@@ -1,0 +1,95 @@
+"""Block runs for the command benches: each deck runs in its own folder through the corner's
+header and netlist, and a log that shows a failed or doubtful solution ends the bench."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas import spectrum  # noqa: E402
+
+# a transient operating point or a failed gmin step is no result here
+FAILURES = ("transient op started", "gmin stepping failed", "error", "timestep too small")
+
+
+class BenchError(Exception):
+    pass
+
+
+def emf(pin_dbm):
+    """Amplitude of a 50 ohm source that makes pin_dbm available."""
+    return 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
+
+
+def dbm(amplitude, load=50.0):
+    return 10 * math.log10(max(abs(amplitude), 1e-30) ** 2 / (2 * load) / 1e-3)
+
+
+class Corner:
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set; run this through signoff") from None
+        top = [line for line in (ROOT / "cells" / "canalmixer.sp").read_text().splitlines()
+               if not line.lower().startswith(".include")]
+        self.top = self.folder / "canalmixer_top.sp"
+        self.top.write_text("\n".join(top) + "\n")
+
+    def nominal_header(self):
+        """The corner's header with each mismatch library section replaced by its nominal one."""
+        text = self.header.read_text()
+        nominal = re.sub(r"^(\.lib\s+\S+\s+\S+?)_mismatch\s*$", r"\1", text, flags=re.MULTILINE | re.IGNORECASE)
+        path = self.folder / "header_nominal.spice"
+        path.write_text(nominal)
+        return path
+
+    def simulate(self, name, deck_text, params, csparams=None, header=None):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = [f".include {header or self.header}", f".include {self.netlist}", f".include {self.top}"]
+        lines += [f".param {key}={value:.9g}" for key, value in params.items()]
+        lines += [f".csparam {key}={value:.9g}" for key, value in (csparams or {}).items()]
+        (folder / "circuit.inc").write_text("\n".join(lines) + "\n")
+        (folder / "deck.sp").write_text(deck_text)
+        with open(folder / "run.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+        text = (folder / "run.log").read_text(errors="replace")
+        for pattern in FAILURES:
+            if pattern in text.lower():
+                raise BenchError(f"{name}: the simulation log says '{pattern}' (see {folder / 'run.log'})")
+        if status != 0:
+            raise BenchError(f"{name}: ngspice exited {status} (see {folder / 'run.log'})")
+        return folder, text
+
+
+def deck(path):
+    """A bench deck with its include of the circuit replaced by the run's circuit.inc."""
+    lines = (ROOT / path).read_text().splitlines()
+    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    return "\n".join([lines[0], ".include circuit.inc", *body, ""])
+
+
+def conversion_deck(mode):
+    body = [line for line in (ROOT / "benches" / "conversion.inc").read_text().splitlines()
+            if not line.lower().startswith(".include")]
+    return "\n".join([f"Canalmixer conversion gain, {mode} mode", ".include circuit.inc", *body, ".end", ""])
+
+
+def read(folder, columns, name="record.dat"):
+    return spectrum.load_record(folder / name, columns)
+
+
+def printed(text, name):
+    match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+    if not match:
+        raise BenchError(f"the log does not print {name}")
+    return float(match.group(1))
