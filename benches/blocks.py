@@ -71,17 +71,20 @@ class Corner:
         return folder, text
 
 
-def deck(path):
-    """A bench deck with its include of the circuit replaced by the run's circuit.inc."""
+def body(path):
+    """A bench deck's lines without its includes and its own supply, which the corner's header sets."""
     lines = (ROOT / path).read_text().splitlines()
-    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
-    return "\n".join([lines[0], ".include circuit.inc", *body, ""])
+    return [line for line in lines if not re.match(r"\.(include|param\s+vdd\s*=)", line.strip(), re.IGNORECASE)]
+
+
+def deck(path):
+    """A bench deck with the run's circuit.inc in place of its includes."""
+    lines = body(path)
+    return "\n".join([lines[0], ".include circuit.inc", *lines[1:], ""])
 
 
 def conversion_deck(mode):
-    body = [line for line in (ROOT / "benches" / "conversion.inc").read_text().splitlines()
-            if not line.lower().startswith(".include")]
-    return "\n".join([f"Canalmixer conversion gain, {mode} mode", ".include circuit.inc", *body, ".end", ""])
+    return "\n".join([f"Canalmixer conversion gain, {mode} mode", ".include circuit.inc", *body("benches/conversion.inc"), ".end", ""])
 
 
 def read(folder, columns, name="record.dat"):
