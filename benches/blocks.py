@@ -47,7 +47,7 @@ class Corner:
     def nominal_header(self):
         """The corner's header with each mismatch library section replaced by its nominal one."""
         text = self.header.read_text()
-        nominal = re.sub(r"^(\.lib\s+\S+\s+\S+?)_mismatch\s*$", r"\1", text, flags=re.MULTILINE | re.IGNORECASE)
+        nominal = re.sub(r"^(\.lib\s+\S+\s+\S+?)_mismatch[ \t]*$", r"\1", text, flags=re.MULTILINE | re.IGNORECASE)
         path = self.folder / "header_nominal.spice"
         path.write_text(nominal)
         return path

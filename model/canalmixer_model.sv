@@ -14,7 +14,7 @@ module canalmixer_model (
   quad u_quad (.v_lo(v_lo_differential), .i_quad(i_quad), .i_out(i_out));
   load u_load (.clk(clk), .i_out(i_out), .v_out(v_load));
   if_buffer u_buffer (.clk(clk), .v_in(v_load), .v_if(v_buffer));
-  lo_feedthrough u_feed (.clk(clk), .v_common(v_lo_common), .v_if(v_feed));
+  lo_feedthrough u_feed (.clk(clk), .v_differential(v_lo_differential), .v_common(v_lo_common), .v_if(v_feed));
 
   assign v_ifout = v_buffer + v_feed;
 endmodule

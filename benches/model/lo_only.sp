@@ -1,5 +1,6 @@
 Canalmixer lo feedthrough to the if port, lo alone
-* circuit.inc holds the corner, the cells, lo_amplitude (emf) and settle and stop_time in seconds
+* circuit.inc holds the corner, the cells, lo_amplitude (emf), common_current (peak, each side)
+* and settle and stop_time in seconds
 .include circuit.inc
 
 vsupply vcc 0 {vdd}
@@ -14,6 +15,11 @@ cpadif ifout 0 40f
 rif ifout 0 50
 
 xdut rf lo ifout lp vcc 0 canalmixer
+
+* a common-mode tone at 26.5 GHz into both quad bases, which the 4 ns record keeps apart from the lo,
+* shows the common-mode path to the if port on its own
+bcommonp 0 xdut.xchip.lop i = min(time/0.5e-9, 1) * common_current * sin(2*pi*26.5e9*time)
+bcommonn 0 xdut.xchip.lon i = min(time/0.5e-9, 1) * common_current * sin(2*pi*26.5e9*time)
 
 .save v(xdut.xchip.lop) v(xdut.xchip.lon) v(ifout)
 

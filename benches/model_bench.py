@@ -31,6 +31,16 @@ def block_deck(name):
     return (ROOT / "benches" / "model" / f"{name}.sp").read_text()
 
 
+def fit_load(folder):
+    """Load resistance and pole, buffer gain and pole, from the ac runs over the if band and 26 GHz."""
+    rows = numpy.vstack([numpy.loadtxt(folder / "if_band.dat", ndmin=2), numpy.loadtxt(folder / "lo_band.dat", ndmin=2)])
+    frequencies = rows[:, 0]
+    fitted = {}
+    fitted["load_r"], fitted["load_pole_hz"] = model_fit.one_pole(frequencies, rows[:, 1] + 1j * rows[:, 3])
+    fitted["buffer_gain"], fitted["buffer_pole_hz"] = model_fit.one_pole(frequencies, rows[:, 5] + 1j * rows[:, 7])
+    return fitted
+
+
 def fit_mode(corner, mode, pool):
     level = MODES[mode]
     pin = FIT_PIN_DBM[mode]
@@ -89,14 +99,8 @@ def fit_mode(corner, mode, pool):
 
     # load and buffer: one pole each over the if band and 26 GHz
     folder, _ = runs["load"]
+    parameters.update(fit_load(folder))
     band = numpy.loadtxt(folder / "if_band.dat", ndmin=2)
-    lo_band = numpy.loadtxt(folder / "lo_band.dat", ndmin=2)
-    rows = numpy.vstack([band, lo_band])
-    frequencies = rows[:, 0]
-    impedance = rows[:, 1] + 1j * rows[:, 3]
-    transfer = rows[:, 5] + 1j * rows[:, 7]
-    parameters["load_r"], parameters["load_pole_hz"] = model_fit.one_pole(frequencies, impedance)
-    parameters["buffer_gain"], parameters["buffer_pole_hz"] = model_fit.one_pole(frequencies, transfer)
     impedance_if = abs(numpy.interp(2e9, band[:, 0], band[:, 1] + 1j * band[:, 3]))
     transfer_if = abs(numpy.interp(2e9, band[:, 0], band[:, 5] + 1j * band[:, 7]))
 
@@ -130,7 +134,7 @@ def run_model(corner, parameters, name, tones, pin_dbm, period):
                  f"+pin_dbm={pin_dbm}", "+lo_dbm=0", f"+lo_hz={LO_HZ}"]
     arguments += [f"+tone{index + 1}_hz={tone}" for index, tone in enumerate(tones)]
     # a matched quad in a balanced drive: the lo leakage terms belong to the leakage bench
-    fixed = {"balun_cm_re": 0, "balun_cm_im": 0, "feed_cm_re": 0, "feed_cm_im": 0, "tail_a": 0, "tail_b": 0, "offset_a": 0, "offset_b": 0}
+    fixed = {"balun_cm_re": 0, "balun_cm_im": 0, "feed_cm_re": 0, "feed_cm_im": 0, "feed_fixed_re": 0, "feed_fixed_im": 0, "tail_a": 0, "tail_b": 0, "offset_a": 0, "offset_b": 0}
     arguments += [f"+{key}={value:.9g}" for key, value in {**parameters, **fixed, "lo_hz": LO_HZ}.items() if key != "lo_hz"]
     result = subprocess.run(arguments, capture_output=True, text=True)
     if result.returncode != 0 or not path.exists():

@@ -1,0 +1,110 @@
+"""Leakage bench: the model's LO power at the IF port for one mismatch sample, untrimmed.
+
+The sample's DC mismatch deck gives the tail currents, pair offsets and balun common mode. The
+fixed terms come from this bench's own runs of the circuit without mismatch: an LO-only transient
+for the LO swing, the common-mode path and the drawn quad's residue, and the load and buffer at
+26 GHz."""
+
+import math
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from blocks import BenchError, Corner, deck, dbm, emf, printed, read
+from meas import model_fit, spectrum
+from model_bench import LO_HZ, MODEL, MODEL_STEP_S, block_deck, fit_load
+
+LO_EMF = emf(0.0)
+PERIOD = 2e-9
+# the lo-only run carries a common-mode tone at 26.5 GHz, so its record spans two lo periods
+COMMON_HZ = 26.5e9
+COMMON_CURRENT = 50e-6
+
+
+def run_lo_only(corner, parameters, name):
+    folder = corner.folder / "model_runs"
+    folder.mkdir(exist_ok=True)
+    path = folder / f"{name}.dat"
+    # no rf in these runs, so the rf stage, the quad's rf terms and the buffer's cubic take neutral values
+    neutral = {"rf_gm": 0, "rf_pole_hz": 1e12, "rf_g3": 0, "rf_limit": 1, "share": 1, "quad_efficiency": 1, "quad_b3": 0, "buffer_g3": 0}
+    arguments = [str(MODEL), f"+out={path}", f"+step_s={MODEL_STEP_S}", f"+stop_s={2 * PERIOD + 2e-9}", f"+record_s={PERIOD}",
+                 "+pin_dbm=-200", "+lo_dbm=0", f"+lo_hz={LO_HZ}"]
+    arguments += [f"+{key}={value:.9g}" for key, value in {**neutral, **parameters}.items()]
+    result = subprocess.run(arguments, capture_output=True, text=True)
+    if result.returncode != 0 or not path.exists():
+        raise BenchError(f"model run {name} failed: {result.stdout[-400:]} {result.stderr[-400:]}")
+    time, values = spectrum.load_record(path, ["ifout"])
+    return spectrum.conversion(time, values, (), LO_HZ, 0.0, PERIOD)["lo_ifout_dbm"]
+
+
+def main():
+    if not MODEL.exists():
+        print(f"leakage: {MODEL} is not built (make model)", file=sys.stderr)
+        return 1
+    try:
+        corner = Corner()
+        nominal = corner.nominal_header()
+        with ThreadPoolExecutor(2) as pool:
+            offsets_job = pool.submit(corner.simulate, "offsets", deck("benches/offsets.sp"), {})
+            lo_job = pool.submit(corner.simulate, "lo_only", block_deck("lo_only"), {"lo_amplitude": LO_EMF, "common_current": COMMON_CURRENT},
+                                 {"settle": 4e-9, "stop_time": 8e-9}, nominal)
+            load_job = pool.submit(corner.simulate, "load", block_deck("load"), {"lp_level": 0}, None, nominal)
+            (_, offsets), (lo_folder, _), (load_folder, _) = offsets_job.result(), lo_job.result(), load_job.result()
+
+        # the sample's own offsets
+        sample = {
+            "tail_a": printed(offsets, "tail_ma") * 1e-3,
+            "tail_b": printed(offsets, "tail_b_ma") * 1e-3,
+            # a pair balances where its drive equals its offset, and the model's steering sees drive plus offset
+            "offset_a": -printed(offsets, "pair_a_offset_mv") * 1e-3,
+            "offset_b": -printed(offsets, "pair_b_offset_mv") * 1e-3,
+            "balun_cm_re": printed(offsets, "balun_cm_re"),
+            "balun_cm_im": printed(offsets, "balun_cm_im"),
+        }
+
+        # fixed terms of the circuit without mismatch: the common-mode path from the 26.5 GHz tone,
+        # then the rest of the lo at the if port as a residue of the differential drive
+        time, values = read(lo_folder, ["v_lo_differential", "v_lo_common", "v_if"])
+        lo = model_fit.phasors(time, values, 2 * PERIOD, (LO_HZ, COMMON_HZ),
+                               coherent={"v_lo_differential": (LO_HZ,), "v_lo_common": (COMMON_HZ,)})
+        differential = lo["v_lo_differential"][LO_HZ]
+        common = lo["v_lo_common"][LO_HZ]
+        feed = lo["v_if"][COMMON_HZ] / lo["v_lo_common"][COMMON_HZ]
+        residue = (lo["v_if"][LO_HZ] - feed * common) / differential
+        fixed = {
+            "balun_gain": abs(differential) / LO_EMF,
+            "quad_vt2": 2 * 8.617333e-5 * (corner.temp + 273.15),
+            "feed_cm_re": feed.real,
+            "feed_cm_im": feed.imag,
+            "feed_fixed_re": residue.real,
+            "feed_fixed_im": residue.imag,
+            **fit_load(load_folder),
+        }
+        transistor_dbm = dbm(lo["v_if"][LO_HZ])
+
+        # the model without mismatch must give back the transistors' lo at the if port
+        matched = {**sample, "tail_b": sample["tail_a"], "offset_a": 0.0, "offset_b": 0.0,
+                   "balun_cm_re": (common / differential).real, "balun_cm_im": (common / differential).imag}
+        figures = {
+            "lo_if_dbm": run_lo_only(corner, {**fixed, **sample}, "sample"),
+            "lo_if_tail_dbm": run_lo_only(corner, {**fixed, **sample, "balun_cm_re": 0, "balun_cm_im": 0, "feed_fixed_re": 0, "feed_fixed_im": 0}, "tail_only"),
+            "lo_if_common_dbm": run_lo_only(corner, {**fixed, **sample, "tail_b": sample["tail_a"], "feed_fixed_re": 0, "feed_fixed_im": 0}, "common_only"),
+            "lo_if_residue_dbm": run_lo_only(corner, {**fixed, **sample, "tail_b": sample["tail_a"], "feed_cm_re": 0, "feed_cm_im": 0}, "residue_only"),
+            "lo_if_matched_model_dbm": run_lo_only(corner, {**fixed, **matched}, "matched"),
+            "lo_if_matched_transistor_dbm": transistor_dbm,
+            "tail_mismatch_ua": (sample["tail_a"] - sample["tail_b"]) * 1e6,
+            "balun_cm_db": 20 * math.log10(math.hypot(sample["balun_cm_re"], sample["balun_cm_im"])),
+        }
+        if abs(figures["lo_if_matched_model_dbm"] - transistor_dbm) > 1.0:
+            raise BenchError(f"the matched model gives {figures['lo_if_matched_model_dbm']:.2f} dBm of lo at the if port "
+                             f"where its own transistor run gives {transistor_dbm:.2f} dBm")
+    except (BenchError, spectrum.RecordError, ValueError, OSError) as error:
+        print(f"leakage: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
