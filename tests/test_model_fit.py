@@ -1,0 +1,74 @@
+import math
+
+import numpy
+import pytest
+
+from meas import model_fit
+from meas.spectrum import RecordError
+
+STEP = 0.5e-12
+PERIOD = 4e-9
+
+
+def record(*tones, stop=8e-9):
+    time = numpy.arange(0, stop + STEP / 2, STEP)
+    signal = numpy.zeros_like(time)
+    for amplitude, frequency, phase in tones:
+        signal += amplitude * numpy.cos(2 * math.pi * frequency * time + phase)
+    return time, signal
+
+
+def test_phasor_amplitude_and_phase():
+    time, signal = record((0.3, 2.0e9, 0.4), (0.01, 2.5e9, -1.0))
+    found = model_fit.phasors(time, {"v": signal}, PERIOD, (2.0e9, 2.5e9, 1.5e9), coherent={"v": (2.0e9,)})["v"]
+    assert abs(found[2.0e9]) == pytest.approx(0.3, rel=1e-6)
+    assert numpy.angle(found[2.0e9]) == pytest.approx(0.4, abs=1e-6)
+    assert abs(found[2.5e9]) == pytest.approx(0.01, rel=1e-6)
+    assert abs(found[1.5e9]) < 1e-9
+
+
+def test_non_coherent_tone_is_refused():
+    time, signal = record((0.3, 2.03e9, 0.0))
+    with pytest.raises(RecordError):
+        model_fit.phasors(time, {"v": signal}, PERIOD, (2.0e9,), coherent={"v": (2.0e9,)})
+
+
+def test_one_pole_is_recovered():
+    frequencies = [26.5e9, 28.0e9, 29.5e9]
+    gains = [0.01 / math.sqrt(1 + (f / 70e9) ** 2) for f in frequencies]
+    gain, pole = model_fit.one_pole(frequencies, gains)
+    assert gain == pytest.approx(0.01, rel=1e-6)
+    assert pole == pytest.approx(70e9, rel=1e-6)
+
+
+def test_a_rising_response_has_no_pole():
+    gain, pole = model_fit.one_pole([1e9, 2e9, 3e9], [1.0, 1.01, 1.02])
+    assert pole == math.inf
+    assert gain == pytest.approx(1.01, rel=0.01)
+
+
+@pytest.mark.parametrize("coefficient", [0.5, -0.5])
+def test_cubic_is_recovered_with_its_sign(coefficient):
+    # y = 2 u - k u^3 with two tones of unequal amplitude and phase
+    time, first = record((0.05, 2.0e9, 0.3))
+    _, second = record((0.06, 2.5e9, -0.7))
+    drive = first + second
+    output = 2 * drive - coefficient * drive ** 3
+    found = model_fit.phasors(time, {"y": output}, PERIOD, (2.0e9, 2.5e9, 1.5e9))["y"]
+    assert model_fit.cubic(2.0, found[2.0e9], found[2.5e9], found[1.5e9]) == pytest.approx(coefficient, rel=0.02)
+
+
+def test_cubic_takes_off_the_input_product():
+    # the input already carries a product, which a linear block only passes on
+    time, drive = record((0.05, 2.0e9, 0.3), (0.06, 2.5e9, -0.7), (0.001, 1.5e9, 1.1))
+    output = 3 * drive
+    found = model_fit.phasors(time, {"u": drive, "y": output}, PERIOD, (2.0e9, 2.5e9, 1.5e9))
+    coefficient = model_fit.cubic(3.0, found["y"][2.0e9], found["y"][2.5e9], found["y"][1.5e9], found["u"][2.0e9], found["u"][1.5e9])
+    assert abs(coefficient) < 1e-6
+    assert abs(model_fit.cubic(3.0, found["y"][2.0e9], found["y"][2.5e9], found["y"][1.5e9])) > 1
+
+
+def test_switching_fundamental():
+    assert model_fit.switching_fundamental(10.0, 0.0517) == pytest.approx(4 / math.pi, rel=1e-3)
+    # a small drive leaves the pair linear: fundamental amplitude / vt2
+    assert model_fit.switching_fundamental(1e-3, 0.0517) == pytest.approx(1e-3 / 0.0517, rel=1e-3)
