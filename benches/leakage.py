@@ -1,9 +1,9 @@
 """Leakage bench: the model's LO power at the IF port for one mismatch sample, untrimmed.
 
-The sample's DC mismatch deck gives the tail currents, pair offsets and balun common mode. The
-fixed terms come from this bench's own runs of the circuit without mismatch: an LO-only transient
-for the LO swing, the common-mode path and the drawn quad's residue, and the load and buffer at
-26 GHz."""
+The sample's DC mismatch deck gives the tail currents, pair offsets and the change of the balun's
+common mode. The fixed terms come from this bench's own runs of the circuit without mismatch: an
+LO-only transient for the LO swing, the balun's common mode, the common-mode path and the drawn
+quad's residue, the mismatch deck again, and the load and buffer at 26 GHz."""
 
 import math
 import subprocess
@@ -46,10 +46,12 @@ def main():
         nominal = corner.nominal_header()
         with ThreadPoolExecutor(2) as pool:
             offsets_job = pool.submit(corner.simulate, "offsets", deck("benches/offsets.sp"), {})
+            matched_job = pool.submit(corner.simulate, "offsets_matched", deck("benches/offsets.sp"), {}, None, nominal)
             lo_job = pool.submit(corner.simulate, "lo_only", block_deck("lo_only"), {"lo_amplitude": LO_EMF, "common_current": COMMON_CURRENT},
                                  {"settle": 4e-9, "stop_time": 8e-9}, nominal)
             load_job = pool.submit(corner.simulate, "load", block_deck("load"), {"lp_level": 0}, None, nominal)
-            (_, offsets), (lo_folder, _), (load_folder, _) = offsets_job.result(), lo_job.result(), load_job.result()
+            (_, offsets), (_, matched_offsets) = offsets_job.result(), matched_job.result()
+            (lo_folder, _), (load_folder, _) = lo_job.result(), load_job.result()
 
         # the sample's own offsets
         sample = {
@@ -58,9 +60,11 @@ def main():
             # a pair balances where its drive equals its offset, and the model's steering sees drive plus offset
             "offset_a": -printed(offsets, "pair_a_offset_mv") * 1e-3,
             "offset_b": -printed(offsets, "pair_b_offset_mv") * 1e-3,
-            "balun_cm_re": printed(offsets, "balun_cm_re"),
-            "balun_cm_im": printed(offsets, "balun_cm_im"),
         }
+        # the offsets deck gives the balun's common mode at small signal, where it sits higher than
+        # with the lo at 0 dBm, so only its change under mismatch is taken, on top of the lo-only run
+        shift = complex(printed(offsets, "balun_cm_re"), printed(offsets, "balun_cm_im")) \
+            - complex(printed(matched_offsets, "balun_cm_re"), printed(matched_offsets, "balun_cm_im"))
 
         # fixed terms of the circuit without mismatch: the common-mode path from the 26.5 GHz tone,
         # then the rest of the lo at the if port as a residue of the differential drive
@@ -81,10 +85,12 @@ def main():
             **fit_load(load_folder),
         }
         transistor_dbm = dbm(lo["v_if"][LO_HZ])
+        ratio = common / differential
+        sample["balun_cm_re"], sample["balun_cm_im"] = (ratio + shift).real, (ratio + shift).imag
 
         # the model without mismatch must give back the transistors' lo at the if port
         matched = {**sample, "tail_b": sample["tail_a"], "offset_a": 0.0, "offset_b": 0.0,
-                   "balun_cm_re": (common / differential).real, "balun_cm_im": (common / differential).imag}
+                   "balun_cm_re": ratio.real, "balun_cm_im": ratio.imag}
         figures = {
             "lo_if_dbm": run_lo_only(corner, {**fixed, **sample}, "sample"),
             "lo_if_tail_dbm": run_lo_only(corner, {**fixed, **sample, "balun_cm_re": 0, "balun_cm_im": 0, "feed_fixed_re": 0, "feed_fixed_im": 0}, "tail_only"),

@@ -449,3 +449,47 @@ Input match on the extracted core
    The fixed part of Rc went from 370 to 394 ohm to take back the 45 mV that Q3 and Q4 gain.
    The input now measures 17.6 mS and 47 fF (LP, slow_cold), and S11 is -8.01 dB there, the
    worst of both modes and three corners (signoff run, extracted core).
+
+Model
+-----
+
+The real-number model in model/ is fitted at each corner by the model bench from its own block
+runs on the extracted core, and the leakage bench fits the LO terms for each mismatch sample.
+
+Current division taken with the LO off
+   The first model took the share of the RF current that reaches the quad from the RF stage
+   run, where the LO is off and the quad sits at balance. Its gain came out 1.3 to 1.5 dB above
+   the transistors (gain_error_db 1.55 dB at tt) and its quad converted better than an ideal
+   tanh pair. With the LO on, the quad takes 0.438 mA of a 0.515 mA balanced share at 28 GHz
+   (-20 dBm per tone, HL, tt), because the switching emitter node has a higher impedance than
+   two half-on devices. The share is now taken from the quad run with the LO on (0.72 against
+   0.85), and gain_error_db fell to 0.16 dB at tt (signoff sim model, extracted core).
+
+Quadrature terms read after the input changed
+   The balun's common mode and the LO feedthrough apply a quadrature part through the
+   derivative of their input. The first modules took it from a register loaded at the same
+   edge as the new input, so the derivative was always zero and the matched model gave -58.7
+   dBm of LO at the IF port where its own transistor run gave -55.5 dBm. Each derivative now
+   comes from two registered samples, and the two agree within 0.2 dB.
+
+All of the LO at the IF port taken as common mode
+   The first leakage bench put all of the LO that the matched circuit shows at the IF port
+   down to the balun's common mode, and scaled it with each sample's common mode. Sample 2,
+   whose balun common mode is -39.5 dB against -66.6 dB without mismatch, then gave -29.1
+   dBm and missed the -30 dBm limit. The LO-only run now adds a 50 uA common-mode tone at 26.5
+   GHz into both quad bases, which gives the common-mode path on its own (a 7.5 mV common mode
+   gives -52.7 dBm at the IF port). What is left of the LO at the IF port follows the
+   differential drive, as a residue of the drawn quad (-55.6 dBm).
+
+Balun common mode at small signal
+   The offsets deck gives the balun's common mode from an AC run with the LO off: -57.7 dB
+   without mismatch, where the LO-only transient at 0 dBm gives -66.6 dB. Taking the sample's
+   small-signal figure as it is would put the common-mode term about 9 dB high. The bench runs
+   the offsets deck once more without mismatch and adds only the change under mismatch to the
+   transient's common mode. Sample 2 then gives -51.0 dBm, with the common mode at -41.1 dB
+   (signoff sim leakage, two samples, tt, extracted core).
+
+A reused deck's own supply
+   The model bench reuses the conversion deck, which sets .param vdd=3.3 after the corner's
+   header. At slow_cold and fast_hot that would have run the transistors at 3.3 V. Reused decks
+   now lose their own supply line, and the corner's header sets it.
