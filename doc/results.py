@@ -15,6 +15,26 @@ CONDITION_WORDS = {"vdd": "{} V", "temp": "{} C", "vcc_ramp_us": "{} us ramp"}
 CORNERS = ("tt", "slow_cold", "fast_hot")
 MODES = ("hl", "lp")
 SPURS = ("lo_ifout_dbm", "lo2_ifout_dbm")
+# model parameter, its label, the scale to the shown unit and the block run it comes from
+PARAMETERS = (
+    ("rf_gm", "RF stage gm (mA/V of source emf)", 1e3, "rf_stage, three -30 dBm tones, LO off"),
+    ("rf_pole_hz", "RF stage pole (GHz)", 1e-9, "rf_stage, three -30 dBm tones, LO off"),
+    ("rf_g3", "RF stage cubic (A/V^3)", 1, "rf_stage, two tones, LO off"),
+    ("rf_limit", "RF stage limit (mA)", 1e3, "rf_stage, twice the Q3 current"),
+    ("share", "current division into the quad", 1, "quad, two tones, LO on"),
+    ("balun_gain", "LO swing at the quad bases over the LO emf", 1, "quad, two tones, LO on"),
+    ("quad_efficiency", "quad conversion over an ideal tanh pair", 1, "quad, two tones, LO on"),
+    ("quad_b3", "quad pair cubic (1/A^2)", 1, "quad, two tones, LO on"),
+    ("load_r", "load resistance (ohm)", 1, "load, ac into the load nodes"),
+    ("load_pole_hz", "load pole (GHz)", 1e-9, "load, ac into the load nodes"),
+    ("buffer_gain", "buffer gain into 50 ohm", 1, "load, ac into the load nodes"),
+    ("buffer_pole_hz", "buffer pole (GHz)", 1e-9, "load, ac into the load nodes"),
+    ("buffer_g3", "buffer cubic (1/V^2)", 1, "buffer, two IF tones"),
+    ("buffer_oip3_dbm", "buffer's own output IP3 (dBm)", 1, "buffer, -5 dBm per tone at the IF port"),
+)
+GAINS = ("cg_26g5_db", "cg_28g0_db", "cg_29g5_db")
+LEAKAGE = ("lo_if_dbm", "lo_if_tail_dbm", "lo_if_common_dbm", "lo_if_residue_dbm", "lo_if_matched_model_dbm",
+           "lo_if_matched_transistor_dbm")
 
 
 class InputError(Exception):
@@ -202,6 +222,48 @@ def spurs(spec_folder, run):
                       ["Mode", "Corner", "LO, 26 GHz (dBm)", "2 LO, 52 GHz (dBm)"], lines, (15, 25, 30, 30))
 
 
+def significant(value):
+    return f"{value:.4g}"
+
+
+def model(spec_folder, run):
+    printed = {}
+    names = [f"{mode}_{name}" for mode in MODES for name in [entry[0] for entry in PARAMETERS] + list(GAINS)]
+    names += [f"{mode}_model_{name}" for mode in MODES for name in GAINS]
+    for corner in CORNERS:
+        printed[corner] = read_printed(os.path.join(spec_folder, "model", corner, "command.log"), names)
+    header = ["Parameter"] + [f"{mode.upper()} {corner}" for mode in MODES for corner in CORNERS] + ["Block run"]
+    lines = []
+    for name, label, scale, block in PARAMETERS:
+        lines.append([label] + [significant(printed[corner][f"{mode}_{name}"] * scale) for mode in MODES for corner in CORNERS] + [block])
+    for name in GAINS:
+        tone = name.split("_")[1].replace("g", ".")
+        lines.append([f"gain at {tone} GHz, transistors (dB)"] + [f"{printed[corner][f'{mode}_{name}']:.2f}" for mode in MODES for corner in CORNERS]
+                     + ["conversion, three -30 dBm tones"])
+        lines.append([f"gain at {tone} GHz, model (dB)"] + [f"{printed[corner][f'{mode}_model_{name}']:.2f}" for mode in MODES for corner in CORNERS]
+                     + ["model, the same tones"])
+    return list_table(f"Model parameters and gains by mode and corner ({run}, extracted core)", header, lines,
+                      (26, 9, 9, 9, 9, 9, 9, 20))
+
+
+def leakage(spec_folder, run):
+    samples = sorted(name for name in os.listdir(os.path.join(spec_folder, "leakage")) if "sample" in name) \
+        if os.path.isdir(os.path.join(spec_folder, "leakage")) else []
+    if not samples:
+        raise InputError(f"{spec_folder}/leakage: no sample runs")
+    figures = [read_printed(os.path.join(spec_folder, "leakage", sample, "command.log"), LEAKAGE) for sample in samples]
+    worst = max(figures, key=lambda entry: entry["lo_if_dbm"])
+    labels = {"lo_if_dbm": "LO at the IF port", "lo_if_tail_dbm": "tail mismatch term alone",
+              "lo_if_common_dbm": "balun common-mode term alone", "lo_if_residue_dbm": "drawn quad's residue alone",
+              "lo_if_matched_model_dbm": "model without mismatch", "lo_if_matched_transistor_dbm": "transistors without mismatch"}
+    lines = []
+    for name in LEAKAGE:
+        column = sorted(entry[name] for entry in figures)
+        lines.append([labels[name], f"{column[0]:.1f}", f"{column[len(column) // 2]:.1f}", f"{column[-1]:.1f}", f"{worst[name]:.1f}"])
+    return list_table(f"LO at the IF port over {len(samples)} mismatch samples, tt, dBm ({run}, model with extracted-core terms)",
+                      ["Term", "Lowest", "Median", "Highest", "Worst sample"], lines, (40, 15, 15, 15, 15))
+
+
 def write(path, first_line, lines):
     with open(path, "w") as handle:
         handle.write("\n".join([first_line, ""] + lines).rstrip("\n") + "\n")
@@ -216,6 +278,8 @@ def main():
     parser.add_argument("--core", default=CORE_NETLIST, help="the core netlist that the run simulated")
     parser.add_argument("--out", default="doc/results.rst")
     parser.add_argument("--spurs", default="doc/spurs.rst")
+    parser.add_argument("--model", default="doc/model.rst")
+    parser.add_argument("--leakage", default="doc/leakage.rst")
     arguments = parser.parse_args()
 
     command = f"python3 doc/results.py --run '{arguments.run}'"
@@ -225,6 +289,8 @@ def main():
         values = read_values(os.path.join(arguments.spec, "values.csv"))
         table = results(corners, rows, values, arguments.run)
         spur_table = spurs(arguments.spec, arguments.run)
+        model_table = model(arguments.spec, arguments.run)
+        leakage_table = leakage(arguments.spec, arguments.run)
     except InputError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
@@ -232,6 +298,9 @@ def main():
     write(arguments.out, f".. Generated by ``make results`` ({command}) from the signoff run's values. Do not edit.", table)
     write(arguments.spurs, f".. Generated by ``make results`` ({command}) from the conversion benches' output. Do not edit.",
           spur_table)
+    write(arguments.model, f".. Generated by ``make results`` ({command}) from the model bench's output. Do not edit.", model_table)
+    write(arguments.leakage, f".. Generated by ``make results`` ({command}) from the leakage bench's output. Do not edit.",
+          leakage_table)
     return 0
 
 
