@@ -21,7 +21,7 @@ TONES_HZ = (26.5e9, 28.0e9, 29.5e9)
 TWO_TONES_HZ = (28.0e9, 28.5e9)
 MODES = {"hl": 0, "lp": 1}
 # two-tone level of the block fits, well inside the weakly nonlinear range of each mode
-FIT_PIN_DBM = {"hl": -20.0, "lp": -25.0}
+FIT_PIN_DBM = {"hl": -20.0, "lp": -22.0}
 MODEL_STEP_S = 0.5e-12
 WORKERS = 2
 BOLTZMANN_OVER_Q = 8.617333e-5
@@ -73,7 +73,8 @@ def fit_mode(corner, mode, pool):
     time, values = read(folder, ["i_rf", "v_source"])
     low, high = TWO_TONES_HZ
     product = 2 * low - high
-    two = model_fit.phasors(time, values, 4e-9, (low, high, product), coherent={"i_rf": TWO_TONES_HZ, "v_source": TWO_TONES_HZ})
+    two = model_fit.phasors(time, values, 4e-9, (low, high, product), coherent={"i_rf": TWO_TONES_HZ, "v_source": TWO_TONES_HZ},
+                             products={"i_rf": (product,)})
     gm_here = abs(two["i_rf"][low] / two["v_source"][low])
     observed = model_fit.cubic(gm_here, two["i_rf"][low], two["i_rf"][high], two["i_rf"][product])
     # the soft limit adds gm^3 / (3 limit^2) of its own
@@ -85,7 +86,8 @@ def fit_mode(corner, mode, pool):
     folder, _ = runs["quad"]
     time, values = read(folder, ["i_rf", "i_quad", "i_out", "v_lo_differential", "v_lo_common", "v_load", "v_if"])
     intermediate = [abs(f - LO_HZ) for f in (low, high, product)]
-    quad = model_fit.phasors(time, values, 4e-9, (low, high, product, LO_HZ, *intermediate), coherent={"i_quad": TWO_TONES_HZ, "v_lo_differential": (LO_HZ,)})
+    quad = model_fit.phasors(time, values, 4e-9, (low, high, product, LO_HZ, *intermediate), coherent={"i_quad": TWO_TONES_HZ, "v_lo_differential": (LO_HZ,)},
+                                 products={"i_out": (intermediate[2],)})
     parameters["share"] = abs(quad["i_quad"][low] / quad["i_rf"][low])
     swing = abs(quad["v_lo_differential"][LO_HZ])
     parameters["balun_gain"] = swing / LO_EMF
@@ -109,7 +111,8 @@ def fit_mode(corner, mode, pool):
     folder, _ = corner.simulate(f"{mode}_buffer", block_deck("buffer"), {"lp_level": level, "amplitude": drive},
                                 {"settle": 8e-9, "stop_time": 12e-9})
     time, values = read(folder, ["v_load", "v_if"])
-    buffer = model_fit.phasors(time, values, 4e-9, (2.0e9, 2.5e9, 1.5e9), coherent={"v_if": (2.0e9, 2.5e9)})
+    buffer = model_fit.phasors(time, values, 4e-9, (2.0e9, 2.5e9, 1.5e9), coherent={"v_if": (2.0e9, 2.5e9)},
+                                   products={"v_if": (1.5e9,)})
     buffer_gain_here = abs(buffer["v_if"][2.0e9] / buffer["v_load"][2.0e9])
     parameters["buffer_g3"] = model_fit.cubic(buffer_gain_here, buffer["v_if"][2.0e9], buffer["v_if"][2.5e9], buffer["v_if"][1.5e9],
                                               buffer["v_load"][2.0e9], buffer["v_load"][1.5e9])

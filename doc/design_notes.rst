@@ -489,6 +489,13 @@ Balun common mode at small signal
    transient's common mode. Sample 2 then gives -51.0 dBm, with the common mode at -41.1 dB
    (signoff sim leakage, two samples, tt, extracted core).
 
+Quad product beside settling leakage
+   At -25 dBm per tone in LP the quad's IM3 current at 1.5 GHz stood only 5 dB above the next
+   bin (-134 against -139 dB re 1 A at tt), which the record's settling leaks into, so the
+   fitted cubic could be off by half. LP is now fitted at -22 dBm like a weakly nonlinear HL at
+   -20 dBm, and each product used in a fit must stand 20 dB above both its neighbour bins, or
+   the bench stops.
+
 A reused deck's own supply
    The model bench reuses the conversion deck, which sets .param vdd=3.3 after the corner's
    header. At slow_cold and fast_hot that would have run the transistors at 3.3 V. Reused decks

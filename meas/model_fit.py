@@ -7,13 +7,18 @@ import numpy
 from meas.spectrum import RecordError, tone_bin, window
 
 LEAKAGE_LIMIT_DBC = -30.0
+# a weak product may stand closer to its neighbours than a tone, but a bin within 20 dB of it
+# could be settling leakage rather than the product
+PRODUCT_LIMIT_DBC = -20.0
 
 
-def phasors(time, values, period, frequencies, coherent=None):
+def phasors(time, values, period, frequencies, coherent=None, products=None):
     """Complex peak amplitude of each named column at each frequency, over the record's last period.
 
-    coherent maps a column to its tones, whose neighbour bins must be empty."""
+    coherent maps a column to its tones, whose neighbour bins must be empty, and products maps a
+    column to its weak products, whose neighbour bins must stand well below them."""
     coherent = coherent or {}
+    products = products or {}
     record, _ = window(time, values, period)
     result = {}
     for name, samples in record.items():
@@ -23,11 +28,12 @@ def phasors(time, values, period, frequencies, coherent=None):
         for frequency in frequencies:
             index = tone_bin(frequency, period)
             result[name][frequency] = complex(spectrum[index])
-            if frequency in coherent.get(name, ()):
-                peak = abs(spectrum[index])
-                for side in (index - 1, index + 1):
-                    if peak <= 0 or 20 * math.log10(abs(spectrum[side]) / peak) > LEAKAGE_LIMIT_DBC:
-                        raise RecordError(f"{name}: the record is not coherent beside {frequency / 1e9:g} GHz")
+            for limit, kind, checked in ((LEAKAGE_LIMIT_DBC, "coherent", coherent), (PRODUCT_LIMIT_DBC, "clear of leakage", products)):
+                if frequency in checked.get(name, ()):
+                    peak = abs(spectrum[index])
+                    for side in (index - 1, index + 1):
+                        if peak <= 0 or 20 * math.log10(abs(spectrum[side]) / peak) > limit:
+                            raise RecordError(f"{name}: the record is not {kind} beside {frequency / 1e9:g} GHz")
     return result
 
 

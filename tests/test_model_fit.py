@@ -72,3 +72,12 @@ def test_switching_fundamental():
     assert model_fit.switching_fundamental(10.0, 0.0517) == pytest.approx(4 / math.pi, rel=1e-3)
     # a small drive leaves the pair linear: fundamental amplitude / vt2
     assert model_fit.switching_fundamental(1e-3, 0.0517) == pytest.approx(1e-3 / 0.0517, rel=1e-3)
+
+
+def test_product_beside_leakage_is_refused():
+    # a product with a neighbour bin only 10 dB below it, as a settling drift would leave
+    time, signal = record((0.3, 2.0e9, 0.0), (1e-4, 1.5e9, 0.0), (3e-5, 1.75e9, 0.0))
+    with pytest.raises(RecordError):
+        model_fit.phasors(time, {"v": signal}, PERIOD, (2.0e9, 1.5e9), products={"v": (1.5e9,)})
+    clean = model_fit.phasors(time, {"v": signal}, PERIOD, (2.0e9, 1.5e9), products={"v": (2.0e9,)})
+    assert abs(clean["v"][1.5e9]) == pytest.approx(1e-4, rel=1e-6)
