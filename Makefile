@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all check test signoff conversion crossings crossing-runs probes cases lock clean layout layout-plot
+.PHONY: all check test signoff conversion two-tone crossings crossing-runs probes cases lock clean layout layout-plot
 
 all: $(VENV)/ready probes
 
@@ -42,6 +42,31 @@ layout-plot: build/layout/mixer_core.gds
 
 conversion: all
 	signoff sim signoff/canalmixer.toml conversion_hl --corner tt
+
+# two-tone sweep on the extracted core, HL mode, typical corner
+# signoff names each run's folder after the power as a float (tt_pin_dbm_-30.0), so the
+# powers are written that way here. signoff only notes a transient operating point, so the
+# logs are read here, and such a run or a failed gmin step fails the target
+TWO_TONE_POWERS := -30.0 -26.0 -22.0 -18.0 -14.0 -10.0 -6.0
+TWO_TONE_RUNS := build/two_tone/runs/spec/two_tone
+empty :=
+space := $(empty) $(empty)
+comma := ,
+
+two-tone: all layout
+	rm -f build/two_tone/figures.txt build/two_tone/ip3.csv
+	signoff sim signoff/canalmixer.toml two_tone --corner tt --at pin_dbm=$(subst $(space),$(comma),$(TWO_TONE_POWERS)) -j 2 --out build/two_tone/runs
+	for power in $(TWO_TONE_POWERS); do \
+		run=$(TWO_TONE_RUNS)/tt_pin_dbm_$$power; \
+		test -s $$run/record.dat -a -s $$run/run.log || { echo "two-tone: $$run has no record.dat or run.log" >&2; exit 1; }; \
+		if grep -i -e 'transient op started' -e 'stepping failed' -e 'step failed' $$run/run.log; then \
+			echo "two-tone: $$run/run.log has no clean dc operating point" >&2; exit 1; \
+		fi; \
+	done
+	python3 -m meas.ip3 --tones 28.0,28.5 --lo 26 --period 4 --csv build/two_tone/ip3.csv \
+		$(foreach power,$(TWO_TONE_POWERS),$(power)=$(TWO_TONE_RUNS)/tt_pin_dbm_$(power)/record.dat) > build/two_tone/figures.tmp
+	mv build/two_tone/figures.tmp build/two_tone/figures.txt
+	cat build/two_tone/figures.txt
 
 # crossings: configuration, corner, supply, temperature
 CROSSINGS := slow_cold fast_hot_3v0 slow_hot_3v0 typical_cold_3v6 slow_cold_3v6 ss_bcs ff_wcs
