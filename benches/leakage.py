@@ -26,7 +26,7 @@ def run_lo_only(corner, parameters, name):
     folder.mkdir(exist_ok=True)
     path = folder / f"{name}.dat"
     # no rf in these runs, so the rf stage, the quad's rf terms and the buffer's cubic take neutral values
-    neutral = {"rf_gm": 0, "rf_pole_hz": 1e12, "rf_g3": 0, "rf_limit": 1, "share": 1, "quad_efficiency": 1, "quad_b3": 0, "buffer_g3": 0}
+    neutral = {"rf_gm": 0, "rf_pole_hz": 1e12, "rf_g3": 0, "rf_g3q": 0, "rf_limit": 1, "share": 1, "quad_efficiency": 1, "quad_b3": 0, "quad_b3q": 0, "buffer_g3": 0}
     arguments = [str(MODEL), f"+out={path}", f"+step_s={MODEL_STEP_S}", f"+stop_s={2 * PERIOD + 2e-9}", f"+record_s={PERIOD}",
                  "+pin_dbm=-200", "+lo_dbm=0", f"+lo_hz={LO_HZ}"]
     arguments += [f"+{key}={value:.9g}" for key, value in {**neutral, **parameters}.items()]

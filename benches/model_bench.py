@@ -77,8 +77,9 @@ def fit_mode(corner, mode, pool):
                              products={"i_rf": (product,)})
     gm_here = abs(two["i_rf"][low] / two["v_source"][low])
     observed = model_fit.cubic(gm_here, two["i_rf"][low], two["i_rf"][high], two["i_rf"][product])
-    # the soft limit adds gm^3 / (3 limit^2) of its own
-    parameters["rf_g3"] = observed - gm_here ** 3 / (3 * parameters["rf_limit"] ** 2)
+    # the soft limit adds gm^3 / (3 limit^2) of its own, in phase
+    parameters["rf_g3"] = observed.real - gm_here ** 3 / (3 * parameters["rf_limit"] ** 2)
+    parameters["rf_g3q"] = observed.imag
 
     # the division is taken with the lo on, because a switching quad takes about 15 % less of the
     # rf current than a balanced one. then the quad's conversion over that of an ideal tanh pair
@@ -97,7 +98,8 @@ def fit_mode(corner, mode, pool):
     own = model_fit.cubic(conversion, quad["i_out"][intermediate[0]], quad["i_out"][intermediate[1]], quad["i_out"][intermediate[2]],
                           quad["i_quad"][low], quad["i_quad"][product])
     # the model's pair cubic acts on half the differential current
-    parameters["quad_b3"] = 4 * own / conversion
+    parameters["quad_b3"] = 4 * own.real / conversion
+    parameters["quad_b3q"] = 4 * own.imag / conversion
 
     # load and buffer: one pole each over the if band and 26 GHz
     folder, _ = runs["load"]
@@ -114,8 +116,9 @@ def fit_mode(corner, mode, pool):
     buffer = model_fit.phasors(time, values, 4e-9, (2.0e9, 2.5e9, 1.5e9), coherent={"v_if": (2.0e9, 2.5e9)},
                                    products={"v_if": (1.5e9,)})
     buffer_gain_here = abs(buffer["v_if"][2.0e9] / buffer["v_load"][2.0e9])
+    # the buffer's product sits within a few degrees of its cubic's phase, so it keeps the real part
     parameters["buffer_g3"] = model_fit.cubic(buffer_gain_here, buffer["v_if"][2.0e9], buffer["v_if"][2.5e9], buffer["v_if"][1.5e9],
-                                              buffer["v_load"][2.0e9], buffer["v_load"][1.5e9])
+                                              buffer["v_load"][2.0e9], buffer["v_load"][1.5e9]).real
     fundamental = dbm(buffer["v_if"][2.0e9])
     own_product = buffer["v_if"][1.5e9] - buffer["v_if"][2.0e9] / buffer["v_load"][2.0e9] * buffer["v_load"][1.5e9]
     report = {"buffer_out_dbm": fundamental, "buffer_im3_dbc": dbm(own_product) - fundamental}

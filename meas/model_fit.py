@@ -57,11 +57,12 @@ def cubic(gain, output_first, output_second, output_product, input_first=None, i
     output_product is the output at 2 f1 - f2. When the block's input already carries a product
     (input_product, with input_first as the matching fundamental), that part is carried to the
     output at the fundamental's transfer and taken off, so only the block's own cubic is left.
-    Positive k compresses."""
+    k is complex: its real part is the memoryless cubic (positive compresses) and its imaginary part
+    the cubic in quadrature, which turns the product by 90 degrees."""
     own = output_product
     if input_first is not None:
         own = output_product - output_first / input_first * input_product
-    return float((-own * gain ** 3 / (0.75 * output_first ** 2 * numpy.conj(output_second))).real)
+    return complex(-own * gain ** 3 / (0.75 * output_first ** 2 * numpy.conj(output_second)))
 
 
 def switching_fundamental(amplitude, vt2, points=4096):

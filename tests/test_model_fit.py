@@ -55,7 +55,9 @@ def test_cubic_is_recovered_with_its_sign(coefficient):
     drive = first + second
     output = 2 * drive - coefficient * drive ** 3
     found = model_fit.phasors(time, {"y": output}, PERIOD, (2.0e9, 2.5e9, 1.5e9))["y"]
-    assert model_fit.cubic(2.0, found[2.0e9], found[2.5e9], found[1.5e9]) == pytest.approx(coefficient, rel=0.02)
+    found_coefficient = model_fit.cubic(2.0, found[2.0e9], found[2.5e9], found[1.5e9])
+    assert found_coefficient.real == pytest.approx(coefficient, rel=0.02)
+    assert abs(found_coefficient.imag) < 0.01 * abs(coefficient)
 
 
 def test_cubic_takes_off_the_input_product():
@@ -81,3 +83,16 @@ def test_product_beside_leakage_is_refused():
         model_fit.phasors(time, {"v": signal}, PERIOD, (2.0e9, 1.5e9), products={"v": (1.5e9,)})
     clean = model_fit.phasors(time, {"v": signal}, PERIOD, (2.0e9, 1.5e9), products={"v": (2.0e9,)})
     assert abs(clean["v"][1.5e9]) == pytest.approx(1e-4, rel=1e-6)
+
+
+def test_quadrature_cubic_is_recovered():
+    # y = 2 u - 3 kq u^2 q, with q each tone turned by 90 degrees as a derivative over omega gives it
+    time = numpy.arange(0, 8e-9 + STEP / 2, STEP)
+    tones = ((0.05, 2.0e9, 0.3), (0.06, 2.5e9, -0.7))
+    drive = sum(amplitude * numpy.cos(2 * math.pi * frequency * time + phase) for amplitude, frequency, phase in tones)
+    quadrature = sum(-amplitude * numpy.sin(2 * math.pi * frequency * time + phase) for amplitude, frequency, phase in tones)
+    output = 2 * drive - 3 * 0.4 * drive ** 2 * quadrature
+    found = model_fit.phasors(time, {"y": output}, PERIOD, (2.0e9, 2.5e9, 1.5e9))["y"]
+    coefficient = model_fit.cubic(2.0, found[2.0e9], found[2.5e9], found[1.5e9])
+    assert coefficient.imag == pytest.approx(0.4, rel=0.02)
+    assert abs(coefficient.real) < 0.02
