@@ -496,6 +496,14 @@ Quad product beside settling leakage
    -20 dBm, and each product used in a fit must stand 20 dB above both its neighbour bins, or
    the bench stops.
 
+IF drift in the extracted two-tone run
+   With a 4 ns settle the IF output of ``make two-tone`` still drifted by about 1.75 mV
+   between the two halves of its 4 ns record, as the circuit settles after the LO ramps in.
+   The drift leaked into the bins beside the IM3 products at about -60 dBm, so the fit took
+   every product up to -10 dBm per tone as floor and found no three usable powers. The deck
+   settles for 12 ns, which leaves those bins at -87 to -89 dBm. A 16 ns settle, a 0.25 ps
+   step or reltol=1e-5 did not lower them further (make two-tone, extracted core, HL, tt).
+
 A reused deck's own supply
    The model bench reuses the conversion deck, which sets .param vdd=3.3 after the corner's
    header. At slow_cold and fast_hot that would have run the transistors at 3.3 V. Reused decks

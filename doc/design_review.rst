@@ -59,7 +59,8 @@ run that covers it.
      - blocks iip3_hl
      - 10 mA HL output stack, Nx 8 follower and CE, follower emitter resistor and CE
        degeneration.
-     - the model's buffer block run (not built yet, listed in signoff/pending)
+     - the model bench's buffer run prints the buffer's own IM3 at -5 dBm per tone at the IF
+       port, and iip3_hl runs at every corner
    * - 7
      - A mode change from LP to HL restores Rc within 1 ns while the RF current needs about 12 ns
        to rise, and the supply ramp leaves open bases, so Q3 and Q4 see about 2 V.
@@ -71,7 +72,10 @@ run that covers it.
      - Balun common-mode imbalance leaks about -39 dBm of LO to the IF port.
      - minor
      - The model's LO feedthrough includes the balun common-mode term.
-     - leakage bench against the LO bin of conversion_hl (not built yet, listed)
+     - The leakage bench runs its own LO-only transient without mismatch, with a common-mode
+       tone that separates the balun's common-mode path from the drawn quad's residue. Its
+       model without mismatch gives back that transient within 1 dB or the bench stops, and
+       the transient's LO bin is compared with conversion_hl's in the datasheet
    * - 9
      - The stress bench with a ramp, toggles and two records is far slower than a plain record.
      - minor
@@ -83,7 +87,9 @@ run that covers it.
      - blocks iip3_hl
      - A quad IM3 term fitted from a two-tone transient of the transistor quad with the real
        balun, and the extracted two-tone make target.
-     - not built yet, listed in signoff/pending with the model
+     - The model bench fits the quad's cubic, in phase and in quadrature, from a two-tone
+       transient of the extracted quad driven by the transistor balun at each corner and mode.
+       ``make two-tone`` runs the extracted circuit, and the datasheet gives both IIP3 figures
    * - R2
      - With lp tied to VCC at power-up a gate that starts at 0 V turns the Rc switch on while the
        bias comes up in LP, so Q3 and Q4 see about 1.95 V.
@@ -98,7 +104,9 @@ run that covers it.
        neighbour test refuses every such record.
      - blocks iip3_hl, iip3_lp
      - Two-tone records span two periods (4 ns, 0.25 GHz bins).
-     - not built yet (the IP3 fit and its tests come with the model), listed in signoff/pending
+     - The model bench's two-tone runs, the quad fit and ``make two-tone`` take 4 ns records, and
+       the IP3 fit's tests use them (synthetic sweep within 0.5 dB, tones in either order, 6 dB
+       gain error, truncated and non-coherent records, wrong slope)
    * - 11
      - Once the core is extracted, probes through a MIM's internals and decks that instantiate the
        core's wire loads void their runs, and a multi-emitter HBT drawn as repeated cells loses
