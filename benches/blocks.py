@@ -13,8 +13,10 @@ sys.path.insert(0, str(ROOT))
 
 from meas import spectrum  # noqa: E402
 
-# a transient operating point or a failed gmin step is no result here
-FAILURES = ("transient op started", "gmin stepping failed", "error", "timestep too small")
+# a transient operating point or a failed gmin step is no result here, unless the deck checks
+# its own operating point
+FAILURES = ("transient op started", "error", "timestep too small")
+STEPPING = "gmin stepping failed"
 
 
 class BenchError(Exception):
@@ -52,10 +54,14 @@ class Corner:
         path.write_text(nominal)
         return path
 
-    def simulate(self, name, deck_text, params, csparams=None, header=None):
+    def simulate(self, name, deck_text, params, csparams=None, header=None, checks_state=False, options=None):
+        """Runs one deck in its own folder. checks_state is for a deck that tests its own operating
+        point, which may then come from source stepping after gmin stepping failed."""
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         lines = [f".include {header or self.header}", f".include {self.netlist}", f".include {self.top}"]
+        if options:
+            lines.append(f".option {options}")
         lines += [f".param {key}={value:.9g}" for key, value in params.items()]
         lines += [f".csparam {key}={value:.9g}" for key, value in (csparams or {}).items()]
         (folder / "circuit.inc").write_text("\n".join(lines) + "\n")
@@ -63,7 +69,7 @@ class Corner:
         with open(folder / "run.log", "w") as log:
             status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
         text = (folder / "run.log").read_text(errors="replace")
-        for pattern in FAILURES:
+        for pattern in FAILURES + (() if checks_state else (STEPPING,)):
             if pattern in text.lower():
                 raise BenchError(f"{name}: the simulation log says '{pattern}' (see {folder / 'run.log'})")
         if status != 0:

@@ -37,6 +37,19 @@ def run_lo_only(corner, parameters, name):
     return spectrum.conversion(time, values, (), LO_HZ, 0.0, PERIOD)["lo_ifout_dbm"]
 
 
+def offsets_run(corner, name, header=None):
+    """The DC mismatch deck, which checks that the tails carry current. A sample whose operating
+    point fails at the configured gmin is run once more at gmin=1e-12, which has solved every such
+    sample met so far. The second figure says whether it was needed."""
+    try:
+        return corner.simulate(name, deck("benches/offsets.sp"), {}, None, header, checks_state=True)[1], 0
+    except BenchError:
+        log = (corner.folder / name / "run.log").read_text(errors="replace")
+        if "operating point could not be simulated" not in log:
+            raise
+        return corner.simulate(f"{name}_gmin", deck("benches/offsets.sp"), {}, None, header, checks_state=True, options="gmin=1e-12")[1], 1
+
+
 def main():
     if not MODEL.exists():
         print(f"leakage: {MODEL} is not built (make model)", file=sys.stderr)
@@ -45,12 +58,12 @@ def main():
         corner = Corner()
         nominal = corner.nominal_header()
         with ThreadPoolExecutor(2) as pool:
-            offsets_job = pool.submit(corner.simulate, "offsets", deck("benches/offsets.sp"), {})
-            matched_job = pool.submit(corner.simulate, "offsets_matched", deck("benches/offsets.sp"), {}, None, nominal)
+            offsets_job = pool.submit(offsets_run, corner, "offsets")
+            matched_job = pool.submit(offsets_run, corner, "offsets_matched", nominal)
             lo_job = pool.submit(corner.simulate, "lo_only", block_deck("lo_only"), {"lo_amplitude": LO_EMF, "common_current": COMMON_CURRENT},
                                  {"settle": 4e-9, "stop_time": 8e-9}, nominal)
             load_job = pool.submit(corner.simulate, "load", block_deck("load"), {"lp_level": 0}, None, nominal)
-            (_, offsets), (_, matched_offsets) = offsets_job.result(), matched_job.result()
+            (offsets, retried), (matched_offsets, matched_retried) = offsets_job.result(), matched_job.result()
             (lo_folder, _), (load_folder, _) = lo_job.result(), load_job.result()
 
         # the sample's own offsets
@@ -100,6 +113,8 @@ def main():
             "lo_if_matched_transistor_dbm": transistor_dbm,
             "tail_mismatch_ua": (sample["tail_a"] - sample["tail_b"]) * 1e6,
             "balun_cm_db": 20 * math.log10(math.hypot(sample["balun_cm_re"], sample["balun_cm_im"])),
+            "tail_ma": sample["tail_a"] * 1e3,
+            "offsets_gmin_retry": retried + matched_retried,
         }
         if abs(figures["lo_if_matched_model_dbm"] - transistor_dbm) > 1.0:
             raise BenchError(f"the matched model gives {figures['lo_if_matched_model_dbm']:.2f} dBm of lo at the if port "

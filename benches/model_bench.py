@@ -51,9 +51,11 @@ def fit_mode(corner, mode, pool):
         "rf_two": pool.submit(corner.simulate, f"{mode}_rf_two", block_deck("rf_stage"),
                               {"lp_level": level, "amplitude": emf(pin), "tone1": TWO_TONES_HZ[0], "tone2": TWO_TONES_HZ[1], "tone3": 0},
                               {"settle": 4e-9, "stop_time": 8e-9}),
+        # the quad's collector currents drift for several ns after the lo ramps in, which leaks
+        # into the bins beside its weak im3, so this run settles for 12 ns
         "quad": pool.submit(corner.simulate, f"{mode}_quad", block_deck("quad"),
                             {"lp_level": level, "amplitude": emf(pin), "lo_amplitude": LO_EMF, "tone1": TWO_TONES_HZ[0], "tone2": TWO_TONES_HZ[1]},
-                            {"settle": 4e-9, "stop_time": 8e-9}),
+                            {"settle": 12e-9, "stop_time": 16e-9}),
         "load": pool.submit(corner.simulate, f"{mode}_load", block_deck("load"), {"lp_level": level}),
         "conversion": pool.submit(corner.simulate, f"{mode}_conversion", conversion_deck(mode), {"lp_level": level}),
     }

@@ -184,51 +184,89 @@ analysis would give.
 LO products at the IF port
 --------------------------
 
-The conversion benches also give the power of the LO and of its second harmonic at the IF port, with
-three -30 dBm RF tones and the LO at 0 dBm. These runs have no mismatch, so the LO line comes from the
-layout's own imbalance. The untrimmed LO leakage with mismatch is the lo_leakage row, which needs the
-model and the leakage bench. The second harmonic was aimed under -30 dBm by the 0.4 pF output low-pass.
+The conversion benches give the power of the LO and of its second harmonic at the IF port, with
+three -30 dBm RF tones and the LO at 0 dBm. These runs have no mismatch, so the LO line comes from
+the layout's own imbalance. The second harmonic was aimed under -30 dBm by the 0.4 pF output
+low-pass.
 
 .. include:: spurs.rst
+
+The untrimmed LO leakage (lo_leakage) comes from the leakage bench at tt over 30 fixed-seed
+mismatch samples. For each sample the DC mismatch deck gives the two tail currents, the offsets of
+the two quad pairs and the change of the balun's common mode, and the model gives the LO at the IF
+port. The fixed terms come from the bench's own runs without mismatch: an LO-only transient with
+a 26.5 GHz common-mode tone at the quad bases, which separates the common-mode path from the drawn
+quad's residue, and the AC run of the load and buffer. The model without mismatch must give back
+that transient within 1 dB, or the bench stops.
+
+LEAKAGE_TEXT
+
+.. include:: leakage.rst
 
 Linearity
 ---------
 
-Linearity is judged on the model, whose parameters come from block runs at the same corner. The
-extracted two-tone run checks the model's IIP3 in HL at tt on the transistors, with tones at 28.0 and
-28.5 GHz and the LO at 26 GHz. None of these runs exists yet.
+Linearity is judged on the model, whose parameters come from block runs on the extracted core at
+the same corner (Model, below). The model bench sweeps two tones at 28.0 and 28.5 GHz from -40 to
++4 dBm per tone in 2 dB steps and fits lines of slope 1 and 3 over the powers whose measured slopes
+lie within 0.3 of them, and it sweeps one 28.0 GHz tone in 1 dB steps for the input P1dB. Both
+sides of the two-tone are fitted and the lower IIP3 is reported. The worst corners are in the
+results table, and the model tables below give every corner.
 
-.. list-table:: Linearity (limits in the results table)
+LINEARITY_TEXT
+
+.. figure:: two_tone.png
+   :width: 700
+
+   TWO_TONE_CAPTION
+
+Model
+-----
+
+The real-number model in model/ holds one SystemVerilog module for each block and a testbench
+that drives it with up to three RF tones and the LO from 50 ohm sources. The testbench writes the
+IF port as time and voltage columns, which the spectrum and IP3 code read exactly as they read a
+transistor record. Verilator builds it (``make model``), with a 0.5 ps step.
+
+.. list-table:: Model blocks
    :header-rows: 1
+   :widths: 18 52 30
 
-   * - Figure
-     - Mode
-     - Corner
-     - Value
-     - Source
-   * - IIP3 (iip3_hl)
-     - HL
-     - tt, slow_cold, fast_hot
-     - not yet run
-     - model
-   * - IIP3 (iip3_lp)
-     - LP
-     - tt, slow_cold, fast_hot
-     - not yet run
-     - model
-   * - Input P1dB (p1db_hl, stretch)
-     - HL
-     - tt, slow_cold, fast_hot
-     - not yet run
-     - model
-   * - IIP3, two-tone fit
-     - HL
-     - tt
-     - not yet run
-     - transistors, extracted core (``make two-tone``)
+   * - Module
+     - Equation
+     - Parameters from
+   * - rf_stage
+     - The source emf passes one pole, then i = L tanh((gm v - g3 v^3 - 3 g3q v^2 q) / L), where
+       q is the 28 GHz quadrature of v and L is twice the Q3 current.
+     - RF stage run, three -30 dBm tones and two tones, LO off
+   * - current_division
+     - The share of the RF current that passes the coupling capacitors into the quad.
+     - quad run, LO on
+   * - lo_balun
+     - The LO swing at the quad bases, and its common mode as a complex fraction of it.
+     - quad run; offsets deck (leakage bench)
+   * - quad
+     - Each pair steers its tail and its half of the RF current by tanh((v_lo + offset) / 2V_T),
+       with an efficiency on the RF current and a pair cubic in phase and in quadrature.
+     - quad run, two tones, LO on; offsets deck (leakage bench)
+   * - load
+     - The differential load voltage is R i with one pole.
+     - AC run into the load nodes
+   * - if_buffer
+     - One pole, then g u - g3 u^3 into 50 ohm.
+     - AC run and a two-tone IF run into the load nodes
+   * - lo_feedthrough
+     - The balun common mode through the quad to the IF port, and a fixed residue of the drawn
+       quad that follows the differential drive.
+     - LO-only transient with a 26.5 GHz common-mode tone (leakage bench)
 
-The two-tone plot, with the fitted lines of slope 1 and 3 for each source, is drawn by ``make plots``
-once these runs exist.
+The quad's cubic comes from a two-tone transient of the extracted quad driven by the transistor
+balun, because a quad that is linear in RF current would hide the switching IM3. The measured IM3
+of the quad sits close to 90 degrees from that of a memoryless cubic, so the quad and the RF stage
+carry a cubic in quadrature as well. The model bench also runs the whole circuit's conversion with
+three -30 dBm tones and compares the model with it at each tone and mode (model_gain).
+
+.. include:: model.rst
 
 Layout
 ------
@@ -253,5 +291,11 @@ What was not simulated
 - The core's extraction holds capacitance only, with no wiring resistance and no inductance.
 - No ESD protection, pads, package or bond wires. The cells contain none, and the testbenches add
   only the pad capacitance.
-- Mismatch has been run on the schematic at tt only (the offsets bench, Design notes, Mismatch).
-- No model yet, so the linearity rows, the model gain row and the LO leakage row are not measured.
+- Mismatch is run at tt only, by the offsets bench on the schematic (Design notes, Mismatch) and by
+  the leakage bench on the extracted core. The mismatch enters the LO leakage through the model,
+  not through a transient of each sample.
+- Linearity at every corner comes from the model. The transistors' two-tone IIP3 is run at tt in
+  HL only (``make two-tone``).
+- The model's buffer cubic keeps only its in-phase part, and its load and buffer are one pole
+  each, so IF responses of another shape are not followed (the planted output DC block slip shows
+  this through model_gain).

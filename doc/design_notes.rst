@@ -492,9 +492,19 @@ Balun common mode at small signal
 Quad product beside settling leakage
    At -25 dBm per tone in LP the quad's IM3 current at 1.5 GHz stood only 5 dB above the next
    bin (-134 against -139 dB re 1 A at tt), which the record's settling leaks into, so the
-   fitted cubic could be off by half. LP is now fitted at -22 dBm like a weakly nonlinear HL at
-   -20 dBm, and each product used in a fit must stand 20 dB above both its neighbour bins, or
-   the bench stops.
+   fitted cubic could be off by half. LP is now fitted at -22 dBm, and each product used in a
+   fit must stand 20 dB above both its neighbour bins, or the bench stops. At -22 dBm with a
+   4 ns settle the margin was still 9 dB, and the first clean-clone run stopped on it at every
+   corner. With a 12 ns settle the neighbour bins fall to -173 dB and the product stands 44 dB
+   clear (-129 dB, 2 dB below the 4 ns figure), so the quad run settles for 12 ns.
+
+Operating point of one mismatch sample
+   In the first clean-clone run the offsets deck of leakage sample 5 found no operating point:
+   gmin stepping and source stepping both failed, with a singular matrix at the bulk of a balun
+   bias NMOS. With gmin at 1e-12 instead of 1e-10 the same deck converges, and its tails carry
+   1.035 mA, so the reference is on. The leakage bench runs a sample once more at gmin=1e-12 when
+   its operating point fails, accepts it only through the deck's own check of the tail current,
+   and prints offsets_gmin_retry.
 
 IF drift in the extracted two-tone run
    With a 4 ns settle the IF output of ``make two-tone`` still drifted by about 1.75 mV
