@@ -6,13 +6,12 @@ LO-only transient for the LO swing, the balun's common mode, the common-mode pat
 quad's residue, the mismatch deck again, and the load and buffer at 26 GHz."""
 
 import math
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from blocks import BenchError, Corner, deck, dbm, emf, printed, read
 from meas import model_fit, spectrum
-from model_bench import LO_HZ, MODEL, MODEL_STEP_S, block_deck, fit_load
+from model_bench import LO_HZ, MODEL, block_deck, fit_load, run_model
 
 LO_EMF = emf(0.0)
 PERIOD = 2e-9
@@ -22,18 +21,10 @@ COMMON_CURRENT = 50e-6
 
 
 def run_lo_only(corner, parameters, name):
-    folder = corner.folder / "model_runs"
-    folder.mkdir(exist_ok=True)
-    path = folder / f"{name}.dat"
     # no rf in these runs, so the rf stage, the quad's rf terms and the buffer's cubic take neutral values
-    neutral = {"rf_gm": 0, "rf_pole_hz": 1e12, "rf_g3": 0, "rf_g3q": 0, "rf_limit": 1, "share": 1, "quad_efficiency": 1, "quad_b3": 0, "quad_b3q": 0, "buffer_g3": 0}
-    arguments = [str(MODEL), f"+out={path}", f"+step_s={MODEL_STEP_S}", f"+stop_s={2 * PERIOD + 2e-9}", f"+record_s={PERIOD}",
-                 "+pin_dbm=-200", "+lo_dbm=0", f"+lo_hz={LO_HZ}"]
-    arguments += [f"+{key}={value:.9g}" for key, value in {**neutral, **parameters}.items()]
-    result = subprocess.run(arguments, capture_output=True, text=True)
-    if result.returncode != 0 or not path.exists():
-        raise BenchError(f"model run {name} failed: {result.stdout[-400:]} {result.stderr[-400:]}")
-    time, values = spectrum.load_record(path, ["ifout"])
+    neutral = {"rf_gm": 0, "rf_pole_hz": 1e12, "rf_g3": 0, "rf_g3q": 0, "rf_limit": 1, "share": 1, "quad_efficiency": 1, "quad_b3": 0,
+               "quad_b3q": 0, "buffer_g3": 0}
+    time, values = run_model(corner, {**neutral, **parameters}, name, (), -200.0, PERIOD)
     return spectrum.conversion(time, values, (), LO_HZ, 0.0, PERIOD)["lo_ifout_dbm"]
 
 

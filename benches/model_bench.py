@@ -24,6 +24,9 @@ MODES = {"hl": 0, "lp": 1}
 FIT_PIN_DBM = {"hl": -20.0, "lp": -22.0}
 MODEL_STEP_S = 0.5e-12
 WORKERS = 2
+# a matched quad in a balanced drive: the lo leakage terms belong to the leakage bench
+MATCHED = {"balun_cm_re": 0, "balun_cm_im": 0, "feed_cm_re": 0, "feed_cm_im": 0, "feed_fixed_re": 0, "feed_fixed_im": 0,
+           "tail_a": 0, "tail_b": 0, "offset_a": 0, "offset_b": 0}
 BOLTZMANN_OVER_Q = 8.617333e-5
 
 
@@ -135,15 +138,14 @@ def fit_mode(corner, mode, pool):
 
 
 def run_model(corner, parameters, name, tones, pin_dbm, period):
+    """One model run with the LO at 0 dBm, settled for a period and two more ns, recording one period."""
     folder = corner.folder / "model_runs"
     folder.mkdir(exist_ok=True)
     path = folder / f"{name}.dat"
     arguments = [str(MODEL), f"+out={path}", f"+step_s={MODEL_STEP_S}", f"+stop_s={2 * period + 2e-9}", f"+record_s={period}",
                  f"+pin_dbm={pin_dbm}", "+lo_dbm=0", f"+lo_hz={LO_HZ}"]
     arguments += [f"+tone{index + 1}_hz={tone}" for index, tone in enumerate(tones)]
-    # a matched quad in a balanced drive: the lo leakage terms belong to the leakage bench
-    fixed = {"balun_cm_re": 0, "balun_cm_im": 0, "feed_cm_re": 0, "feed_cm_im": 0, "feed_fixed_re": 0, "feed_fixed_im": 0, "tail_a": 0, "tail_b": 0, "offset_a": 0, "offset_b": 0}
-    arguments += [f"+{key}={value:.9g}" for key, value in {**parameters, **fixed, "lo_hz": LO_HZ}.items() if key != "lo_hz"]
+    arguments += [f"+{key}={value:.9g}" for key, value in parameters.items()]
     result = subprocess.run(arguments, capture_output=True, text=True)
     if result.returncode != 0 or not path.exists():
         raise BenchError(f"model run {name} failed: {result.stdout[-400:]} {result.stderr[-400:]}")
@@ -196,16 +198,17 @@ def main():
         with ThreadPoolExecutor(WORKERS) as pool:
             fitted = {mode: fit_mode(corner, mode, pool) for mode in MODES}
         for mode, (parameters, report, transistors) in fitted.items():
-            time, values = run_model(corner, parameters, f"{mode}_three_tone", TONES_HZ, -30.0, 2e-9)
+            matched = {**parameters, **MATCHED}
+            time, values = run_model(corner, matched, f"{mode}_three_tone", TONES_HZ, -30.0, 2e-9)
             model = spectrum.conversion(time, values, TONES_HZ, LO_HZ, -30.0, 2e-9)
             for tone in TONES_HZ:
                 key = f"cg_{spectrum.tone_name(tone)}_db"
                 figures[f"{mode}_{key}"] = transistors[key]
                 figures[f"{mode}_model_{key}"] = model[key]
                 errors.append(abs(model[key] - transistors[key]))
-            figures[f"iip3_{mode}_dbm"] = model_ip3(corner, parameters, mode)["iip3_dbm"]
+            figures[f"iip3_{mode}_dbm"] = model_ip3(corner, matched, mode)["iip3_dbm"]
             if mode == "hl":
-                figures["p1db_hl_dbm"] = model_p1db(corner, parameters, mode)
+                figures["p1db_hl_dbm"] = model_p1db(corner, matched, mode)
             for key, value in report.items():
                 figures[f"{mode}_{key}"] = value
             for key, value in parameters.items():
