@@ -4,12 +4,14 @@ import math
 import os
 import sys
 import textwrap
-import tomllib
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot
+
+import results
+from results import InputError
 
 SPEC = "build/signoff/canalmixer/spec"
 LIMITS = "signoff/canalmixer.limits.toml"
@@ -29,44 +31,20 @@ WIDTH_INCHES = 7.0
 DPI = 100
 
 
-class InputError(Exception):
-    pass
-
-
 def read_limits(path):
-    try:
-        with open(path, "rb") as handle:
-            limits = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise InputError(f"{path}: cannot read the limits ({error})") from None
-    return {row["name"]: row for row in limits.get("spec", [])}
+    """The limits file's rows by name."""
+    return {row["name"]: row for row in results.read_limits(path)[1]}
+
+
+def read_values(path):
+    """The signoff run's figures by row and place, without their units."""
+    return {key: value for key, (value, _) in results.read_values(path).items()}
 
 
 def limit_of(rows, name, key):
     if name not in rows or key not in rows[name]:
         raise InputError(f"{LIMITS}: row {name} has no {key} limit")
     return float(rows[name][key])
-
-
-def read_values(path):
-    try:
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            missing = {"row", "where", "value"} - set(reader.fieldnames or ())
-            if missing:
-                raise InputError(f"{path}: no column {', '.join(sorted(missing))}")
-            values = {}
-            for line, entry in enumerate(reader, start=2):
-                try:
-                    value = float(entry["value"])
-                    if not math.isfinite(value):
-                        raise ValueError
-                    values[(entry["row"], entry["where"])] = value
-                except (TypeError, ValueError):
-                    raise InputError(f"{path}, line {line}: value {entry['value']!r} is not a number") from None
-    except OSError as error:
-        raise InputError(f"{path}: cannot read the signoff values ({error}); run signoff first") from None
-    return values
 
 
 def figure(aspect=0.6, panels=1):

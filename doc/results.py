@@ -149,6 +149,24 @@ def list_table(caption, header, lines, widths):
     return out + [""]
 
 
+def sampled(row, where, first, values, used):
+    """One line for a mismatch row: the worst of its samples, every one of which must hold."""
+    unit = row.get("unit", "")
+    found = []
+    for sample in range(1, row["samples"] + 1):
+        key = (row["name"], f"{where} sample {sample}")
+        if key in values:
+            used.add(key)
+            found.append((values[key][0], sample))
+    place = f"{condition_text(where)}, {row['samples']} samples"
+    if len(found) < row["samples"]:
+        return [first, place, f"{row['samples'] - len(found)} samples not measured", limit_text(row), "", "missed", source(row)]
+    value, sample = min(found, key=lambda entry: margin(row, entry[0]))
+    slack = margin(row, value)
+    return [first, f"{place} (worst: sample {sample})", number(value, unit), limit_text(row), number(slack, unit, signed=True),
+            "met" if slack >= 0 else "missed", source(row)]
+
+
 def results(corners, rows, values, run):
     described = []
     judged = []
@@ -159,6 +177,9 @@ def results(corners, rows, values, run):
         for index, where in enumerate(conditions(row, corners)):
             first = name if index == 0 else ""
             unit = row.get("unit", "")
+            if "samples" in row:
+                judged.append(sampled(row, where, first, values, used))
+                continue
             if (row["name"], where) not in values:
                 judged.append([first, condition_text(where), "not measured", limit_text(row), "", "", source(row)])
                 continue
