@@ -3,16 +3,16 @@ Canalmixer
 
 Canalmixer is an active downconversion mixer for the 26.5 to 29.5 GHz band of a 5G receive chain,
 built from the npn13G2 HBTs and HV MOS devices of IHP SG13G2. A 26 GHz LO at 0 dBm converts the band
-to an IF of 0.5 to 3.5 GHz, delivered into 50 ohm. A micromixer input stage splits the single-ended RF
-into two antiphase currents without inductors. These currents are coupled through capacitors into a
-Gilbert quad with 400 ohm resistive loads, which is driven by a common-emitter and common-base (CE/CB)
-active LO balun. A CE/CC buffer turns the differential quad output into the single-ended IF. A PTAT
-bias cell sets every current, and the static lp pin selects the high-linearity (HL) or the low-power
-(LP) mode.
+to an IF of 0.5 to 3.5 GHz, delivered into 50 ohm. A micromixer input stage splits the single-ended
+RF into two antiphase currents without inductors. These currents are coupled through capacitors into
+a Gilbert quad with 400 ohm resistive loads, which is driven by a common-emitter and common-base
+(CE/CB) active LO balun. A CE/CC buffer turns the differential quad output into the single-ended IF.
+A PTAT bias cell sets every current, and the static lp pin selects the high-linearity (HL) or the
+low-power (LP) mode.
 
 Figures in this manual name the run that produced them. Unless stated otherwise, the mixer core is
-simulated as extracted from its layout (Magic, capacitance only), and the LO balun, IF buffer and bias
-cell as schematics, with estimated wire loads for the routes between the blocks.
+simulated as extracted from its layout (Magic, capacitance only), and the LO balun, IF buffer and
+bias cell as schematics, with estimated wire loads for the routes between the blocks.
 
 Block diagram
 -------------
@@ -121,13 +121,13 @@ Modes
 -----
 
 The lp pin is read by two HV CMOS inverters in the bias cell, whose outputs switch the HL shares of
-the bias currents and control the gate of the Rc switches (hl_n). In HL the HV PMOS switch shorts the LP part of each
-collector resistor, and the RF branch runs at about twice its LP current. In LP the full collector
-resistor is used, so Q3 and Q4 keep about the collector-emitter voltage they have in HL, and the
-output buffer runs at half current. The currents follow the bias cell's +900 ppm/K law, which keeps
-every stack voltage a temperature-flat distance below VCC.
+the bias currents and control the gate of the Rc switches (hl_n). In HL the HV PMOS switch shorts
+the LP part of each collector resistor, and the RF branch runs at about twice its LP current. In LP
+the full collector resistor is used, so Q3 and Q4 keep about the collector-emitter voltage they have
+in HL, and the output buffer runs at half current. The currents follow the bias cell's +900 ppm/K
+law, which keeps every stack voltage a temperature-flat distance below VCC.
 
-.. list-table:: Modes (RF branch current from the conversion benches at tt, signoff run of commit bd975b0)
+.. list-table:: Modes (RF branch current from the conversion benches at tt, the clean-clone .ci/run of commit 30deebd)
    :header-rows: 1
 
    * - Mode
@@ -143,9 +143,10 @@ every stack voltage a temperature-flat distance below VCC.
      - 1.31 mA
      - gain_lp_*, s11_lp, power_lp, iip3_lp
 
-The mode can be changed with the supply up. The stress bench powers up one mixer with lp low and one with lp tied to VCC, then toggles the first to LP and
-back, and every HBT stays within the 1.4 V collector-emitter rule through both changes. The bias
-cell orders a change so that the LP current never meets the low HL collector resistance.
+The mode can be changed with the supply up. The stress bench powers up one mixer with lp low and one
+with lp tied to VCC, then toggles the first to LP and back, and every HBT stays within the 1.4 V
+collector-emitter rule through both changes. The bias cell orders a change so that the LP current
+never meets the low HL collector resistance.
 
 The IP has no clocked logic. The static mode pin is decoded by the HV CMOS inverters in the bias
 cell, which every bench simulates as transistors, so no Icarus reset test, OpenROAD flow or logic
@@ -160,26 +161,28 @@ Results
    :width: 700
 
    Conversion gain at the three RF tones, both modes and three corners (conversion_hl and
-   conversion_lp, signoff run of commit bd975b0, extracted core). The dotted line is the 4 dB limit.
+   conversion_lp, the clean-clone .ci/run of commit 30deebd, extracted core). The dotted line is
+   the 4 dB limit.
 
 .. figure:: s11.png
    :width: 700
 
    Input match from 26.5 to 29.5 GHz with the LO off, both modes and three corners (s11_hl and s11_lp,
-   signoff run of commit bd975b0, extracted core). The dotted line is the -8 dB limit. LP at slow_cold
+   the clean-clone .ci/run of commit 30deebd, extracted core). The dotted line is the -8 dB limit.
+   LP at slow_cold
    sets the worst value at 29.5 GHz.
 
 Noise figure
 ------------
 
-ngspice has no periodic noise analysis, so the SSB noise figure is an estimate. The noise bench holds
-the quad at eight LO phases from 0 to 180 degrees with a source in place of the balun, runs a .noise
-analysis at the 2 GHz IF at each phase, and refers the mean output noise to the input through the
-conversion gain of a transient run of the same circuit. The RF source and the IF load are noiseless.
-The estimate is the stretch row nf_ssb, which gives 16.5 to 17.6 dB over the three corners in HL
-against its 15 dB aim (signoff run of commit bd975b0, extracted core). It leaves out the noise that
-the LO balun adds and the frequency translation of noise by the switching quad, which a periodic noise
-analysis would give.
+ngspice has no periodic noise analysis, so the SSB noise figure is an estimate. The noise bench
+holds the quad at eight LO phases from 0 to 180 degrees with a source in place of the balun, runs a
+.noise analysis at the 2 GHz IF at each phase, and refers the mean output noise to the input through
+the conversion gain of a transient run of the same circuit. The RF source and the IF load are
+noiseless. The estimate is the stretch row nf_ssb, which gives 16.5 to 17.6 dB over the three
+corners in HL against its 15 dB aim (the clean-clone .ci/run of commit 30deebd, extracted core). It
+leaves out the noise that the LO balun adds and the frequency translation of noise by the switching
+quad, which a periodic noise analysis would give.
 
 LO products at the IF port
 --------------------------
@@ -199,7 +202,13 @@ a 26.5 GHz common-mode tone at the quad bases, which separates the common-mode p
 quad's residue, and the AC run of the load and buffer. The model without mismatch must give back
 that transient within 1 dB, or the bench stops.
 
-LEAKAGE_TEXT
+Over the 30 samples of the clean-clone .ci/run of commit 30deebd the LO at the IF port is -44.5 dBm
+at worst, against the -30 dBm limit. Without mismatch the bench's own transient gives -55.5 dBm,
+close to the -55.4 dBm that conversion_hl gives at tt with the RF tones on (LO products table
+above). The drawn quad's residue (-55.6 dBm) sets the floor, and the tail mismatch commutated by the
+LO sets the worst samples. The balun's common mode comes from the offsets deck's AC run, taken as
+its change under mismatch on top of the LO-only transient. One sample's operating point needed the
+offsets deck's retry at gmin=1e-12 (Design notes, Model).
 
 .. include:: leakage.rst
 
@@ -213,12 +222,59 @@ lie within 0.3 of them, and it sweeps one 28.0 GHz tone in 1 dB steps for the in
 sides of the two-tone are fitted and the lower IIP3 is reported. The worst corners are in the
 results table, and the model tables below give every corner.
 
-LINEARITY_TEXT
+.. list-table:: Linearity (the clean-clone .ci/run of commit 30deebd)
+   :header-rows: 1
+
+   * - Figure
+     - Mode
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - IIP3 (iip3_hl, at least -2 dBm)
+     - HL
+     - +5.69 dBm
+     - +3.89 dBm
+     - +6.67 dBm
+     - model
+   * - IIP3 (iip3_lp, at least -10 dBm)
+     - LP
+     - +1.04 dBm
+     - +0.13 dBm
+     - +2.09 dBm
+     - model
+   * - Input P1dB (p1db_hl, stretch, at least -10 dBm)
+     - HL
+     - -3.00 dBm
+     - -5.38 dBm
+     - -1.84 dBm
+     - model
+   * - IIP3, two-tone fit
+     - HL
+     - +3.39 dBm
+     - not run
+     - not run
+     - transistors, extracted core (``make two-tone``)
+
+The extracted two-tone run (``make two-tone`` at commit f6a2c5f, whose cells, decks and fit are
+those of 30deebd, HL, tt, seven powers from -30 to
+-6 dBm per tone, 12 ns settle and a 4 ns record) gives an IIP3 of +3.39 dBm on the worse side
+(28.5 GHz, product at 3.0 GHz) and +4.47 dBm on the other, with 7.66 dB of gain from the fit. The
+fit takes -18 to -10 dBm, because the products at -30 to -22 dBm stand too close to the record's
+settling leakage and the gain has fallen by about 1 dB at -10 dBm, which puts the figure about
+0.4 dB low. Read from single powers in the slope-3 region (-22 and -18 dBm) the two sides give +3.7
+to +3.9 dBm and +4.8 to +4.9 dBm. The model at the same corner gives +5.69 dBm on its worse side, so
+it is about 2 dB more linear than the transistors here. The model's two sides agree within 0.1 dB
+where the transistors' differ by 1.1 dB, which points to memory in the circuit that the model's
+cubic terms, each fitted at one pair of tones and one power, do not carry. The cause was not
+isolated further. Both figures clear the -2 dBm limit by more than 5 dB.
 
 .. figure:: two_tone.png
    :width: 700
 
-   TWO_TONE_CAPTION
+   Two-tone fits: the extracted transistors (``make two-tone``, HL, tt) and the model (the
+   clean-clone .ci/run of commit 30deebd, HL and LP, tt). Filled points lie inside the fitted
+   range, and the lines have slopes 1 and 3.
 
 Model
 -----
@@ -271,11 +327,11 @@ three -30 dBm tones and compares the model with it at each tone and mode (model_
 Layout
 ------
 
-The mixer core is drawn from the kit's PCells and measures 15,639 um² (bounding box of the drawn core,
-mixer_core.area_um2), most of it in the eight MIM capacitors. The area and a clean DRC (the kit's
-KLayout deck) and LVS come from ``signoff run signoff/mixer_core.toml`` in the clean-clone run of
-commit 0ed8f57, and the layout has not changed since. The LO balun, IF buffer and bias cell are not drawn
-yet, and there is no top-level layout.
+The mixer core is drawn from the kit's PCells and measures 15,639 um² (bounding box of the drawn
+core, mixer_core.area_um2), most of it in the eight MIM capacitors. The area and a clean DRC (the
+kit's KLayout deck) and LVS come from ``signoff run signoff/mixer_core.toml`` in the clean-clone
+.ci/run of commit 30deebd. The LO balun, IF buffer and bias cell are not drawn yet, and there is no
+top-level layout.
 
 .. figure:: mixer_core_layout.png
    :width: 500

@@ -11,7 +11,7 @@ Canalmixer is a 28 GHz active downconversion mixer on IHP SG13G2 npn13G2 HBTs fo
 
 ## Results
 
-The tables come from `.ci/run` on a clean clone of commit 0ed8f57 on 2026-12-23, which runs `signoff run` on signoff/canalmixer.toml and signoff/mixer_core.toml. The mixer core is the extracted layout (Magic, capacitance only). The LO balun, IF buffer and bias cell are schematics, and the routes between the blocks are estimated wire loads. The margin is taken from the worst corner. Rows that are not met stand in signoff/pending with their best figures, and the design notes give the causes.
+The tables come from `.ci/run` on a clean clone of commit 30deebd on 2026-12-23, which runs `signoff run` on signoff/canalmixer.toml and signoff/mixer_core.toml. Both end in SIGNOFF PASS. The mixer core is the extracted layout (Magic, capacitance only). The LO balun, IF buffer and bias cell are schematics, and the routes between the blocks are estimated wire loads. The linearity, model gain and leakage rows come from the real-number model, fitted at each corner to block runs on that circuit. The margin is taken from the worst corner. signoff/pending lists what is still unmet, and the design notes give the causes.
 
 | Row | Limit | Worst | Corner | Margin | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -25,13 +25,17 @@ The tables come from `.ci/run` on a clean clone of commit 0ed8f57 on 2026-12-23,
 | gain_lp_29g5 | at least 4 dB | 5.77 dB | slow_cold | 1.77 dB | met |
 | s11_hl | at most -8 dB | -8.44 dB | slow_cold | 0.44 dB | met |
 | s11_lp | at most -8 dB | -8.01 dB | slow_cold | 0.01 dB | met |
+| iip3_hl (model) | at least -2 dBm | +3.89 dBm | slow_cold | 5.89 dB | met |
+| iip3_lp (model) | at least -10 dBm | +0.13 dBm | slow_cold | 10.13 dB | met |
+| model_gain (model against transistors) | at most 1 dB | 0.18 dB | slow_cold | 0.82 dB | met |
+| lo_leakage (model, 30 samples) | at most -30 dBm | -44.5 dBm | tt | 14.5 dB | met |
 | power_hl | at most 110 mW | 86.3 mW | tt | 23.7 mW | met |
 | power_lp | at most 65 mW | 58.2 mW | tt | 6.8 mW | met |
 | vce_max | at most 1.4 V | 1.375 V | slow_cold, 3.6 V | 0.025 V | met |
 | bias_startup | at most 10 us | 0.50 us | tt, 1 us ramp | 9.50 us | met |
 | bias_stability | at least 45 deg | 68.7 deg | fast_hot | 23.7 deg | met |
+| p1db_hl (stretch, model) | at least -10 dBm | -5.38 dBm | slow_cold | 4.62 dB | met |
 | nf_ssb (stretch, estimate) | at most 15 dB | 17.6 dB | fast_hot | -2.6 dB | missed |
-| iip3_hl, iip3_lp, model_gain, lo_leakage, p1db_hl | | model not built | | | open |
 
 | Drawn core (signoff/mixer_core.toml) | Limit | Worst | Corner | Margin | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -39,7 +43,9 @@ The tables come from `.ci/run` on a clean clone of commit 0ed8f57 on 2026-12-23,
 | core_s11, extracted core alone | at most -8 dB | -8.72 dB | slow_cold | 0.72 dB | met |
 | core_area (stretch) | | 15,639 um² | | | reported |
 
-Two planted faults are caught: a load resistor length slip in the core's schematic and layout fails function_tt, and a tail emitter via drawn on the collector fails lvs. `.ci/run` took 3 min 27 s on 8 cores, of which `make check` took 206 s. No bench of that run fell back to a transient operating point or failed a gmin step, and every bench ends its run if the DC solution fails. The runs at the crossings of process, supply and temperature are in the Crossing runs document, and the drawn core is pictured below.
+`make two-tone` (commit f6a2c5f, which differs from 30deebd only in doc/; extracted core, HL, tt) gives an IIP3 of +3.39 dBm against the model's +5.69 dBm at tt, so the model is about 2 dB more linear than the transistors there (datasheet, Linearity). The only open item is the stretch row nf_ssb.
+
+Three planted faults are caught: a load resistor length slip in the core's schematic and layout fails function_tt, an output DC block slip in the IF buffer fails model_gain (the model's one-pole buffer does not follow it), and a tail emitter via drawn on the collector fails lvs. `.ci/run` took 18 min 25 s on 8 cores, of which `make check` took 1105 s. No bench of that run fell back to a transient operating point. One leakage sample's DC mismatch deck found its operating point only on its retry at gmin=1e-12, with its tails carrying current. The runs at the crossings of process, supply and temperature are in the Crossing runs document. The datasheet (doc/datasheet.rst) has the model's parameters at every corner, the plots and what was not simulated, and the drawn core is pictured below.
 
 ![mixer core layout](doc/mixer_core_layout.png)
 
