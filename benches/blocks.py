@@ -28,10 +28,6 @@ def emf(pin_dbm):
     return 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
 
 
-def dbm(amplitude, load=50.0):
-    return 10 * math.log10(max(abs(amplitude), 1e-30) ** 2 / (2 * load) / 1e-3)
-
-
 class Corner:
     def __init__(self):
         try:

@@ -9,8 +9,9 @@ import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from blocks import BenchError, Corner, deck, dbm, emf, printed, read
+from blocks import BenchError, Corner, deck, emf, printed, read
 from meas import model_fit, spectrum
+from meas.ip3 import dbm
 from model_bench import LO_HZ, MODEL, block_deck, fit_load, run_model
 
 LO_EMF = emf(0.0)
@@ -88,7 +89,7 @@ def main():
             "feed_fixed_im": residue.imag,
             **fit_load(load_folder),
         }
-        transistor_dbm = dbm(lo["v_if"][LO_HZ])
+        transistor_dbm = dbm(abs(lo["v_if"][LO_HZ]), 50.0)
         ratio = common / differential
         sample["balun_cm_re"], sample["balun_cm_im"] = (ratio + shift).real, (ratio + shift).imag
 

@@ -11,8 +11,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
-from blocks import ROOT, BenchError, Corner, conversion_deck, dbm, emf, printed, read
+from blocks import ROOT, BenchError, Corner, conversion_deck, emf, printed, read
 from meas import ip3, model_fit, spectrum
+from meas.ip3 import dbm
 
 MODEL = ROOT / "build" / "model" / "Vtestbench"
 LO_HZ = 26e9
@@ -121,12 +122,12 @@ def fit_mode(corner, mode, pool):
     buffer = model_fit.phasors(time, values, 4e-9, (2.0e9, 2.5e9, 1.5e9), coherent={"v_if": (2.0e9, 2.5e9)},
                                    products={"v_if": (1.5e9,)})
     buffer_gain_here = abs(buffer["v_if"][2.0e9] / buffer["v_load"][2.0e9])
-    # the buffer's product sits within a few degrees of its cubic's phase, so it keeps the real part
-    parameters["buffer_g3"] = model_fit.cubic(buffer_gain_here, buffer["v_if"][2.0e9], buffer["v_if"][2.5e9], buffer["v_if"][1.5e9],
-                                              buffer["v_load"][2.0e9], buffer["v_load"][1.5e9]).real
-    fundamental = dbm(buffer["v_if"][2.0e9])
+    # the product carried from the load nodes at the fundamental's transfer is taken off first
     own_product = buffer["v_if"][1.5e9] - buffer["v_if"][2.0e9] / buffer["v_load"][2.0e9] * buffer["v_load"][1.5e9]
-    report = {"buffer_out_dbm": fundamental, "buffer_im3_dbc": dbm(own_product) - fundamental}
+    # the buffer's product sits within a few degrees of its cubic's phase, so it keeps the real part
+    parameters["buffer_g3"] = model_fit.cubic(buffer_gain_here, buffer["v_if"][2.0e9], buffer["v_if"][2.5e9], own_product).real
+    fundamental = dbm(abs(buffer["v_if"][2.0e9]), 50.0)
+    report = {"buffer_out_dbm": fundamental, "buffer_im3_dbc": dbm(abs(own_product), 50.0) - fundamental}
     report["buffer_oip3_dbm"] = fundamental - report["buffer_im3_dbc"] / 2
 
     # the whole circuit on transistors, three -30 dBm tones
@@ -154,28 +155,17 @@ def run_model(corner, parameters, name, tones, pin_dbm, period):
 
 
 def model_ip3(corner, parameters, mode):
-    pins = [float(p) for p in numpy.arange(-40.0, 4.01, 2.0)]
-    sides = {"low": ([], [], []), "high": ([], [], [])}
     rows = []
-    for pin in pins:
+    for pin in numpy.arange(-40.0, 4.01, 2.0):
         time, values = run_model(corner, parameters, f"{mode}_two_tone_{pin:+.0f}", TWO_TONES_HZ, pin, 4e-9)
-        tones = ip3.two_tone(time, values["ifout"], TWO_TONES_HZ, LO_HZ, 4e-9)
-        rows.append((pin, tones))
-        for side in sides:
-            sides[side][0].append(tones[f"fund_{side}_dbm"])
-            sides[side][1].append(tones[f"im3_{side}_dbm"])
-            sides[side][2].append(tones[f"im3_{side}_floor"])
-    fits = {side: ip3.fit_ip3(pins, fund, im3, floor) for side, (fund, im3, floor) in sides.items()}
-    worst = min(fits.values(), key=lambda fit: fit["iip3_dbm"])
+        rows.append((float(pin), ip3.two_tone(time, values["ifout"], TWO_TONES_HZ, LO_HZ, 4e-9)))
+    fits = ip3.fit_sides(rows)
+    figures = ip3.summary(fits)
     folder = corner.folder / f"ip3_{mode}"
     folder.mkdir(exist_ok=True)
-    lines = ["pin_dbm,fund_low_dbm,fund_high_dbm,im3_low_dbm,im3_high_dbm,used"]
-    for pin, tones in rows:
-        used = all(fit["fit_from_dbm"] <= pin <= fit["fit_to_dbm"] for fit in fits.values())
-        lines.append(f"{pin:.2f},{tones['fund_low_dbm']:.4f},{tones['fund_high_dbm']:.4f},{tones['im3_low_dbm']:.4f},{tones['im3_high_dbm']:.4f},{int(used)}")
-    (folder / "ip3.csv").write_text("\n".join(lines) + "\n")
-    (folder / "figures.txt").write_text("".join(f"{key} = {value:.4f}\n" for key, value in worst.items()))
-    return worst
+    ip3.write_table(folder / "ip3.csv", rows, fits)
+    (folder / "figures.txt").write_text("".join(f"{key} = {value:.4f}\n" for key, value in figures.items()))
+    return figures
 
 
 def model_p1db(corner, parameters, mode):

@@ -154,6 +154,32 @@ class Parser(argparse.ArgumentParser):
         self.exit(1, f"ip3: {message}\n")
 
 
+def fit_sides(rows):
+    """IP3 fits of both sides of a sweep, from (pin, two_tone figures) rows in any order."""
+    rows = sorted(rows, key=lambda row: row[0])
+    pins = [pin for pin, _ in rows]
+    fits = {}
+    for side in ("low", "high"):
+        column = [[figures[f"{name}_{side}_dbm"] for _, figures in rows] for name in ("fund", "im3")]
+        flags = [figures[f"im3_{side}_floor"] for _, figures in rows]
+        try:
+            fits[side] = fit_ip3(pins, *column, floor=flags)
+        except FitError as error:
+            raise FitError(f"{side} IM3 side: {error}") from None
+    return fits
+
+
+def summary(fits):
+    """The worse side's IP3, gain and fit range, with both sides' IIP3."""
+    worse = min(("low", "high"), key=lambda side: fits[side]["iip3_dbm"])
+    return {
+        "iip3_dbm": fits[worse]["iip3_dbm"],
+        "iip3_low_dbm": fits["low"]["iip3_dbm"],
+        "iip3_high_dbm": fits["high"]["iip3_dbm"],
+        **{name: fits[worse][name] for name in ("oip3_dbm", "gain_db", "fit_from_dbm", "fit_to_dbm")},
+    }
+
+
 def measure(arguments):
     tones = [float(word) * 1e9 for word in arguments.tones.split(",")]
     if len(tones) != 2:
@@ -166,17 +192,7 @@ def measure(arguments):
             rows.append((pin, two_tone(time, values["ifout"], tones, arguments.lo * 1e9, arguments.period * 1e-9, arguments.load)))
         except RecordError as error:
             raise RecordError(f"{path}: {error}") from None
-
-    pins = [pin for pin, _ in rows]
-    fits = {}
-    for side in ("low", "high"):
-        column = [[figures[f"{name}_{side}_dbm"] for _, figures in rows] for name in ("fund", "im3")]
-        flags = [figures[f"im3_{side}_floor"] for _, figures in rows]
-        try:
-            fits[side] = fit_ip3(pins, *column, floor=flags)
-        except FitError as error:
-            raise FitError(f"{side} IM3 side: {error}") from None
-    return rows, fits
+    return rows, fit_sides(rows)
 
 
 def write_table(path, rows, fits):
@@ -206,13 +222,7 @@ def main(argv=None):
         parser.error("no PIN=RECORD entries")
     try:
         rows, fits = measure(arguments)
-        worse = min(("low", "high"), key=lambda side: fits[side]["iip3_dbm"])
-        figures = {
-            "iip3_dbm": fits[worse]["iip3_dbm"],
-            "iip3_low_dbm": fits["low"]["iip3_dbm"],
-            "iip3_high_dbm": fits["high"]["iip3_dbm"],
-            **{name: fits[worse][name] for name in ("oip3_dbm", "gain_db", "fit_from_dbm", "fit_to_dbm")},
-        }
+        figures = summary(fits)
         if arguments.csv:
             write_table(arguments.csv, rows, fits)
     except (RecordError, ValueError, OSError) as error:
