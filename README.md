@@ -45,7 +45,7 @@ The tables come from `.ci/run` on a clean clone of commit 30deebd on 2026-12-23,
 
 `make two-tone` (commit f6a2c5f, which differs from 30deebd only in doc/; extracted core, HL, tt) gives an IIP3 of +3.39 dBm against the model's +5.69 dBm at tt, so the model is about 2 dB more linear than the transistors there (datasheet, Linearity). The only open item is the stretch row nf_ssb.
 
-Three planted faults are caught: a load resistor length slip in the core's schematic and layout fails function_tt, an output DC block slip in the IF buffer fails model_gain (the model's one-pole buffer does not follow it), and a tail emitter via drawn on the collector fails lvs. `.ci/run` took 18 min 25 s on 8 cores, of which `make check` took 1105 s. No bench of that run fell back to a transient operating point. One leakage sample's DC mismatch deck found its operating point only on its retry at gmin=1e-12, with its tails carrying current. The runs at the crossings of process, supply and temperature are in the Crossing runs document. The datasheet (doc/datasheet.rst) has the model's parameters at every corner, the plots and what was not simulated, and the drawn core is pictured below.
+Three planted faults are caught: a load resistor length slip in the core's schematic and layout fails function_tt, an output DC block slip in the IF buffer fails model_gain (the model's one-pole buffer does not follow it), and a tail emitter via drawn on the collector fails lvs. `.ci/run` took 18 min 25 s on 8 cores, of which `make check` took 1105 s. A second clean-clone run on commit 535cb07, after a refactor of the model bench, gave SIGNOFF PASS on both configurations with the same figures in 17 min 52 s. No bench of that run fell back to a transient operating point. One leakage sample's DC mismatch deck found its operating point only on its retry at gmin=1e-12, with its tails carrying current. The runs at the crossings of process, supply and temperature are in the Crossing runs document. The datasheet (doc/datasheet.rst) has the model's parameters at every corner, the plots and what was not simulated, and the drawn core is pictured below.
 
 ![mixer core layout](doc/mixer_core_layout.png)
 
