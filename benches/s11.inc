@@ -29,6 +29,12 @@ meas ac s11_max_db max s11db from=26.5g to=29.5g
 let ichip = (v(rfsrc) - v(rf))/50 - j(2*pi*frequency*40e-15*v(rf))
 let rin = real(v(rf)/ichip)
 meas ac rin_ohm find rin at=28g
+* shunt conductance and capacitance behind the pad, dc block included
+let yin = ichip/v(rf)
+let gin = real(yin)*1000
+let cin = imag(yin)/(2*pi*frequency)*1e15
+meas ac g_in_ms find gin at=29.5g
+meas ac c_in_ff find cin at=29.5g
 * the curve stays in the run folder for the datasheet plot
 wrdata s11.dat s11db
 .endc

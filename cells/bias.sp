@@ -68,17 +68,17 @@ xmsink vcas sink_gate gnd gnd sg13_hv_nmos w=75u l=2u ng=4 as=19.9p ad=14.2p ps=
 * the replica runs at 1/13 of the core current in about 17 times the emitter resistance, which makes up
 * for its lower current density and for the re of the nx 2 q1
 xq1r rep_in rep_in rep_e1 gnd npn13G2 Nx=1
-xr1r rep_e1 gnd gnd rppd w=1u l=4.65u $ 1.26 kohm, sixteen times the core resistor and the density step to the nx 2 q1
+xr1r rep_e1 gnd gnd rppd w=1u l=3.45u $ 1.26 kohm, sixteen times the core resistor and the density step to the nx 2 q1
 xq3r vb_cb vb_fb rep_e3 gnd npn13G2 Nx=1
-xr3r rep_e3 rep_in gnd rppd w=1u l=4.3u $ 1.17 kohm, sixteen times the core resistor and the re of the nx 2 q1
+xr3r rep_e3 rep_in gnd rppd w=1u l=3.25u $ 1.17 kohm, sixteen times the core resistor and the re of the nx 2 q1
 
 * vb_cb feed
 * the feed also carries the core's 20 kohm pull-down, whose current is mostly two vbe over a resistor.
 * that part comes from the vbe/r gate alone, so the replica current keeps the law of the other outputs
 xmfeedv vb_cb vbe_gate vcc vcc sg13_hv_pmos w=67.6u l=2u ng=8 as=15.4p ad=12.9p ps=88.3u pd=70.7u $ lp share and the pull-down
 xmfeedp vb_cb ptat_gate vcc vcc sg13_hv_pmos w=39.2u l=2u ng=4 as=10.4p ad=7.45p ps=61u pd=40.8u
-xmfeedhlv feed_hl vbe_gate vcc vcc sg13_hv_pmos w=24.9u l=2u ng=4 as=6.59p ad=4.73p ps=39.4u pd=26.4u $ hl share
-xmfeedhlp feed_hl ptat_gate vcc vcc sg13_hv_pmos w=27.3u l=2u ng=4 as=7.23p ad=5.19p ps=43u pd=28.8u
+xmfeedhlv feed_hl vbe_gate vcc vcc sg13_hv_pmos w=23.2u l=2u ng=4 as=6.15p ad=4.41p ps=37.7u pd=24.7u $ hl share
+xmfeedhlp feed_hl ptat_gate vcc vcc sg13_hv_pmos w=25.4u l=2u ng=4 as=6.73p ad=4.83p ps=41.1u pd=26.9u
 xsfeedmode vb_cb lp_buf feed_hl vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsfeedhold vb_cb rc_off feed_hl vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ keeps hl current until rc is up
 xlkfeed feed_hl lp_buf gnd gnd sg13_hv_nmos w=0.5u l=50u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ parks the idle hl share in lp, a few ua against the copy's 50 ua

@@ -6,22 +6,25 @@
 xcin rf in cap_cmim w=37u l=37u $ 2 pF, -j2.7 ohm at 29.5 GHz
 
 * micromixer input: q1 diode and q3 common base in parallel at the input
-xq1 in in e1 gnd npn13G2 Nx=2 $ half the junction area on the input, internal re 14 ohm
-xr1 e1 gnd gnd rppd w=4u l=0.8u $ 69 ohm, branch about 100 ohm with re and vt/i
-xq3 c3 vb_cb e3 gnd npn13G2 Nx=4
-xr3 e3 in gnd rppd w=4u l=0.8u
+xq1 in in e1 gnd npn13G2 Nx=2 $ little junction area on the input, internal re 14 ohm, 0.6 of ikf in hl
+xr1 e1 gnd gnd rppd w=4u l=0.45u $ 47 ohm, raises the input conductance in lp at 85 C
+xq3 c3 b3 e3 gnd npn13G2 Nx=4
+xr3 e3 in gnd rppd w=4u l=0.45u
+* base resistance makes the q3 emitter inductive, which tunes out part of the input capacitance
+xrb3 vb_cb b3 gnd rppd w=2u l=0.9u $ 150 ohm
 
 * mirror and its cascode
 xq2 c2 in e2 gnd npn13G2 Nx=2
-xr2 e2 gnd gnd rppd w=4u l=0.8u
-xq4 c4 vb_cb c2 gnd npn13G2 Nx=4 $ keeps q2 at about 1.1 V
+xr2 e2 gnd gnd rppd w=4u l=0.45u
+xq4 c4 b4 c2 gnd npn13G2 Nx=4 $ keeps q2 at about 1.1 V
+xrb4 vb_cb b4 gnd rppd w=2u l=0.9u $ matches q3, which keeps c3 and c4 alike at the lo
 
 * collector resistors, lp part shorted in hl
-xrc3 vcc3 c3 gnd rppd w=4u l=5.8u $ 394 ohm fixed part
+xrc3 vcc3 c3 gnd rppd w=4u l=6.45u $ 435 ohm fixed part, takes the drop that the emitter resistors gave up
 xrs3 vcc vcc3 gnd rppd w=2u l=4.85u $ 655 ohm, lp only, lp sits at the hl vce
 xms3 vcc3 hl_n vcc vcc sg13_hv_pmos w=100u l=0.45u ng=10 as=34p ad=34p ps=220u pd=220u $ about 60 ohm on
 xcs3 vcc3 vcc cap_cmim w=20u l=20u $ holds rc at its hl value at rf in both modes
-xrc4 vcc4 c4 gnd rppd w=4u l=5.8u
+xrc4 vcc4 c4 gnd rppd w=4u l=6.45u
 xrs4 vcc vcc4 gnd rppd w=2u l=4.85u
 xms4 vcc4 hl_n vcc vcc sg13_hv_pmos w=100u l=0.45u ng=10 as=34p ad=34p ps=220u pd=220u
 xcs4 vcc4 vcc cap_cmim w=20u l=20u
