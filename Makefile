@@ -57,7 +57,7 @@ plots: $(VENV)/ready layout-plot results
 results: $(VENV)/ready
 	python3 doc/results.py --run "$(RUN)"
 
-conversion: all
+conversion: all layout
 	signoff sim signoff/canalmixer.toml conversion_hl --corner tt
 
 # two-tone sweep on the extracted core, HL mode, typical corner
@@ -86,30 +86,34 @@ two-tone: all layout
 	cat build/two_tone/figures.txt
 
 # crossings: configuration, corner, supply, temperature
-CROSSINGS := slow_cold fast_hot_3v0 slow_hot_3v0 typical_cold_3v6 slow_cold_3v6 ss_bcs ff_wcs
+CROSSINGS := slow_cold fast_hot_3v0 slow_hot_3v6 typical_cold_3v6 slow_cold_3v6 ss_bcs ff_wcs
 crossing_slow_cold := signoff/canalmixer.toml slow_cold 3.0 -40
 crossing_fast_hot_3v0 := signoff/canalmixer.toml fast_hot 3.0 85
-crossing_slow_hot_3v0 := signoff/canalmixer.toml slow_cold 3.0 85
+crossing_slow_hot_3v6 := signoff/canalmixer.toml slow_hot 3.6 85
 crossing_typical_cold_3v6 := signoff/canalmixer.toml tt 3.6 -40
 crossing_slow_cold_3v6 := signoff/canalmixer.toml slow_cold 3.6 -40
 crossing_ss_bcs := benches/crossings.toml ss_bcs 3.3 27
 crossing_ff_wcs := benches/crossings.toml ff_wcs 3.3 27
 
-CROSSING_BENCHES := conversion_hl conversion_lp startup stability stress
+CROSSING_BENCHES := conversion_hl conversion_lp startup stability stress s11_hl s11_lp core_match
 CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing)/$(bench).status))
 
 # the 1.4 V rule is stated at 3.6 V, so stress keeps that supply at every crossing
 crossing_vdd = $(if $(filter stress,$(*F)),3.6,$(word 3,$(crossing_$(*D))))
 crossing_extra_startup := --at vcc_ramp_us=1,100
 
-crossings: all
+crossings: all layout
 	rm -rf build/crossings
 	$(MAKE) -j3 crossing-runs
 	python3 -m meas.crossings build/crossings doc/crossings.rst
 
 crossing-runs: $(CROSSING_RUNS)
 
-crossing_command = signoff sim $(word 1,$(crossing_$(*D))) $(*F) --corner $(word 2,$(crossing_$(*D))) \
+# core_match belongs to the core's own configuration
+crossing_config = $(word 1,$(crossing_$(*D)))
+core_config = $(subst signoff/canalmixer.toml,signoff/mixer_core.toml,$(subst benches/crossings.toml,benches/crossings_core.toml,$(crossing_config)))
+
+crossing_command = signoff sim $(if $(filter core_match,$(*F)),$(core_config),$(crossing_config)) $(*F) --corner $(word 2,$(crossing_$(*D))) \
 	--at vdd=$(crossing_vdd) --at temp=$(word 4,$(crossing_$(*D))) $(crossing_extra_$(*F)) -j 1 --out build/crossings/$*
 
 # signoff's exit status is kept, not obeyed, so one failed run never stops the others

@@ -17,15 +17,16 @@ rif ifout 0 50
 
 xdut rf lo ifout lp vcc 0 canalmixer
 
-* 4 ns settle, then one 2 ns period that every tone and the lo fill exactly
+* 8 ns settle, then one 2 ns period that every tone and the lo fill exactly.
+* the if side still drifts after 4 ns as the lo shifts the bias, which moved the 26.5 ghz gain by 0.07 db
 .save v(ifout) v(vcc) i(vsupply) @q.xdut.xchip.xcore.xq3.qnpn13g2[ic]
-.tran 1p 6n 3.9n 0.5p
+.tran 1p 10n 7.9n 0.5p
 
 .control
 * no transient operating point: a failed dc solution ends the run
 optran 1 1 1 0 10u 0
 run
-meas tran rf_branch_a avg @q.xdut.xchip.xcore.xq3.qnpn13g2[ic] from=4n to=6n
+meas tran rf_branch_a avg @q.xdut.xchip.xcore.xq3.qnpn13g2[ic] from=8n to=10n
 let rf_branch_ma = rf_branch_a*1000
 print rf_branch_ma
 linearize v(ifout) v(vcc) i(vsupply)

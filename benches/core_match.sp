@@ -37,12 +37,22 @@ xrbufe buf_emitter 0 0 rppd w=2u l=2.741u
 run
 let s11 = db(2*v(rf)/v(rfsrc) - 1)
 meas ac s11_hl_db max s11 from=26.5g to=29.5g
+let yin = ((v(rfsrc) - v(rf))/50 - j(2*pi*frequency*40e-15*v(rf)))/v(rf)
+let gin = real(yin)*1000
+let cin = imag(yin)/(2*pi*frequency)*1e15
+meas ac g_in_hl_ms find gin at=29.5g
+meas ac c_in_hl_ff find cin at=29.5g
 print @q.xcore.xq3.qnpn13g2[ic]
 alterparam lp_level=1
 reset
 run
 let s11 = db(2*v(rf)/v(rfsrc) - 1)
 meas ac s11_lp_db max s11 from=26.5g to=29.5g
+let yin = ((v(rfsrc) - v(rf))/50 - j(2*pi*frequency*40e-15*v(rf)))/v(rf)
+let gin = real(yin)*1000
+let cin = imag(yin)/(2*pi*frequency)*1e15
+meas ac g_in_lp_ms find gin at=29.5g
+meas ac c_in_lp_ff find cin at=29.5g
 print @q.xcore.xq3.qnpn13g2[ic]
 let worst = ac1.s11_hl_db
 if s11_lp_db > worst

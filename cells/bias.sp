@@ -51,10 +51,10 @@ xmtailv vtail vbe_gate vcc vcc sg13_hv_pmos w=57.5u l=2u ng=6 as=13.8p ad=10.9p 
 xmtailp vtail ptat_gate vcc vcc sg13_hv_pmos w=57.5u l=2u ng=6 as=13.8p ad=10.9p ps=79.5u pd=59.8u
 xmbalv vbal vbe_gate vcc vcc sg13_hv_pmos w=77.5u l=2u ng=8 as=17.6p ad=14.7p ps=101u pd=80.5u $ 0.30 mA
 xmbalp vbal ptat_gate vcc vcc sg13_hv_pmos w=77.5u l=2u ng=8 as=17.6p ad=14.7p ps=101u pd=80.5u
-xmbufv vbuf vbe_gate vcc vcc sg13_hv_pmos w=64.5u l=2u ng=6 as=15.5p ad=12.3p ps=88.9u pd=66.8u $ 0.25 mA in both modes
-xmbufp vbuf ptat_gate vcc vcc sg13_hv_pmos w=64.5u l=2u ng=6 as=15.5p ad=12.3p ps=88.9u pd=66.8u
-xmbufhlv buffer_hl vbe_gate vcc vcc sg13_hv_pmos w=64.5u l=2u ng=6 as=15.5p ad=12.3p ps=88.9u pd=66.8u $ 0.25 mA more in hl
-xmbufhlp buffer_hl ptat_gate vcc vcc sg13_hv_pmos w=64.5u l=2u ng=6 as=15.5p ad=12.3p ps=88.9u pd=66.8u
+xmbufv vbuf vbe_gate vcc vcc sg13_hv_pmos w=58u l=2u ng=6 as=13.9p ad=11.1p ps=79.9u pd=60.1u $ 0.225 mA in both modes, lp holds 4.5 mA in the buffer
+xmbufp vbuf ptat_gate vcc vcc sg13_hv_pmos w=58u l=2u ng=6 as=13.9p ad=11.1p ps=79.9u pd=60.1u
+xmbufhlv buffer_hl vbe_gate vcc vcc sg13_hv_pmos w=71u l=2u ng=6 as=17.1p ad=13.5p ps=97.9u pd=73.5u $ 0.275 mA more in hl
+xmbufhlp buffer_hl ptat_gate vcc vcc sg13_hv_pmos w=71u l=2u ng=6 as=17.1p ad=13.5p ps=97.9u pd=73.5u
 xsbuf vbuf lp_buf buffer_hl vcc sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 xlkbuf buffer_hl lp_buf gnd gnd sg13_hv_nmos w=0.5u l=50u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ parks the idle hl copy in lp, so it has a dc path with the reference off
 
@@ -68,9 +68,9 @@ xmsink vcas sink_gate gnd gnd sg13_hv_nmos w=75u l=2u ng=4 as=19.9p ad=14.2p ps=
 * the replica runs at 1/13 of the core current in about 17 times the emitter resistance, which makes up
 * for its lower current density and for the re of the nx 2 q1
 xq1r rep_in rep_in rep_e1 gnd npn13G2 Nx=1
-xr1r rep_e1 gnd gnd rppd w=1u l=3.45u $ 1.26 kohm, sixteen times the core resistor and the density step to the nx 2 q1
+xr1r rep_e1 gnd gnd rppd w=1u l=3.25u $ 1.26 kohm, sixteen times the core resistor and the density step to the nx 2 q1
 xq3r vb_cb vb_fb rep_e3 gnd npn13G2 Nx=1
-xr3r rep_e3 rep_in gnd rppd w=1u l=3.25u $ 1.17 kohm, sixteen times the core resistor and the re of the nx 2 q1
+xr3r rep_e3 rep_in gnd rppd w=1u l=3.05u $ 1.17 kohm, sixteen times the core resistor and the re of the nx 2 q1
 
 * vb_cb feed
 * the feed also carries the core's 20 kohm pull-down, whose current is mostly two vbe over a resistor.

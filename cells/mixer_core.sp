@@ -7,24 +7,24 @@ xcin rf in cap_cmim w=37u l=37u $ 2 pF, -j2.7 ohm at 29.5 GHz
 
 * micromixer input: q1 diode and q3 common base in parallel at the input
 xq1 in in e1 gnd npn13G2 Nx=2 $ little junction area on the input, internal re 14 ohm, 0.6 of ikf in hl
-xr1 e1 gnd gnd rppd w=4u l=0.45u $ 47 ohm, raises the input conductance in lp at 85 C
+xr1 e1 gnd gnd rppd w=4u l=0.4u $ 43 ohm, raises the input conductance in lp at 85 C
 xq3 c3 b3 e3 gnd npn13G2 Nx=4
-xr3 e3 in gnd rppd w=4u l=0.45u
+xr3 e3 in gnd rppd w=4u l=0.4u
 * base resistance makes the q3 emitter inductive, which tunes out part of the input capacitance
-xrb3 vb_cb b3 gnd rppd w=2u l=0.9u $ 150 ohm
+xrb3 vb_cb b3 gnd rppd w=2u l=0.55u $ 103 ohm
 
 * mirror and its cascode
 xq2 c2 in e2 gnd npn13G2 Nx=2
-xr2 e2 gnd gnd rppd w=4u l=0.45u
+xr2 e2 gnd gnd rppd w=4u l=0.4u
 xq4 c4 b4 c2 gnd npn13G2 Nx=4 $ keeps q2 at about 1.1 V
-xrb4 vb_cb b4 gnd rppd w=2u l=0.9u $ matches q3, which keeps c3 and c4 alike at the lo
+xrb4 vb_cb b4 gnd rppd w=2u l=0.55u $ matches q3, which keeps c3 and c4 alike at the lo
 
 * collector resistors, lp part shorted in hl
-xrc3 vcc3 c3 gnd rppd w=4u l=6.45u $ 435 ohm fixed part, takes the drop that the emitter resistors gave up
+xrc3 vcc3 c3 gnd rppd w=4u l=6.6u $ 446 ohm fixed part, takes the drop that the emitter resistors gave up
 xrs3 vcc vcc3 gnd rppd w=2u l=4.85u $ 655 ohm, lp only, lp sits at the hl vce
 xms3 vcc3 hl_n vcc vcc sg13_hv_pmos w=100u l=0.45u ng=10 as=34p ad=34p ps=220u pd=220u $ about 60 ohm on
 xcs3 vcc3 vcc cap_cmim w=20u l=20u $ holds rc at its hl value at rf in both modes
-xrc4 vcc4 c4 gnd rppd w=4u l=6.45u
+xrc4 vcc4 c4 gnd rppd w=4u l=6.6u
 xrs4 vcc vcc4 gnd rppd w=2u l=4.85u
 xms4 vcc4 hl_n vcc vcc sg13_hv_pmos w=100u l=0.45u ng=10 as=34p ad=34p ps=220u pd=220u
 xcs4 vcc4 vcc cap_cmim w=20u l=20u
@@ -42,8 +42,8 @@ xrbp lop vlo gnd rppd w=1u l=7.4u $ 2 kohm lo bias
 xrbn lon vlo gnd rppd w=1u l=7.4u
 
 * loads
-xrlp vcc outp gnd rppd w=2u l=2.8u $ 400 ohm, 0.44 V drop
-xrln vcc outn gnd rppd w=2u l=2.8u
+xrlp vcc outp gnd rppd w=2u l=3.05u $ 430 ohm, 0.47 V drop, sized for the lp gain at 85 C
+xrln vcc outn gnd rppd w=2u l=3.05u
 
 * tails with cascodes
 xqca ea vcas ta gnd npn13G2 Nx=1 $ takes the lo lift and rf swing of the quad emitter

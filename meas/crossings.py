@@ -8,13 +8,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "canalmixer.limits.toml"
+LIMITS = [ROOT / "signoff" / "canalmixer.limits.toml", ROOT / "signoff" / "mixer_core.limits.toml"]
 COMMAND = "make crossings"
 
 CROSSINGS = {
     "slow_cold": "Slow and cold",
     "fast_hot_3v0": "Fast and hot at low supply",
-    "slow_hot_3v0": "Slow and hot at low supply",
+    "slow_hot_3v6": "Slow and hot at high supply",
     "typical_cold_3v6": "Typical and cold at high supply",
     "slow_cold_3v6": "Slow and cold at high supply",
     "ss_bcs": "Slow MOS against fast passives and HBTs",
@@ -28,6 +28,20 @@ FIGURES = {
     "startup": {"settle_us": 2, "end_drift": 4},
     "stability": {"pm_deg": 1, "rf_branch_hl_ma": 2, "rf_branch_lp_ma": 2},
     "stress": {"vce_max_v": 3},
+    "s11_hl": {"s11_max_db": 2, "rin_ohm": 1, "g_in_ms": 1, "c_in_ff": 1},
+    "s11_lp": {"s11_max_db": 2, "rin_ohm": 1, "g_in_ms": 1, "c_in_ff": 1},
+    "core_match": {"s11_max_db": 2, "g_in_hl_ms": 1, "c_in_hl_ff": 1, "g_in_lp_ms": 1, "c_in_lp_ff": 1},
+}
+
+# design margins over the whole range, tighter than the limits
+TARGETS = {
+    "conversion_hl": {"cg_26g5_db": (5.5, None), "cg_28g0_db": (5.5, None), "cg_29g5_db": (5.5, None)},
+    "conversion_lp": {"cg_26g5_db": (5.5, None), "cg_28g0_db": (5.5, None), "cg_29g5_db": (5.5, None)},
+    "stability": {"pm_deg": (55, None)},
+    "stress": {"vce_max_v": (None, 1.37)},
+    "s11_hl": {"s11_max_db": (None, -8.5)},
+    "s11_lp": {"s11_max_db": (None, -8.5)},
+    "core_match": {"s11_max_db": (None, -8.5)},
 }
 POINTS = {"startup": ["vcc_ramp_us=1.0", "vcc_ramp_us=100.0"]}
 STRESS_CLASSES = ["rf", "quad", "tail", "cascode", "balun", "buffer", "bias"]
@@ -69,6 +83,7 @@ class Run:
     devices: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
     misses: list = field(default_factory=list)
+    short: list = field(default_factory=list)
     notes: list = field(default_factory=list)
     transient_op: bool = False
     gmin_failed: bool = False
@@ -94,10 +109,12 @@ class Run:
         return "DC, gmin failed" if self.gmin_failed else "DC"
 
 
-def load_limits(path=LIMITS):
+def load_limits(paths=LIMITS):
     """Limits of each BENCH.NAME figure. A row held to named corners only is shown for information."""
-    with open(path, "rb") as stream:
-        rows = tomllib.load(stream).get("spec", [])
+    rows = []
+    for path in paths:
+        with open(path, "rb") as stream:
+            rows += tomllib.load(stream).get("spec", [])
     limits, units = {}, {}
     for row in rows:
         if row.get("stretch"):
@@ -179,6 +196,8 @@ def judge(run, limits):
         limit = limits.get(f"{run.bench}.{name}")
         if limit and not limit.holds(value):
             (run.misses if limit.binding else run.notes).append(name)
+        elif name in TARGETS.get(run.bench, {}) and not Limit(*TARGETS[run.bench][name]).holds(value):
+            run.short.append(name)
 
 
 def read_schematic_cells(path):
@@ -333,7 +352,7 @@ def write(runs, limits, units, path):
         rows.append([crossing, title, *conditions_text(run), where])
     lines += table(["Crossing", "Description", "MOS", "Res/cap/HBT", "Supply", "Temperature", "Configuration, corner"], rows)
 
-    example = by_key[("slow_hot_3v0", "stress", "")].command
+    example = by_key[("slow_hot_3v6", "stress", "")].command
     if example:
         lines += [
             "Each bench at each crossing is one ``signoff sim`` call on one thread with its own output folder, at most three",
@@ -386,7 +405,7 @@ def write(runs, limits, units, path):
         "Bias loop stability",
         "-------------------",
         "",
-        "The stability bench opens the vb_cb driver loop and the reference loop in both modes. The smallest phase margin",
+        "The stability bench opens the vb_cb driver loop, the reference loop and the buffer's vbuf loop in both modes. The smallest phase margin",
         f"must be {limit_text('stability.pm_deg')}. The RF branch currents come from the same operating point and show that",
         "the bias is in its working state.",
         "",
@@ -404,8 +423,8 @@ def write(runs, limits, units, path):
         "Device stress",
         "-------------",
         "",
-        "The stress bench powers up, toggles lp both ways, then records both modes with the LO at 0 dBm and a -10 dBm tone",
-        "at 28 GHz. The collector-emitter rule is stated at 3.6 V, so the bench runs at 3.6 V at every crossing, with the",
+        "The stress bench powers up, toggles lp both ways, then records both modes with the LO at 0 dBm and a tone at the",
+        "largest RF input (-5 dBm) at 28 GHz. The collector-emitter rule is stated at 3.6 V, so the bench runs at 3.6 V at every crossing, with the",
         "crossing's devices and temperature. At the three crossings at 3.0 V its supply therefore differs from the crossing's",
         "own, and the slow_cold and slow_cold_3v6 runs have the same conditions. The largest collector-emitter voltage must",
         f"be {limit_text('stress.vce_max_v')}. The worst device is the one that sets the largest voltage, named as in the schematic.",
@@ -420,6 +439,28 @@ def write(runs, limits, units, path):
         rows.append([crossing, conditions[2], conditions[3], number(run, "vce_max_v"), *worst, run.operating_point, run.status])
     lines += table(["Crossing", "Supply", "Temperature", "Largest Vce (V)", "Worst device (class)", "Phase", "Operating point",
                     "Status"], rows)
+
+    # input match
+    lines += [
+        "Input match",
+        "-----------",
+        "",
+        "The S11 benches run an AC analysis of the whole circuit with the LO off and the quad at balance, and core_match runs",
+        "the extracted core alone with its bias cell. S11 is the worst value from 26.5 to 29.5 GHz and must be",
+        f"{limit_text('s11_hl.s11_max_db')}. The shunt conductance and capacitance behind the pad, DC block included, are",
+        "taken at 29.5 GHz.",
+        "",
+    ]
+    rows = []
+    for crossing in CROSSINGS:
+        for bench, mode in (("s11_hl", "HL"), ("s11_lp", "LP")):
+            run = by_key[(crossing, bench, "")]
+            rows.append([crossing, mode, number(run, "s11_max_db"), number(run, "g_in_ms"), number(run, "c_in_ff"),
+                         number(run, "rin_ohm"), run.operating_point, run.status])
+        run = by_key[(crossing, "core_match", "")]
+        rows.append([crossing, "core alone", number(run, "s11_max_db"), "", "", "", run.operating_point, run.status])
+    lines += table(["Crossing", "Mode", "S11 (dB)", "G (mS)", "C (fF)", "Rin at 28 GHz (ohm)", "Operating point", "Status"],
+                   rows)
 
     # findings
     lines += ["Misses and failures", "-------------------", ""]
@@ -448,6 +489,23 @@ def write(runs, limits, units, path):
             figure = f"{run.bench}.{name}"
             lines.append(f"- For information, the {run.name} run gives {name} = {value_text(run, name)}. The limit of"
                          f" {limit_text(figure)} holds at the typical corner only.")
+    lines.append("")
+
+    # design margins
+    lines += ["Design margins", "--------------", ""]
+    targets = ", ".join(f"{bench}.{name} {Limit(*bounds).text(units.get(f'{bench}.{name}', ''))}"
+                        for bench, names in TARGETS.items() for name, bounds in names.items())
+    lines += [f"The design targets are tighter than the limits: {targets}.", ""]
+    short = [run for run in runs if run.short and not run.problems]
+    finished = sum(1 for run in runs if not run.problems)
+    if not finished:
+        lines += ["No run finished, so no margin could be read.", ""]
+    elif not short:
+        lines += [f"None of the {finished} runs that finished is short of its design target.", ""]
+    for run in short:
+        for name in run.short:
+            lines.append(f"- The {run.name} run gives {name} = {value_text(run, name)}, inside the limit but short of the"
+                         f" design target of {Limit(*TARGETS[run.bench][name]).text(units.get(f'{run.bench}.{name}', ''))}.")
     lines.append("")
 
     # operating points

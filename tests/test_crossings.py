@@ -47,6 +47,20 @@ def test_gain_under_the_limit_is_a_miss(tmp_path):
     assert run.misses == ["cg_29g5_db"]
 
 
+def test_gain_inside_the_limit_but_under_the_margin_is_short(tmp_path):
+    place(tmp_path, FIGURES.replace("cg_29g5_db=7.8", "cg_29g5_db=5.2"))
+    run = run_of(tmp_path)
+    assert run.status == "met"
+    assert run.short == ["cg_29g5_db"]
+
+
+def test_core_match_is_held_to_the_core_limit(tmp_path):
+    place(tmp_path, "s11_max_db=-7.9, g_in_hl_ms=20.1, c_in_hl_ff=38.0, g_in_lp_ms=18.2, c_in_lp_ff=39.0",
+          status="1", bench="core_match")
+    run = run_of(tmp_path, "core_match")
+    assert run.misses == ["s11_max_db"]
+
+
 def test_power_over_the_typical_limit_is_information(tmp_path):
     place(tmp_path, FIGURES.replace("pdc_mw=84.2", "pdc_mw=121.0"), status="1")
     run = run_of(tmp_path)
