@@ -65,12 +65,12 @@ xmsink vcas sink_gate gnd gnd sg13_hv_nmos w=75u l=2u ng=4 as=19.9p ad=14.2p ps=
 
 * rf stack replica
 * q3r is a diode whose loop closes through vb_fb, so vb_cb sits at the stack voltage of its own current.
-* the replica runs at 1/13 of the core current in about 17 times the emitter resistance, which makes up
+* the replica runs at 1/13 of the core current in about 20 times the emitter resistance, which makes up
 * for its lower current density and for the re of the nx 2 q1
 xq1r rep_in rep_in rep_e1 gnd npn13G2 Nx=1
-xr1r rep_e1 gnd gnd rppd w=1u l=3.25u $ 1.26 kohm, sixteen times the core resistor and the density step to the nx 2 q1
+xr1r rep_e1 gnd gnd rppd w=1u l=3.25u $ 900 ohm, 2.64 and 1.30 mA in the core at tt
 xq3r vb_cb vb_fb rep_e3 gnd npn13G2 Nx=1
-xr3r rep_e3 rep_in gnd rppd w=1u l=3.05u $ 1.17 kohm, sixteen times the core resistor and the re of the nx 2 q1
+xr3r rep_e3 rep_in gnd rppd w=1u l=3.05u $ 850 ohm
 
 * vb_cb feed
 * the feed also carries the core's 20 kohm pull-down, whose current is mostly two vbe over a resistor.
