@@ -17,7 +17,7 @@ cpadif ifout 0 40f
 rif ifout 0 50
 
 xcore rf lop lon outp outn vb_cb vlo vtail vcas hl_n vcc 0 mixer_core
-xbuffer outp outn ifout vbuf vcc 0 if_buffer
+xbuffer outp outn ifout vbuf vbuf hl_n vcc 0 if_buffer
 xbias lp vb_cb vb_cb ref ref vlo vcas vtail vbal vbuf hl_n vcc 0 bias
 rbal vbal 0 4k
 

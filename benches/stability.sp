@@ -13,16 +13,20 @@ rif_a ifout_a 0 50
 rif_b ifout_b 0 50
 
 * each loop opened by a series voltage and a shunt current probe (Tian), driver side first
-xhl rf_a lo_a ifout_a lp_a vcc 0 vbo_a vbi_a refo_a refi_a canalmixer_open
-xlp rf_b lo_b ifout_b lp_b vcc 0 vbo_b vbi_b refo_b refi_b canalmixer_open
+xhl rf_a lo_a ifout_a lp_a vcc 0 vbo_a vbi_a refo_a refi_a vbufo_a vbufi_a canalmixer_open
+xlp rf_b lo_b ifout_b lp_b vcc 0 vbo_b vbi_b refo_b refi_b vbufo_b vbufi_b canalmixer_open
 vvb_a vbi_a vbo_a dc 0 ac 0
 ivb_a 0 vbo_a dc 0 ac 0
 vref_a refi_a refo_a dc 0 ac 0
 iref_a 0 refo_a dc 0 ac 0
+vvbuf_a vbufi_a vbufo_a dc 0 ac 0
+ivbuf_a 0 vbufo_a dc 0 ac 0
 vvb_b vbi_b vbo_b dc 0 ac 0
 ivb_b 0 vbo_b dc 0 ac 0
 vref_b refi_b refo_b dc 0 ac 0
 iref_b 0 refo_b dc 0 ac 0
+vvbuf_b vbufi_b vbufo_b dc 0 ac 0
+ivbuf_b 0 vbufo_b dc 0 ac 0
 
 .control
 * no transient operating point: a failed dc solution ends the run
@@ -42,7 +46,7 @@ set op_plot = $curplot
 setplot const
 let pm_deg = 180
 setplot $op_plot
-foreach loop vb ref
+foreach loop vb ref vbuf
   alter @v{$loop}_a[acmag] = 1
   alter @v{$loop}_b[acmag] = 1
   ac dec 20 1k 100g

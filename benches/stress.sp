@@ -1,7 +1,8 @@
-Canalmixer device stress over power-up, mode changes and a -10 dBm tone
+Canalmixer device stress over power-up, mode changes and the largest rf input
 .include ../cells/canalmixer.sp
 .param vdd=3.6
 .param ramp=1
+.param rf_peak=0.3557 $ -5 dbm available from 50 ohm, the largest rf input
 
 * supply ramp and lp toggles in the first analysis, a flat supply in the records
 vsupply vcc 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
@@ -9,8 +10,8 @@ vmode lp_src 0 pwl(0 0 1.5u 0 1.502u {vdd*ramp} 2.5u {vdd*ramp} 2.502u 0)
 rmode_a lp_src lp_a 1k
 rmode_b vcc lp_b 1k
 
-* lo at 0 dBm and rf at -10 dBm in the records only
-brf rfsrc 0 v = (1 - ramp) * min(time/0.5e-9, 1) * 0.2 * sin(2*pi*28.0e9*time)
+* lo at 0 dBm and rf at the largest input in the records only
+brf rfsrc 0 v = (1 - ramp) * min(time/0.5e-9, 1) * rf_peak * sin(2*pi*28.0e9*time)
 blo losrc 0 v = (1 - ramp) * min(time/0.5e-9, 1) * 0.6325 * sin(2*pi*26e9*time)
 rrf_a rfsrc rf_a 50
 rrf_b rfsrc rf_b 50

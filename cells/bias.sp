@@ -56,10 +56,11 @@ xmbufp vbuf ptat_gate vcc vcc sg13_hv_pmos w=64.5u l=2u ng=6 as=15.5p ad=12.3p p
 xmbufhlv buffer_hl vbe_gate vcc vcc sg13_hv_pmos w=64.5u l=2u ng=6 as=15.5p ad=12.3p ps=88.9u pd=66.8u $ 0.25 mA more in hl
 xmbufhlp buffer_hl ptat_gate vcc vcc sg13_hv_pmos w=64.5u l=2u ng=6 as=15.5p ad=12.3p ps=88.9u pd=66.8u
 xsbuf vbuf lp_buf buffer_hl vcc sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+xsbufhold vbuf rc_off buffer_hl vcc sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ keeps hl current until the follower resistance is up
 xlkbuf buffer_hl lp_buf gnd gnd sg13_hv_nmos w=0.5u l=50u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ parks the idle hl copy in lp, so it has a dc path with the reference off
 
 * vlo and vcas from one resistor string
-xrlo vcc vlo gnd rppd w=1u l=8.8u $ 2.34 kohm, 0.6 V at 0.256 mA
+xrlo vcc vlo gnd rppd w=1u l=5.8u $ 1.57 kohm, about 0.44 v
 xrcas vlo vcas gnd rppd w=1u l=8.5u $ 2.27 kohm, 0.58 V
 xmsink vcas sink_gate gnd gnd sg13_hv_nmos w=75u l=2u ng=4 as=19.9p ad=14.2p ps=115u pd=76.5u $ 150 uA, the core pull-down adds about 106 uA
 

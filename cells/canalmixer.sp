@@ -6,19 +6,19 @@
 .include bias.sp
 
 .subckt canalmixer rf lo ifout lp vcc gnd
-xchip rf lo ifout lp vcc gnd vb_cb vb_cb ref ref canalmixer_open
+xchip rf lo ifout lp vcc gnd vb_cb vb_cb ref ref vbuf vbuf canalmixer_open
 .ends canalmixer
 
-* the bias loops come out as port pairs so that a testbench can open them
-.subckt canalmixer_open rf lo ifout lp vcc gnd vb_cb vb_fb ref_o ref_i
+* the bias and buffer reference loops come out as port pairs so that a testbench can open them
+.subckt canalmixer_open rf lo ifout lp vcc gnd vb_cb vb_fb ref_o ref_i vbuf vbuf_fb
 xcore rf lop lon outp outn vb_cb vlo vtail vcas hl_n vcc gnd mixer_core
 xbalun lo lop lon vbal vcc gnd lo_balun
-xbuffer outp outn ifout vbuf vcc gnd if_buffer
+xbuffer outp outn ifout vbuf vbuf_fb hl_n vcc gnd if_buffer
 xbias lp vb_cb vb_fb ref_o ref_i vlo vcas vtail vbal vbuf hl_n vcc gnd bias
 
 xwcore rf lop lon outp outn vb_cb vlo vtail vcas hl_n gnd routes_mixer_core
 xwbalun lo lop lon vbal gnd wires_lo_balun
-xwbuffer ifout vbuf gnd wires_if_buffer
+xwbuffer ifout vbuf hl_n gnd wires_if_buffer
 xwbias lp vb_cb vlo vcas vtail vbal vbuf hl_n gnd wires_bias
 .ends canalmixer_open
 
@@ -46,9 +46,10 @@ cwlon lon gnd 5f
 cwbal vbal gnd 5f
 .ends wires_lo_balun
 
-.subckt wires_if_buffer ifout vbuf gnd
+.subckt wires_if_buffer ifout vbuf hl_n gnd
 cwif ifout gnd 15f
 cwbuf vbuf gnd 5f
+cwhl hl_n gnd 10f $ from the bias cell
 .ends wires_if_buffer
 
 .subckt wires_bias lp vb_cb vlo vcas vtail vbal vbuf hl_n gnd

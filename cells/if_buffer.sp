@@ -1,8 +1,12 @@
-.subckt if_buffer outp outn ifout vbuf vcc gnd
+.subckt if_buffer outp outn ifout vbuf vbuf_fb hl_n vcc gnd
 
 * follower
-xrcollector vcc follower_collector gnd rppd w=20u l=2.75u $ 40 ohm, takes 0.4 v off the follower vce at 10 ma
-xcbypass follower_collector gnd cap_cmim w=115u l=115u $ 20 pf, bypass corner 0.27 ghz
+* xrlow keeps the follower at its hl vce when lp halves the stack current. its switch shares
+* hl_n with the rc switch, and the bias cell holds the hl stack current until hl_n is up
+xrlow vcc collector_lp gnd rppd w=20u l=3.46u $ 48.5 ohm, lp only
+xmlow collector_lp hl_n vcc vcc sg13_hv_pmos w=400u l=0.45u ng=40 as=79p ad=76p ps=435.8u pd=415.2u $ 13 ohm on at tt, 10.5 ohm with xrlow
+xrcollector collector_lp follower_collector gnd rppd w=20u l=2.73u $ 39 ohm, 0.5 v off the follower vce at 10 ma with the switch
+xcbypass follower_collector gnd cap_cmim w=115u l=115u $ 20 pf, bypass corner 0.16 ghz in hl
 xqfollow follower_collector outp follower_emitter gnd npn13G2 Nx=8 $ 10 ma at 1.25 ma per stripe, below the knee
 * most of the gain is the ce current developed across this resistor, which lets the ce run with
 * 13 ohm of degeneration. a smaller value costs im3 and adds capacitance on outn.
@@ -20,7 +24,7 @@ xrbias vbuf ce_base gnd rppd w=1u l=11.3u $ 3 kohm, keeps the load on outn above
 * output stack reference
 * rcomp drops the reference base current, 1/20 of the ce base current, across 20 times rbias, so
 * the base current drop of rbias cancels over beta. vbuf needs its own capacitor to keep the loop stable.
-xrcomp vbuf ref_base gnd rppd w=1u l=230u $ 60 kohm, 20 times rbias
+xrcomp vbuf_fb ref_base gnd rppd w=1u l=230u $ 60 kohm, 20 times rbias
 xqref vbuf ref_base ref_emitter gnd npn13G2 Nx=1
 xrref ref_emitter gnd gnd rppd w=2u l=2.741u $ 390 ohm, sets 10 ma at 0.5 ma in vbuf
 xcvbuf vbuf gnd cap_cmim w=80u l=80u $ 10 pf, loop crossover well below the rcomp pole

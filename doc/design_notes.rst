@@ -36,6 +36,20 @@ Mixed resistor types in a mirror
    20:1 mirror ratio with temperature and corner. Every mirror resistor is rppd, and the
    stack follows vbuf within 0.5 to 3% over the three corners.
 
+Follower headroom at the largest input
+   At -5 dBm the follower emitter swings about 0.48 V below its mean, and with the 40 ohm
+   collector resistor the follower reached 1.44 V in HL and 1.55 V in LP (stress, slow_cold,
+   3.6 V). The collector resistance is now a 39 ohm fixed part in series with 48.5 ohm that an
+   HV PMOS on hl_n shorts in HL, about 50 ohm in HL and 88 ohm in LP, and the follower peaks at
+   1.31 V in both modes there.
+
+Stack current raced hl_n on a mode change
+   The HL share of vbuf was switched by lp_buf alone, so from HL to LP vbuf fell only 1.7 ns
+   after hl_n had opened the switches, both from one edge. A second switch on rc_off beside the
+   mode switch holds the share until the Rc switch sense has opened, and vbuf now falls 0.55 us
+   after hl_n (stress ramp, slow_cold, 3.6 V). The added gate on hl_n slows its fall, which
+   stretches the 1 us start-up at slow_cold from 0.51 to 0.71 us.
+
 LO balun
 --------
 
@@ -245,6 +259,23 @@ Low-power DC power
    The first circuit drew 68.0 mW in LP at tt with the old bias cell, which ran its outputs high
    and took 2.5 mA itself. The new cell takes 1.37 mA in LP, and conversion_lp gives 58.4 mW at
    tt with 1.31 mA in the RF branch.
+
+Quad at the largest input
+   At -5 dBm the quad outputs rise almost to VCC while the emitter of the starved pair stays
+   one Vbe below vlo, so the quad reached 1.55 V with vlo 0.64 V below VCC (stress, slow_cold,
+   3.6 V). A 1.57 kohm xrlo puts vlo 0.44 V below VCC, and the quad peaks at 1.36 V. At 3.0 V
+   and -40 C the LO reaches 0.28 V peak at each quad base, and the base-collector junction is
+   then forward biased by up to 0.36 V against 0.19 V before, so no single vlo drop meets both
+   the 1.37 V and the 0.1 V aim. The tail follows vcas up and peaks at 1.21 V there.
+
+Operating point with xrlo at 5.86 um
+   The stability bench lost its DC solution at fast_hot with xrlo at 5.86 and 5.9 um (NaN in
+   the HBT temperature limiting, then every stepping method failed), while 5.8 and 6.0 um
+   converged. 5.8 um is kept, and every bench run since reached a DC solution.
+
+RF stage at the largest input
+   With -5 dBm in HL, Q4 reaches 1.44 V at slow_cold and 3.6 V, and the vlo change leaves it
+   there. This is still open.
 
 Mismatch
 --------
