@@ -1,7 +1,7 @@
 Canalmixer device stress over power-up, mode changes and the largest rf input
 .include ../cells/canalmixer.sp
 .param vdd=3.6
-.param ramp=1
+.param ramp=0
 .param rf_peak=0.3557 $ -5 dbm available from 50 ohm, the largest rf input
 
 * supply ramp and lp toggles in the first analysis, a flat supply in the records
@@ -32,23 +32,24 @@ xlp rf_b lo_b ifout_b lp_b vcc 0 canalmixer
 
 .include stress_save.inc
 
-* power-up and toggles, coarse step
+* both modes with lo and rf on, from a dc operating point, fine step over one 2 ns period.
+* the records run first: after the ramp the second dc solution of the two copies lost itself in nan at fast_hot
 .control
 * no transient operating point: a failed dc solution ends the run
 optran 1 1 1 0 10u 0
-echo power-up and lp toggles
-tran 2n 3.5u 0 2n uic
-set ramp_plot = $curplot
-.endc
-.include stress_probes.inc
-
-* both modes with lo and rf on, from a dc operating point, fine step over one 2 ns period
-.control
-alterparam ramp=0
-reset
 echo lo and rf records
 tran 0.5p 6n 3.9n 0.5p
 set record_plot = $curplot
+.endc
+.include stress_probes.inc
+
+* power-up and toggles, coarse step
+.control
+alterparam ramp=1
+reset
+echo power-up and lp toggles
+tran 2n 3.5u 0 2n uic
+set ramp_plot = $curplot
 .endc
 .include stress_probes.inc
 
