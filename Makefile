@@ -41,7 +41,7 @@ check: test signoff
 
 layout: build/layout/mixer_core.gds
 
-build/layout/mixer_core.gds: layout/mixer_core.py
+build/layout/mixer_core.gds: layout/mixer_core.py cells/mixer_core.sp
 	$(KLAYOUT_PYTHON) layout/mixer_core.py $@
 
 layout-plot: build/layout/mixer_core.gds

@@ -7,15 +7,15 @@ xcin rf in cap_cmim w=37u l=37u $ 2 pF, -j2.7 ohm at 29.5 GHz
 
 * micromixer input: q1 diode and q3 common base in parallel at the input
 xq1 in in e1 gnd npn13G2 Nx=2 $ little junction area on the input, internal re 14 ohm, 0.6 of ikf in hl
-xr1 e1 gnd gnd rppd w=4u l=0.45u $ 47 ohm, raises the input conductance in lp at 85 C
+xr1 e1 gnd gnd rppd w=4.28u l=0.5u $ 47 ohm, raises the input conductance in lp at 85 C
 xq3 c3 b3 e3 gnd npn13G2 Nx=4
-xr3 e3 in gnd rppd w=4u l=0.45u
+xr3 e3 in gnd rppd w=4.28u l=0.5u
 * base resistance makes the q3 emitter inductive, which tunes out part of the input capacitance
 xrb3 vb_cb b3 gnd rppd w=2u l=0.9u $ 150 ohm
 
 * mirror and its cascode
 xq2 c2 in e2 gnd npn13G2 Nx=2
-xr2 e2 gnd gnd rppd w=4u l=0.45u
+xr2 e2 gnd gnd rppd w=4.28u l=0.5u
 xq4 c4 b4 c2 gnd npn13G2 Nx=4 $ keeps q2 at about 1.1 V
 xrb4 vb_cb b4 gnd rppd w=2u l=0.9u $ matches q3, which keeps c3 and c4 alike at the lo
 

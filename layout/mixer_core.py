@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -9,50 +10,10 @@ sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/mixer_core.gds"
+SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "mixer_core.sp")
 
-# device sizes of the core schematic (um)
-# a resistor with fingers is drawn as equal parallel stripes, which LVS merges
-SIZES = {
-    "q1": {"Nx": 2},
-    "q2": {"Nx": 2},
-    "q3": {"Nx": 4},
-    "q4": {"Nx": 4},
-    "q5": {"Nx": 1},
-    "q6": {"Nx": 1},
-    "q7": {"Nx": 1},
-    "q8": {"Nx": 1},
-    "qca": {"Nx": 1},
-    "qcb": {"Nx": 1},
-    "qta": {"Nx": 2},
-    "qtb": {"Nx": 2},
-    "qref": {"Nx": 1},
-    "r1": {"w": 4.0, "l": 0.8},
-    "r2": {"w": 4.0, "l": 0.8},
-    "r3": {"w": 4.0, "l": 0.8},
-    "rc3": {"w": 4.0, "l": 5.8, "fingers": 2},
-    "rc4": {"w": 4.0, "l": 5.8, "fingers": 2},
-    "rs3": {"w": 2.0, "l": 4.85},
-    "rs4": {"w": 2.0, "l": 4.85},
-    "rbp": {"w": 1.0, "l": 7.4},
-    "rbn": {"w": 1.0, "l": 7.4},
-    "rlp": {"w": 2.0, "l": 2.8, "fingers": 2},
-    "rln": {"w": 2.0, "l": 2.8, "fingers": 2},
-    "rta": {"w": 4.0, "l": 5.6},
-    "rtb": {"w": 4.0, "l": 5.6},
-    "rref": {"w": 1.0, "l": 7.5},
-    "rpb": {"w": 1.0, "l": 76.0},
-    "rpc": {"w": 1.0, "l": 76.0},
-    "ms3": {"w": 100.0, "l": 0.45, "ng": 10},
-    "ms4": {"w": 100.0, "l": 0.45, "ng": 10},
-    "cin": {"w": 37.0, "l": 37.0},
-    "cs3": {"w": 20.0, "l": 20.0},
-    "cs4": {"w": 20.0, "l": 20.0},
-    "cc3": {"w": 26.0, "l": 26.0},
-    "cc4": {"w": 26.0, "l": 26.0},
-    "cpb": {"w": 37.0, "l": 37.0},
-    "cpc": {"w": 26.0, "l": 26.0},
-    "cpl": {"w": 26.0, "l": 26.0},
-}
+# parallel stripes each resistor is drawn as, which LVS merges
+FINGERS = {"rc3": 2, "rc4": 2, "rlp": 2, "rln": 2}
 
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
@@ -63,7 +24,58 @@ WIDEST_MIN = {6: 1.64}
 LEAST_AREA = 0.15
 # base and collector bars keep 0.24 um from the emitter's Metal2
 BASE_WIRE = 0.23
-GATPOLY, CONT, NWELL, THICK_OXIDE = (5, 0), (6, 0), (31, 0), (44, 0)
+METAL1_PIN, ACTIV, GATPOLY, CONT, NWELL, THICK_OXIDE = (8, 2), (1, 0), (5, 0), (6, 0), (31, 0), (44, 0)
+POLY_RESISTOR, MIM, TOP_PLATE = (128, 0), (36, 0), (126, 0)
+
+# spacings (um)
+RAIL = 1.5
+STRIPE_GAP = 1.0
+TRACK = 0.9
+HBT_GAP = 0.875
+ROW_GAP = 1.09
+RF_ROW_GAP = 2.89
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?[a-z]*", text.lower())
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+# instance name without its x, device, and w and l in um with nx and ng, from the subcircuit
+def read_sizes(path, cell):
+    lines = []
+    for raw in open(path):
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    sizes, inside = {}, False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1] == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            size = {"device": [word for word in words if "=" not in word][-1]}
+            for key in ("w", "l"):
+                if key in params:
+                    size[key] = round(number(params[key]) * 1e6, 4)
+            for key in ("nx", "ng"):
+                if key in params:
+                    size[key] = int(number(params[key]))
+            sizes[keyword[1:]] = size
+    if not sizes:
+        sys.exit(f"{path}: no subcircuit {cell}")
+    return sizes
+
+
+SIZES = read_sizes(SCHEMATIC, "mixer_core")
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -132,36 +144,66 @@ def label(n, text, x, y):
     top.shapes(layout.layer(METAL[n][0], 25)).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
 
-def instance(kind, params, trans):
-    cell = layout.create_cell(kind, "SG13_dev", params)
+# pcell variants and their own shapes, in the cell's coordinates
+VARIANTS = {}
+
+
+def variant(kind, params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in VARIANTS:
+        VARIANTS[key] = layout.create_cell(kind, "SG13_dev", params)
+    return VARIANTS[key]
+
+
+def shapes(cell, layer):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda b: (b.bottom, b.left))
+
+
+def instance(cell, trans):
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+
+def microns(value):
+    return f"{value:g}u"
 
 
 FLIPS = {"": db.DTrans.R0, "x": db.DTrans.M90, "y": db.DTrans.M0, "xy": db.DTrans.R180}
 
 
-# an npn13G2 centred on (x, y); flip "y" puts the collector below the emitter
+def npn(name):
+    cell = variant("npn13G2", {"Nx": SIZES[name]["nx"]})
+    emitter = shapes(cell, METAL[2])[0]
+    base, collector = shapes(cell, METAL1_PIN)
+    return cell, emitter, base, collector
+
+
+# outline of an npn13G2 around its emitter centre, as placed with a flip
+def outline(name, flip=""):
+    cell, emitter, base, collector = npn(name)
+    return db.DTrans(FLIPS[flip]) * cell.dbbox().moved(-emitter.center().x, 0)
+
+
+# an npn13G2 centred on its emitter at (x, y); flip "y" puts the collector below the emitter
 class Hbt:
 
     def __init__(self, name, x, y, flip="", bars="cb"):
-        count = SIZES[name]["Nx"]
-        stretch = 1.85 * (count - 1)
-        turn = db.DTrans(FLIPS[flip], db.DVector(0, 0))
-        self.trans = db.DTrans(FLIPS[flip], db.DVector(x, y) - (turn * db.DPoint(stretch / 2, 0)).to_v())
-        instance("npn13G2", {"Nx": count}, self.trans)
-        collector = (1.02, 1.46) if count > 1 else (1.01, 1.25)
-        middle = sum(collector) / 2
+        cell, emitter, base, collector = npn(name)
+        turn = db.DTrans(FLIPS[flip])
+        self.trans = db.DTrans(FLIPS[flip], db.DVector(x, y) - (turn * db.DPoint(emitter.center().x, 0)).to_v())
+        instance(cell, self.trans)
+        self.box = self.trans * cell.dbbox()
+        self.base = self.trans * base
+        self.collector = self.trans * collector
         self.x = x
-        self.half = stretch / 2 + 0.925
-        self.cy = self._y(middle)
-        self.by = self._y(-1.14)
         self.ey = y
-        for local in [{"c": middle, "b": -1.14}[bar] for bar in bars]:
-            row = self.trans * db.DBox(-0.875, local - 0.095, stretch + 0.875, local + 0.095)
-            cuts(1, row.left, row.bottom, row.right, row.top, enclosure=(0.05, 0.02))
-
-    def _y(self, local):
-        return (self.trans * db.DPoint(0, local)).y
+        self.by = self.base.center().y
+        self.cy = self.collector.center().y
+        self.half = emitter.width() / 2
+        for bar in bars:
+            row = {"c": self.collector, "b": self.base}[bar]
+            middle = row.center().y
+            cuts(1, row.left + 0.1, middle - 0.095, row.right - 0.1, middle + 0.095, enclosure=(0.05, 0.02))
 
     @property
     def left(self):
@@ -171,21 +213,45 @@ class Hbt:
     def right(self):
         return self.x + self.half
 
+    # the end of the collector bar nearest to x, just inside it
+    def collector_end(self, x):
+        bar = self.collector
+        return bar.left + 0.1 if abs(x - bar.left) < abs(x - bar.right) else bar.right - 0.1
+
 
 def stripe_width(name):
-    size = SIZES[name]
-    return size["w"] / size.get("fingers", 1)
+    return SIZES[name]["w"] / FINGERS.get(name, 1)
+
+
+def rppd(name):
+    return variant("rppd", {"w": microns(stripe_width(name)), "l": microns(SIZES[name]["l"]), "b": "0"})
+
+
+# heads of an rppd stripe, as heights above its body's lower edge
+def head_offsets(name):
+    lower, upper = shapes(rppd(name), METAL[1])
+    return lower.center().y, upper.center().y
+
+
+def body_length(name):
+    return shapes(rppd(name), POLY_RESISTOR)[0].height()
 
 
 # one rppd stripe from its body's lower left corner, as (left, right, lower head, upper head)
 def stripe(name, left, bottom):
-    width, length = stripe_width(name), SIZES[name]["l"]
-    instance("rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": "0"}, db.DTrans(db.DVector(left, bottom)))
-    return left, left + width, bottom - 0.28, bottom + length + 0.28
+    left, bottom = snap(left), snap(bottom)
+    instance(rppd(name), db.DTrans(db.DVector(left, bottom)))
+    lower, upper = head_offsets(name)
+    return left, left + stripe_width(name), bottom + lower, bottom + upper
+
+
+# one rppd stripe placed by the height of one of its heads
+def stripe_at_head(name, left, y, which):
+    return stripe(name, left, y - head_offsets(name)[which])
 
 
 # a gap of 1 um keeps the salicide blocks 0.6 um apart
-def bank(names, centre, bottom, gap=1.0):
+def bank(names, centre, bottom, gap=STRIPE_GAP):
     widths = [stripe_width(name) for name in names]
     left = centre - (sum(widths) + gap * (len(names) - 1)) / 2
     stripes = []
@@ -193,6 +259,10 @@ def bank(names, centre, bottom, gap=1.0):
         stripes.append(stripe(name, left, bottom))
         left += width + gap
     return stripes
+
+
+def middle(stripe):
+    return (stripe[0] + stripe[1]) / 2
 
 
 def head(stripe, y, highest):
@@ -204,22 +274,33 @@ def head(stripe, y, highest):
 # a mim from its lower left corner, as its Metal5 and TopMetal1 plates
 def cmim(name, x, y):
     size = SIZES[name]
-    instance("cmim", {"w": f"{size['w']:g}u", "l": f"{size['l']:g}u"}, db.DTrans(db.DVector(x, y)))
-    return (db.DBox(x - 0.6, y - 0.6, x + size["w"] + 0.6, y + size["l"] + 0.6),
-            db.DBox(x + 0.4, y + 0.4, x + size["w"] - 0.4, y + size["l"] - 0.4))
+    cell = variant("cmim", {"w": microns(size["w"]), "l": microns(size["l"])})
+    trans = db.DTrans(db.DVector(snap(x), snap(y)))
+    instance(cell, trans)
+    return trans * shapes(cell, METAL[5])[0], trans * shapes(cell, TOP_PLATE)[0]
+
+
+def mim_size(name):
+    return SIZES[name]["w"], SIZES[name]["l"]
+
+
+def pmos(name):
+    size = SIZES[name]
+    return variant("pmosHV", {"w": microns(size["w"]), "l": microns(size["l"]), "ng": str(size["ng"])})
 
 
 # the kit's HV PMOS leaves its fingers apart and its well untapped. sources meet in a Metal1 bar
 # above the device, drains in a Metal2 bar above that and gates in a poly bar below, with an
-# NWell tap on the outer side. returns the heights of the three bars and the source bar's outer end
+# NWell tap on the outer side. returns the heights of the three bars, the source bar's outer end
+# and the drain bar's ends
 def hv_pmos(name, x, y, side):
-    size = SIZES[name]
+    cell = pmos(name)
     trans = db.DTrans(FLIPS["" if side < 0 else "x"], db.DVector(x, y))
-    instance("pmosHV", {"w": f"{size['w']:g}u", "l": f"{size['l']:g}u", "ng": str(size["ng"])}, trans)
-    fingers = size["ng"]
-    finger = size["w"] / fingers
-    pitch = 0.83
-    width = fingers * pitch + 0.3
+    instance(cell, trans)
+    gates = shapes(cell, GATPOLY)
+    strips = sorted(shapes(cell, METAL[1]), key=lambda b: b.left)
+    width = shapes(cell, ACTIV)[0].right
+    finger = strips[0].height()
 
     def local(layer, x1, y1, x2, y2):
         shape = trans * db.DBox(x1, y1, x2, y2)
@@ -230,103 +311,104 @@ def hv_pmos(name, x, y, side):
         cuts(n, shape.left, shape.bottom, shape.right, shape.top)
 
     # gates
-    for k in range(fingers):
-        gate = 0.34 + k * pitch
-        local(GATPOLY, gate, -0.6, gate + size["l"], -0.18)
-        centre = gate + size["l"] / 2
+    for gate in gates:
+        local(GATPOLY, gate.left, -0.6, gate.right, gate.bottom)
+        centre = gate.center().x
         local(CONT, centre - 0.08, -0.83, centre + 0.08, -0.67)
-    local(GATPOLY, 0.34, -0.9, width - 0.34, -0.6)
-    local(METAL[1], 0.34, -0.88, width - 0.34, -0.62)
+    first, last = gates[0].left, gates[-1].right
+    local(GATPOLY, first, -0.9, last, -0.6)
+    local(METAL[1], first, -0.88, last, -0.62)
     local(THICK_OXIDE, -0.62, -1.2, width + 0.62, -0.62)
 
     # sources
-    for k in range(0, fingers + 1, 2):
-        strip = 0.07 + k * pitch
-        local(METAL[1], strip, finger, strip + 0.16, finger + 0.6)
+    for strip in strips[::2]:
+        local(METAL[1], strip.left, finger, strip.right, finger + 0.6)
     local(METAL[1], -2.9, finger + 0.6, width + 0.8, finger + 1.0)
 
     # drains
-    for k in range(1, fingers + 1, 2):
-        centre = 0.15 + k * pitch
+    drains = [strip.center().x for strip in strips[1::2]]
+    for centre in drains:
         local(METAL[1], centre - 0.145, 0.3, centre + 0.145, finger - 0.3)
         local_cuts(1, centre - 0.095, 0.4, centre + 0.095, finger - 0.4)
         local(METAL[2], centre - 0.145, 0.35, centre + 0.145, finger + 1.7)
-    local(METAL[2], 0.15 + pitch - 0.145, finger + 1.2, 0.15 + (fingers - 1) * pitch + 0.145, finger + 1.7)
-    local_cuts(2, 0.15 + pitch, finger + 1.25, 0.15 + (fingers - 1) * pitch, finger + 1.65)
+    local(METAL[2], drains[0] - 0.145, finger + 1.2, drains[-1] + 0.145, finger + 1.7)
+    local_cuts(2, drains[0], finger + 1.25, drains[-1], finger + 1.65)
 
     # well tap
     tap = trans * db.DPoint(-3.0, 0) if side < 0 else trans * db.DPoint(-2.0, 0)
-    instance("ntap1", {"w": "1u", "l": f"{finger:g}u"}, db.DTrans(db.DVector(tap.x, y)))
+    instance(variant("ntap1", {"w": "1u", "l": microns(finger)}), db.DTrans(db.DVector(tap.x, y)))
     local(METAL[1], -2.92, finger - 0.2, -2.08, finger + 1.0)
     local(NWELL, -3.3, -1.2, width + 0.62, finger + 0.62)
 
-    absolute = [(trans * db.DPoint(0, local_y)).y for local_y in (finger + 0.8, finger + 1.45, -0.75)]
-    outer = (trans * db.DPoint(-2.9, 0)).x
-    return absolute + [outer]
+    heights = [(trans * db.DPoint(0, local_y)).y for local_y in (finger + 0.8, finger + 1.45, -0.75)]
+    ends = sorted((trans * db.DPoint(local_x, 0)).x for local_x in (drains[0] - 0.145, drains[-1] + 0.145))
+    return heights + [(trans * db.DPoint(-2.9, 0)).x, ends]
 
 
-# vertical plan (um): the supply rail runs through the middle, the RF stage hangs below it and
-# the quad with its tails stands above it, mirrored about x = 0
-RAIL = 1.5
-EDGE = 47.0
+# outline of the HV PMOS with its tap and well, as (width of the well beyond the origin, drain bar height)
+def pmos_extent(name):
+    cell = pmos(name)
+    finger = shapes(cell, METAL[1])[0].height()
+    return shapes(cell, ACTIV)[0].right + 0.62, finger
+
+
+# vertical plan: the supply rail runs along y = 0, the RF stage hangs below it and the quad with
+# its tails stands above it, mirrored about x = 0
 
 # supply rail
-hwire(3, 0, -EDGE, EDGE, 2 * RAIL)
+vcc_bottom = -RAIL
 
-# loads, interdigitated p n n p
-loads = bank(["rlp", "rln", "rln", "rlp"], 0, RAIL + 1.5)
-out_n_y = loads[0][3]
-out_p_y = out_n_y + 1.3
+# loads, interdigitated n p n p so that each output's two stripes mirror the other's
+loads = bank(["rln", "rlp", "rln", "rlp"], 0, RAIL + 1.5)
 for left, right, lower, upper in loads:
     head((left, right), lower, 3)
     metal(3, left + 0.02, 0, right - 0.02, lower)
-for load in loads[1:3]:
-    head(load, out_n_y, 2)
-hwire(2, out_n_y, loads[1][0], loads[2][1], 0.3)
-for left, right, lower, upper in (loads[0], loads[3]):
-    metal(1, left + 0.02, upper, right - 0.02, out_p_y + 0.15)
-    head((left, right), out_p_y, 3)
+    head((left, right), upper, 3)
+load_top = loads[0][3]
+outn_bar = load_top + TRACK
+outp_bar = outn_bar + TRACK
+columns = [middle(load) for load in loads]
 
 # quad, common centroid: q5 and q8 to outp on one diagonal, q6 and q7 to outn on the other
-QUAD_X = 4.85
-ROW = 8.2
-quad_low = out_p_y + 4.5
+quad_outline = outline("q8", "xy")
+QUAD_X = columns[2] + 0.5 - quad_outline.left
+ROW = quad_outline.height() + ROW_GAP
+quad_low = outp_bar + 0.8 - outline("q6", "y").bottom
 q6 = Hbt("q6", -QUAD_X, quad_low, "y")
 q8 = Hbt("q8", QUAD_X, quad_low, "xy")
 q5 = Hbt("q5", -QUAD_X, quad_low + ROW, "y")
 q7 = Hbt("q7", QUAD_X, quad_low + ROW, "xy")
 
-hwire(3, out_p_y, (loads[0][0] + loads[0][1]) / 2, QUAD_X)
-metal(2, -QUAD_X - 0.2, out_n_y, -QUAD_X + 0.2, q6.cy)
-hwire(2, out_n_y, -QUAD_X, loads[1][0], 0.3)
-metal(2, QUAD_X - 0.2, out_p_y, QUAD_X + 0.2, q8.cy)
-stack(QUAD_X, out_p_y, 2, 3)
-hwire(2, q5.cy, q5.right - 0.1, -0.7, BASE_WIRE)
-stack(-0.7, q5.cy, 2, 3)
-vwire(3, -0.7, q5.cy, out_p_y)
-hwire(2, q7.cy, q7.left + 0.1, 0.7, BASE_WIRE)
-stack(0.7, q7.cy, 2, 4)
-vwire(4, 0.7, q7.cy, out_n_y)
-stack(0.7, out_n_y, 2, 4)
+# outputs: every device drops on Metal3 to the load below it, and one Metal2 bar a side joins
+# an inner stripe to the far outer one, so outp and outn are mirror images but for the bar heights
+for column, device in zip(columns, (q6, q5, q7, q8)):
+    vwire(3, column, load_top, device.cy)
+    stack(column, device.cy, 2, 3)
+    hwire(2, device.cy, column, device.collector_end(column), BASE_WIRE)
+for y, (first, second) in ((outn_bar, (0, 2)), (outp_bar, (1, 3))):
+    hwire(2, y, columns[first], columns[second])
+    stack(columns[first], y, 2, 3)
+    stack(columns[second], y, 2, 3)
 
 # tail cascodes, tails and the reference diode
-TAIL_X = 8.5
-EMITTER_X = 10.0
+tail_outline = outline("qta", "y")
+TAIL_X = -outline("qref", "y").left + HBT_GAP - tail_outline.left
 qca = Hbt("qca", -TAIL_X, quad_low + 2 * ROW, "y")
 qcb = Hbt("qcb", TAIL_X, quad_low + 2 * ROW, "xy")
 qta = Hbt("qta", -TAIL_X, quad_low + 3 * ROW, "y")
 qtb = Hbt("qtb", TAIL_X, quad_low + 3 * ROW, "xy")
 qref = Hbt("qref", 0, quad_low + 3 * ROW, "y")
-tail_bottom = qta.ey + 3.78 + 1.0
-rta = stripe("rta", -TAIL_X - SIZES["rta"]["w"] / 2, tail_bottom)
-rtb = stripe("rtb", TAIL_X - SIZES["rtb"]["w"] / 2, tail_bottom)
-rref = stripe("rref", -SIZES["rref"]["w"] / 2, tail_bottom)
+EMITTER_X = max(TAIL_X + qca.half + 0.575, QUAD_X - quad_outline.left + 0.6)
+tail_bottom = qta.box.top + 1.45
+rta = stripe("rta", -TAIL_X - stripe_width("rta") / 2, tail_bottom)
+rtb = stripe("rtb", TAIL_X - stripe_width("rtb") / 2, tail_bottom)
+rref = stripe("rref", -stripe_width("rref") / 2, tail_bottom)
 
 for side, column, cascode, tail, degeneration in ((-1, (q6, q5), qca, qta, rta), (1, (q8, q7), qcb, qtb, rtb)):
     x = side * EMITTER_X
     for device in column:
         inner = device.left + 0.1 if side < 0 else device.right - 0.1
-        hwire(2, device.ey, x, inner, 1.2)
+        hwire(2, device.ey, x, inner, 0.6)
         stack(x, device.ey, 2, 3, height=0.67)
     hwire(2, cascode.cy, x, cascode.left + 0.1 if side < 0 else cascode.right - 0.1, BASE_WIRE)
     stack(x, cascode.cy, 2, 3)
@@ -338,76 +420,72 @@ for side, column, cascode, tail, degeneration in ((-1, (q6, q5), qca, qta, rta),
     vwire(3, tail.x, tail.ey, degeneration[2])
     head(degeneration, degeneration[2], 3)
 
-hwire(2, qca.by, qca.left - 0.05, 12.0, BASE_WIRE)
-stack(12.0, qca.by, 2, 4)
+CASCODE_TAP = EMITTER_X + 2.0
+hwire(2, qca.by, qca.left - 0.05, CASCODE_TAP, BASE_WIRE)
+stack(CASCODE_TAP, qca.by, 2, 4)
 hwire(2, qta.by, qta.left - 0.05, qtb.right + 0.05, BASE_WIRE)
-stack(-0.5, qref.cy, 2, 3)
-vwire(3, -0.5, qref.cy, qref.by)
-stack(-0.5, qref.by, 2, 3)
-stack(0.5, qref.ey, 2, 3)
-vwire(3, 0.5, qref.ey, rref[2])
+diode_x = qref.half - 0.425
+stack(-diode_x, qref.cy, 2, 3)
+vwire(3, -diode_x, qref.cy, qref.by)
+stack(-diode_x, qref.by, 2, 3)
+stack(diode_x, qref.ey, 2, 3)
+vwire(3, diode_x, qref.ey, rref[2])
 head(rref, rref[2], 3)
 
-# upper ground rail
-ground_top = max(rta[3], rref[3]) + 1.2 + RAIL
-for resistor in (rta, rtb, rref):
-    metal(1, resistor[0] + 0.02, resistor[3], resistor[1] - 0.02, ground_top)
-    head(resistor, ground_top, 3)
-hwire(3, ground_top, -52.0, EDGE, 2 * RAIL)
-instance("ptap1", {"w": "12u", "l": "1u"}, db.DTrans(db.DVector(-6.0, ground_top - 0.5)))
-cuts(1, -5.8, ground_top - 0.095, 5.8, ground_top + 0.095)
-cuts(2, -5.8, ground_top - 0.095, 5.8, ground_top + 0.095)
-
 # lo bias resistors
-VLO_Y = RAIL + 1.5 + SIZES["rlp"]["l"] / 2
-rbp = stripe("rbp", -14.3, q5.by - 0.28 - SIZES["rbp"]["l"])
-rbn = stripe("rbn", 13.3, q6.by + 0.28)
+LO_X = EMITTER_X + 3.8
+rbp = stripe_at_head("rbp", -LO_X - stripe_width("rbp") / 2, q5.by, 1)
+rbn = stripe_at_head("rbn", LO_X - stripe_width("rbn") / 2, q6.by, 0)
 head(rbp, rbp[3], 2)
-hwire(2, q5.by, -13.8, q7.right + 0.05, BASE_WIRE)
+hwire(2, q5.by, -LO_X, q7.right + 0.05, BASE_WIRE)
 head(rbn, rbn[2], 2)
-hwire(2, q6.by, q6.left - 0.05, 13.8, BASE_WIRE)
+hwire(2, q6.by, q6.left - 0.05, LO_X, BASE_WIRE)
+VLO_Y = (loads[0][2] + loads[0][3]) / 2
 head(rbp, rbp[2], 4)
-vwire(4, -13.8, rbp[2], VLO_Y)
+vwire(4, -LO_X, rbp[2], VLO_Y)
 head(rbn, rbn[3], 4)
-vwire(4, 13.8, rbn[3], VLO_Y)
-hwire(4, VLO_Y, -44.0, 13.8)
+vwire(4, LO_X, rbn[3], VLO_Y)
 
 # coupling capacitors, lo and cascode bias decoupling
-CAP_X = 15.5
-C_LINK_Y = -10.6
-cc3_plate, cc3_top = cmim("cc3", -CAP_X - SIZES["cc3"]["w"], RAIL + 1.5)
+CAP_X = LO_X + max(stripe_width("rbp"), stripe_width("rbn")) / 2 + 1.2
+coupling_width = max(mim_size("cc3")[0], mim_size("cc4")[0])
+cc3_plate, cc3_top = cmim("cc3", -CAP_X - mim_size("cc3")[0], RAIL + 1.5)
 cc4_plate, cc4_top = cmim("cc4", CAP_X, RAIL + 1.5)
-middle = (q6.ey + q5.ey) / 2
-for side, plate, top_plate in ((-1, cc3_plate, cc3_top), (1, cc4_plate, cc4_top)):
-    stack(side * EMITTER_X, middle, 3, 5, height=0.67)
-    hwire(5, middle, side * EMITTER_X, plate.right - 0.3 if side < 0 else plate.left + 0.3, 1.0)
-    stack(side * 16.72, C_LINK_Y, 3, 6)
-    vwire(6, side * 16.72, C_LINK_Y, top_plate.bottom + 1.0, 1.64)
+emitter_link = (q6.ey + q5.ey) / 2
+C_LINK_X = CAP_X + 1.22
+for side, plate in ((-1, cc3_plate), (1, cc4_plate)):
+    stack(side * EMITTER_X, emitter_link, 3, 5, height=0.67)
+    hwire(5, emitter_link, side * EMITTER_X, plate.right - 0.3 if side < 0 else plate.left + 0.3, 1.0)
 
-cpl_plate, cpl_top = cmim("cpl", -CAP_X - SIZES["cpl"]["w"], 31.5)
-cpc_plate, cpc_top = cmim("cpc", CAP_X, 31.5)
-vwire(4, -44.0, VLO_Y, 44.5)
-stack(-44.0, 44.5, 4, 6)
-hwire(6, 44.5, -44.0, cpl_top.left + 1.0, 2.0)
-stack(44.0, 44.5, 4, 6)
-hwire(6, 44.5, 44.0, cpc_top.right - 1.0, 2.0)
-for side, plate in ((-1, cpl_plate), (1, cpc_plate)):
-    hwire(5, 52.0, side * 46.5, plate.left + 0.5 if side < 0 else plate.right - 0.5, 1.0)
+decouple_bottom = max(cc3_plate.top, cc4_plate.top) + 1.9
+cpl_plate, cpl_top = cmim("cpl", -CAP_X - mim_size("cpl")[0], decouple_bottom)
+cpc_plate, cpc_top = cmim("cpc", CAP_X, decouple_bottom)
+VLO_X = CAP_X + max(coupling_width, mim_size("cpl")[0], mim_size("cpc")[0]) + 2.5
+bias_link = decouple_bottom + min(mim_size("cpl")[1], mim_size("cpc")[1]) / 2
+hwire(4, VLO_Y, -VLO_X, LO_X)
+vwire(4, -VLO_X, VLO_Y, bias_link)
+stack(-VLO_X, bias_link, 4, 6)
+hwire(6, bias_link, -VLO_X, cpl_top.left + 1.0, 2.0)
+stack(VLO_X, bias_link, 4, 6)
+hwire(6, bias_link, VLO_X, cpc_top.right - 1.0, 2.0)
+supply_link = bias_link + min(mim_size("cpl")[1], mim_size("cpc")[1]) / 4
 
 # rf stage, mirrored about the rf input
-RF_X = 9.125
-UPPER_ROW = -16.0
-LOWER_ROW = -26.0
-VCC3_Y = -2.7
-RF_GROUND = -35.0
-q3 = Hbt("q3", -RF_X, UPPER_ROW)
-q4 = Hbt("q4", RF_X, UPPER_ROW, "x")
+VCC3_Y = vcc_bottom - 1.2
+rc_top = vcc_bottom - 2.5
+rf_outline = outline("q3")
+RF_X = max(3.0, stripe_width("r3") / 2 + 1.0) - rf_outline.left
+collector = bank(["rc3", "rc4", "rc4", "rc3"], 0, rc_top - body_length("rc3"))
+C_LINK_Y = min(resistor[2] for resistor in collector) - 0.52
+UPPER_ROW = C_LINK_Y - 1.62 - rf_outline.top
+LOWER_ROW = UPPER_ROW - rf_outline.height() - RF_ROW_GAP
+q3 = Hbt("q3", -RF_X, UPPER_ROW, bars="c")
+q4 = Hbt("q4", RF_X, UPPER_ROW, "x", bars="c")
 # in stays in Metal1, since Metal2 bars beside the emitter strips coupled 5 fF onto e1 and e2
 q1 = Hbt("q1", -RF_X, LOWER_ROW, bars="")
 q2 = Hbt("q2", RF_X, LOWER_ROW, "x", bars="c")
 
 # collector resistors, interdigitated 3 4 4 3
-collector = bank(["rc3", "rc4", "rc4", "rc3"], 0, -4.0 - SIZES["rc3"]["l"])
 for left, right, lower, upper in (collector[0], collector[3]):
     metal(1, left + 0.02, upper, right - 0.02, VCC3_Y + 0.15)
     head((left, right), VCC3_Y, 3)
@@ -417,24 +495,25 @@ for resistor in collector[1:3]:
     head(resistor, resistor[3], 2)
     head(resistor, resistor[2], 2)
 rc_upper, rc_lower = collector[1][3], collector[1][2]
-hwire(3, VCC3_Y, -30.3, collector[3][1] - 0.1)
-hwire(2, rc_upper, collector[1][0], 7.0, 0.3)
-stack(7.0, rc_upper, 2, 3)
-vwire(3, 7.0, rc_upper, VCC3_Y)
-hwire(3, VCC3_Y, 7.0, 30.3)
-hwire(3, C_LINK_Y, -16.72, collector[3][1] - 0.1)
-stack(-9.0, C_LINK_Y, 2, 3)
-vwire(2, -9.0, C_LINK_Y, q3.cy)
-hwire(2, rc_lower, collector[1][0], 9.0, 0.3)
-vwire(2, 9.0, rc_lower, q4.cy)
-stack(9.0, C_LINK_Y, 2, 3)
-hwire(3, C_LINK_Y, 9.0, 16.72)
+VCC4_X = collector[3][1] + 1.5
+hwire(2, rc_upper, collector[1][0], VCC4_X, 0.3)
+stack(VCC4_X, rc_upper, 2, 3)
+vwire(3, VCC4_X, rc_upper, VCC3_Y)
+hwire(3, C_LINK_Y, -C_LINK_X, collector[3][1] - 0.1)
+stack(q3.x, C_LINK_Y, 2, 3)
+vwire(2, q3.x, C_LINK_Y, q3.cy)
+hwire(2, rc_lower, collector[1][0], q4.x, 0.3)
+vwire(2, q4.x, rc_lower, q4.cy)
+stack(q4.x, C_LINK_Y, 2, 3)
+hwire(3, C_LINK_Y, q4.x, C_LINK_X)
+for side in (-1, 1):
+    stack(side * C_LINK_X, C_LINK_Y, 3, 6)
+    vwire(6, side * C_LINK_X, C_LINK_Y, (cc3_top if side < 0 else cc4_top).bottom + 1.0, 1.64)
 
 # common base, mirror and cascode
 IN_Y = q1.by
 hwire(2, q3.ey, q3.right - 0.1, 0, 1.2)
-hwire(2, q3.by, -49.0, q4.right + 0.05, BASE_WIRE)
-r3 = stripe("r3", -SIZES["r3"]["w"] / 2, IN_Y + 0.28)
+r3 = stripe_at_head("r3", -stripe_width("r3") / 2, IN_Y, 0)
 stack(0, q3.ey, 2, 3)
 vwire(3, 0, q3.ey, r3[3])
 head(r3, r3[3], 3)
@@ -447,87 +526,143 @@ stack(link, q4.ey, 2, 3)
 vwire(3, link, q4.ey, q2.cy)
 stack(link, q2.cy, 2, 3)
 
+# cascode base resistors beside the outer ends of the q3 and q4 base bars, joined on vb_cb below
+rb3 = stripe_at_head("rb3", q3.box.left - 1.0 - stripe_width("rb3"), q3.by, 1)
+rb4 = stripe_at_head("rb4", q4.box.right + 1.0, q4.by, 1)
+metal(1, rb3[1] - 0.02, q3.by - 0.12, q3.base.left + 0.05, q3.by + 0.12)
+metal(1, q4.base.right - 0.05, q4.by - 0.12, rb4[0] + 0.02, q4.by + 0.12)
+VB_Y = min(rb3[2], rb4[2])
+head(rb3, rb3[2], 2)
+head(rb4, rb4[2], 2)
+
 # emitter resistors
 for side, device, name in ((-1, q1, "r1"), (1, q2, "r2")):
-    upper = device.ey - 4.6
-    resistor = stripe(name, side * RF_X - SIZES[name]["w"] / 2, upper - 0.28 - SIZES[name]["l"])
+    upper = device.box.bottom - 1.27
+    resistor = stripe_at_head(name, side * RF_X - stripe_width(name) / 2, upper, 1)
     x = side * (RF_X + device.half - 0.4)
     stack(x, device.ey, 2, 3)
     vwire(3, x, device.ey, upper)
     hwire(3, upper, x, side * RF_X)
     head(resistor, upper, 3)
     head(resistor, resistor[2], 3)
+    if side < 0:
+        r1 = resistor
+    else:
+        r2 = resistor
+RF_GROUND = min(r1[2], r2[2]) - 3.04
+for resistor in (r1, r2):
     metal(3, resistor[0] + 0.02, RF_GROUND, resistor[1] - 0.02, resistor[2])
 
-# lower ground rail
-hwire(3, RF_GROUND, -56.0, 49.5, 2 * RAIL)
-instance("ptap1", {"w": "30u", "l": "1u"}, db.DTrans(db.DVector(-15.0, RF_GROUND - 0.5)))
-cuts(1, -14.8, RF_GROUND - 0.095, 14.8, RF_GROUND + 0.095)
-cuts(2, -14.8, RF_GROUND - 0.095, 14.8, RF_GROUND + 0.095)
-vwire(3, -52.0, RF_GROUND, ground_top, 2.0)
-
 # rc switches, their lp resistors and rf bypass capacitors
+SERIES_X = max(-q3.box.left, q4.box.right) + 2.25 + max(stripe_width("rs3"), stripe_width("rs4")) / 2
+switch_reach, finger = pmos_extent("ms3")
+switch_y = VCC3_Y - finger - 1.45
+bypass_top = switch_y - 1.8
 for side, switch, series, bypass in ((-1, "ms3", "rs3", "cs3"), (1, "ms4", "rs4", "cs4")):
-    source_y, drain_y, gate_y, outer = hv_pmos(switch, side * 31.0, -14.2, side)
+    resistor = stripe(series, side * SERIES_X - stripe_width(series) / 2, vcc_bottom - 2.9 - body_length(series))
+    near = resistor[0] if side < 0 else resistor[1]
+    switch_x = near + side * (2.28 + switch_reach)
+    source_y, drain_y, gate_y, outer, drain_ends = hv_pmos(switch, switch_x, switch_y, side)
     metal(1, outer, source_y, outer - side * 0.6, -0.3)
     stack(outer - side * 0.3, -0.6, 1, 3)
-    stack(side * 26.7, gate_y, 1, 4, width=1.0)
+    gate_x = switch_x - side * (switch_reach - 0.62) / 2
+    stack(gate_x, gate_y, 1, 4, width=1.0)
+    hwire(3, VCC3_Y, drain_ends[0] if side < 0 else drain_ends[1], VCC4_X if side > 0 else collector[3][1] - 0.1)
 
-    resistor = stripe(series, side * 18.5 - SIZES[series]["w"] / 2, -4.4 - SIZES[series]["l"])
-    outer = side * 19.09
-    metal(1, outer - 0.39, resistor[3], outer + 0.39, -0.45)
-    stack(outer, -0.6, 1, 3)
-    inner = side * 18.0
-    cuts(1, inner - 0.4, resistor[2] - 0.095, inner + 0.4, resistor[2] + 0.095)
-    vwire(2, inner, resistor[2], VCC3_Y, 0.6)
-    stack(inner, VCC3_Y, 2, 3)
+    outer_head = near - side * 0.41
+    metal(1, outer_head - 0.39, resistor[3], outer_head + 0.39, -0.45)
+    stack(outer_head, -0.6, 1, 3)
+    inner_head = (resistor[1] - 0.5) if side < 0 else (resistor[0] + 0.5)
+    cuts(1, inner_head - 0.4, resistor[2] - 0.095, inner_head + 0.4, resistor[2] + 0.095)
+    vwire(2, inner_head, resistor[2], VCC3_Y, 0.6)
+    stack(inner_head, VCC3_Y, 2, 3)
 
-    plate, top_plate = cmim(bypass, -42.0 if side < 0 else 22.0, -36.0)
-    hwire(5, -25.0, side * 46.5, plate.left + 0.5 if side < 0 else plate.right - 0.5, 1.0)
-    stack(side * 26.0, VCC3_Y, 3, 6)
-    vwire(6, side * 26.0, VCC3_Y, top_plate.top - 1.0, 1.64)
-
-    vwire(5, side * 46.5, -25.0, 52.0, 1.0)
-    stack(side * 46.5, 0, 3, 5, width=0.67, height=0.67)
+    width, length = mim_size(bypass)
+    plate, top_plate = cmim(bypass, near - 2.5 - width if side < 0 else near + 2.5, bypass_top - length)
+    bypass_x = top_plate.right - 3.6 if side < 0 else top_plate.left + 3.6
+    stack(bypass_x, VCC3_Y, 3, 6)
+    vwire(6, bypass_x, VCC3_Y, top_plate.top - 1.0, 1.64)
+    if side < 0:
+        cs3_plate, hl_x = plate, gate_x
+    else:
+        cs4_plate = plate
+VCC_X = max(VLO_X + 2.5, -cs3_plate.left + 3.9, cs4_plate.right + 3.9)
+for side, plate in ((-1, cs3_plate), (1, cs4_plate)):
+    hwire(5, plate.center().y, side * VCC_X, plate.left + 0.5 if side < 0 else plate.right - 0.5, 1.0)
+    vwire(5, side * VCC_X, plate.center().y, supply_link, 1.0)
+    stack(side * VCC_X, 0, 3, 5, width=0.67, height=0.67)
+for side, plate in ((-1, cpl_plate), (1, cpc_plate)):
+    hwire(5, supply_link, side * VCC_X, plate.left + 0.5 if side < 0 else plate.right - 0.5, 1.0)
 hl_y = gate_y
-hwire(4, hl_y, -26.7, 26.7)
+hwire(4, hl_y, hl_x, -hl_x)
+EDGE = VCC_X + 0.5
+hwire(3, 0, -EDGE, EDGE, 2 * RAIL)
+
+# bias pull-downs
+PULL_X = VCC_X + 2.5
+rpb = stripe("rpb", -PULL_X - stripe_width("rpb") / 2, VB_Y - 3.4)
+rpc = stripe("rpc", PULL_X - stripe_width("rpc") / 2, VB_Y - 3.4)
+
+# upper ground rail
+GROUND_X = PULL_X + 3.0
+ground_top = max(rta[3], rtb[3], rref[3]) + 1.2 + RAIL
+for resistor in (rta, rtb, rref):
+    metal(1, resistor[0] + 0.02, resistor[3], resistor[1] - 0.02, ground_top)
+    head(resistor, ground_top, 3)
+hwire(3, ground_top, -GROUND_X, PULL_X - stripe_width("rpc") / 2 - 0.6 - RAIL, 2 * RAIL)
+tap_half = TAIL_X - 2.5
+instance(variant("ptap1", {"w": microns(2 * tap_half), "l": "1u"}), db.DTrans(db.DVector(-tap_half, ground_top - 0.5)))
+cuts(1, -tap_half + 0.2, ground_top - 0.095, tap_half - 0.2, ground_top + 0.095)
+cuts(2, -tap_half + 0.2, ground_top - 0.095, tap_half - 0.2, ground_top + 0.095)
+
+# cascode bias to its pull-down
+hwire(4, qca.by, CASCODE_TAP, VLO_X)
+vwire(4, VLO_X, qca.by, rpc[3])
+hwire(4, rpc[3], VLO_X, PULL_X)
+head(rpc, rpc[3], 4)
+head(rpc, rpc[2], 3)
 
 # rf dc block and vb_cb decoupling
-cin_plate, cin_top = cmim("cin", -SIZES["cin"]["w"] / 2, -76.0)
+cin_top_y = RF_GROUND - 4.0
+cin_width, cin_length = mim_size("cin")
+cin_plate, cin_top = cmim("cin", -cin_width / 2, cin_top_y - cin_length)
 stack(0, IN_Y, 1, 5, width=0.67)
 vwire(5, 0, IN_Y, cin_plate.top - 0.5, 1.0)
 metal(6, -1.0, cin_top.bottom, 1.0, cin_top.bottom + 2.0)
 # cpb sits 10 um from the dc block, because at 4 um its plate edge coupled 1.6 fF onto rf
-cpb_plate, cpb_top = cmim("cpb", -64.5, -76.0)
-vwire(2, -49.0, q3.by, -30.0)
-stack(-49.0, -30.0, 2, 6)
-vwire(6, -49.0, -30.0, cpb_top.top - 1.0, 1.64)
-vwire(5, -55.0, cpb_plate.top - 0.5, RF_GROUND, 1.0)
-stack(-55.0, RF_GROUND, 3, 5, width=0.67, height=0.67)
-
-# bias pull-downs
-rpb = stripe("rpb", -49.5, -22.0)
+cpb_width, cpb_length = mim_size("cpb")
+cpb_plate, cpb_top = cmim("cpb", cin_plate.left - 8.4 - cpb_width, cin_top_y - cpb_length)
+hwire(2, VB_Y, -PULL_X, rb4[1] - 0.1)
+vb_stack = RF_GROUND + 5.0
+vwire(2, -PULL_X, VB_Y, vb_stack)
+stack(-PULL_X, vb_stack, 2, 6)
+vwire(6, -PULL_X, vb_stack, cpb_top.top - 1.0, 1.64)
+ground_plate_x = cpb_plate.left + 9.5
+vwire(5, ground_plate_x, cpb_plate.top - 0.5, RF_GROUND, 1.0)
+stack(ground_plate_x, RF_GROUND, 3, 5, width=0.67, height=0.67)
 head(rpb, rpb[2], 2)
 head(rpb, rpb[3], 3)
 metal(3, rpb[0] + 0.02, ground_top, rpb[1] - 0.02, rpb[3])
-rpc = stripe("rpc", 48.5, -22.0)
-head(rpc, rpc[3], 4)
-hwire(4, rpc[3], 44.0, 49.0)
-hwire(4, qca.by, 12.0, 44.0)
-vwire(4, 44.0, qca.by, rpc[3])
-head(rpc, rpc[2], 3)
 metal(3, rpc[0] + 0.02, RF_GROUND, rpc[1] - 0.02, rpc[2])
+
+# lower ground rail
+hwire(3, RF_GROUND, ground_plate_x - 1.0, PULL_X + 0.5, 2 * RAIL)
+rf_tap = max(RF_X, 15.0)
+instance(variant("ptap1", {"w": microns(2 * rf_tap), "l": "1u"}), db.DTrans(db.DVector(-rf_tap, RF_GROUND - 0.5)))
+cuts(1, -rf_tap + 0.2, RF_GROUND - 0.095, rf_tap - 0.2, RF_GROUND + 0.095)
+cuts(2, -rf_tap + 0.2, RF_GROUND - 0.095, rf_tap - 0.2, RF_GROUND + 0.095)
+vwire(3, -GROUND_X, RF_GROUND, ground_top, 2.0)
 
 # ports
 label(6, "rf", 0, cin_top.bottom + 1.0)
-label(2, "lop", -13.8, q5.by)
-label(2, "lon", 13.8, q6.by)
-label(3, "outp", QUAD_X, out_p_y)
-label(2, "outn", 0, out_n_y)
-label(2, "vb_cb", -49.0, -25.0)
-label(4, "vlo", -44.0, 20.0)
+label(2, "lop", -LO_X, q5.by)
+label(2, "lon", LO_X, q6.by)
+label(3, "outp", columns[3], load_top)
+label(3, "outn", columns[0], load_top)
+label(2, "vb_cb", -PULL_X, VB_Y)
+label(4, "vlo", -VLO_X, VLO_Y)
 label(2, "vtail", 0, qta.by)
-label(4, "vcas", 44.0, 40.0)
+label(4, "vcas", VLO_X, qca.by)
 label(4, "hl_n", 0, hl_y)
 label(3, "vcc", 0, 0)
 label(3, "gnd", 0, RF_GROUND)
