@@ -440,7 +440,8 @@ head(rbp, rbp[3], 2)
 hwire(2, q5.by, -LO_X, q7.right + 0.05, BASE_WIRE)
 head(rbn, rbn[2], 2)
 hwire(2, q6.by, q6.left - 0.05, LO_X, BASE_WIRE)
-VLO_Y = (loads[0][2] + loads[0][3]) / 2
+# vlo runs over the supply rail, since under the coupling capacitors it put 3 fF on ea
+VLO_Y = 0
 head(rbp, rbp[2], 4)
 vwire(4, -LO_X, rbp[2], VLO_Y)
 head(rbn, rbn[3], 4)
@@ -449,15 +450,18 @@ vwire(4, LO_X, rbn[3], VLO_Y)
 # coupling capacitors, lo and cascode bias decoupling
 CAP_X = LO_X + max(stripe_width("rbp"), stripe_width("rbn")) / 2 + 1.2
 coupling_width = max(mim_size("cc3")[0], mim_size("cc4")[0])
-cc3_plate, cc3_top = cmim("cc3", -CAP_X - mim_size("cc3")[0], RAIL + 1.5)
-cc4_plate, cc4_top = cmim("cc4", CAP_X, RAIL + 1.5)
+# the plates keep 2.4 um from the supply rail
+coupling_bottom = RAIL + 3.0
+cc3_plate, cc3_top = cmim("cc3", -CAP_X - mim_size("cc3")[0], coupling_bottom)
+cc4_plate, cc4_top = cmim("cc4", CAP_X, coupling_bottom)
 emitter_link = (q6.ey + q5.ey) / 2
 C_LINK_X = CAP_X + 1.22
 for side, plate in ((-1, cc3_plate), (1, cc4_plate)):
     stack(side * EMITTER_X, emitter_link, 3, 5, height=0.67)
     hwire(5, emitter_link, side * EMITTER_X, plate.right - 0.3 if side < 0 else plate.left + 0.3, 1.0)
 
-decouple_bottom = max(cc3_plate.top, cc4_plate.top) + 1.9
+# the top plates of the two rows face each other, so the rows keep 4 um apart
+decouple_bottom = max(cc3_plate.top, cc4_plate.top) + 3.9
 cpl_plate, cpl_top = cmim("cpl", -CAP_X - mim_size("cpl")[0], decouple_bottom)
 cpc_plate, cpc_top = cmim("cpc", CAP_X, decouple_bottom)
 VLO_X = CAP_X + max(coupling_width, mim_size("cpl")[0], mim_size("cpc")[0]) + 2.5
@@ -615,9 +619,11 @@ instance(variant("ptap1", {"w": microns(2 * tap_half), "l": "1u"}), db.DTrans(db
 cuts(1, -tap_half + 0.2, ground_top - 0.095, tap_half - 0.2, ground_top + 0.095)
 cuts(2, -tap_half + 0.2, ground_top - 0.095, tap_half - 0.2, ground_top + 0.095)
 
-# cascode bias to its pull-down
-hwire(4, qca.by, CASCODE_TAP, VLO_X)
-vwire(4, VLO_X, qca.by, rpc[3])
+# cascode bias to its pull-down, across the middle of cpc and clear of cc4
+vcas_y = bias_link
+vwire(4, CASCODE_TAP, qca.by, vcas_y)
+hwire(4, vcas_y, CASCODE_TAP, VLO_X)
+vwire(4, VLO_X, vcas_y, rpc[3])
 hwire(4, rpc[3], VLO_X, PULL_X)
 head(rpc, rpc[3], 4)
 head(rpc, rpc[2], 3)
@@ -662,7 +668,7 @@ label(3, "outn", columns[0], load_top)
 label(2, "vb_cb", -PULL_X, VB_Y)
 label(4, "vlo", -VLO_X, VLO_Y)
 label(2, "vtail", 0, qta.by)
-label(4, "vcas", VLO_X, qca.by)
+label(4, "vcas", VLO_X, vcas_y)
 label(4, "hl_n", 0, hl_y)
 label(3, "vcc", 0, 0)
 label(3, "gnd", 0, RF_GROUND)
