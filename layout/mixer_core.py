@@ -213,11 +213,6 @@ class Hbt:
     def right(self):
         return self.x + self.half
 
-    # the end of the collector bar nearest to x, just inside it
-    def collector_end(self, x):
-        bar = self.collector
-        return bar.left + 0.1 if abs(x - bar.left) < abs(x - bar.right) else bar.right - 0.1
-
 
 def stripe_width(name):
     return SIZES[name]["w"] / FINGERS.get(name, 1)
@@ -250,13 +245,14 @@ def stripe_at_head(name, left, y, which):
     return stripe(name, left, y - head_offsets(name)[which])
 
 
-# a gap of 1 um keeps the salicide blocks 0.6 um apart
-def bank(names, centre, bottom, gap=STRIPE_GAP):
+# a gap of 1 um keeps the salicide blocks 0.6 um apart. the bodies share either their lower or
+# their upper edge
+def bank(names, centre, bottom=None, top=None, gap=STRIPE_GAP):
     widths = [stripe_width(name) for name in names]
     left = centre - (sum(widths) + gap * (len(names) - 1)) / 2
     stripes = []
     for name, width in zip(names, widths):
-        stripes.append(stripe(name, left, bottom))
+        stripes.append(stripe(name, left, bottom if top is None else top - body_length(name)))
         left += width + gap
     return stripes
 
@@ -364,16 +360,16 @@ for left, right, lower, upper in loads:
     head((left, right), lower, 3)
     metal(3, left + 0.02, 0, right - 0.02, lower)
     head((left, right), upper, 3)
-load_top = loads[0][3]
+load_top = max(load[3] for load in loads)
 outn_bar = load_top + TRACK
 outp_bar = outn_bar + TRACK
 columns = [middle(load) for load in loads]
 
 # quad, common centroid: q5 and q8 to outp on one diagonal, q6 and q7 to outn on the other
 quad_outline = outline("q8", "xy")
-QUAD_X = columns[2] + 0.5 - quad_outline.left
+QUAD_X = columns[2] + 0.5 - min(outline(name, "xy").left for name in ("q5", "q6", "q7", "q8"))
 ROW = quad_outline.height() + ROW_GAP
-quad_low = outp_bar + 0.8 - outline("q6", "y").bottom
+quad_low = outp_bar + 0.8 - quad_outline.bottom
 q6 = Hbt("q6", -QUAD_X, quad_low, "y")
 q8 = Hbt("q8", QUAD_X, quad_low, "xy")
 q5 = Hbt("q5", -QUAD_X, quad_low + ROW, "y")
@@ -381,10 +377,10 @@ q7 = Hbt("q7", QUAD_X, quad_low + ROW, "xy")
 
 # outputs: every device drops on Metal3 to the load below it, and one Metal2 bar a side joins
 # an inner stripe to the far outer one, so outp and outn are mirror images but for the bar heights
-for column, device in zip(columns, (q6, q5, q7, q8)):
-    vwire(3, column, load_top, device.cy)
-    stack(column, device.cy, 2, 3)
-    hwire(2, device.cy, column, device.collector_end(column), BASE_WIRE)
+for column, load, device in zip(columns, loads, (q6, q5, q7, q8)):
+    vwire(3, column, load[3], device.cy)
+    stack(column, device.cy, 2, 3, width=0.67)
+    hwire(2, device.cy, column, device.x, BASE_WIRE)
 for y, (first, second) in ((outn_bar, (0, 2)), (outp_bar, (1, 3))):
     hwire(2, y, columns[first], columns[second])
     stack(columns[first], y, 2, 3)
@@ -398,7 +394,7 @@ qcb = Hbt("qcb", TAIL_X, quad_low + 2 * ROW, "xy")
 qta = Hbt("qta", -TAIL_X, quad_low + 3 * ROW, "y")
 qtb = Hbt("qtb", TAIL_X, quad_low + 3 * ROW, "xy")
 qref = Hbt("qref", 0, quad_low + 3 * ROW, "y")
-EMITTER_X = max(TAIL_X + qca.half + 0.575, QUAD_X - quad_outline.left + 0.6)
+EMITTER_X = max(TAIL_X + max(qca.half, qcb.half) + 0.575, QUAD_X + max(q5.half, q6.half, q7.half, q8.half) + 3.025)
 tail_bottom = qta.box.top + 1.45
 rta = stripe("rta", -TAIL_X - stripe_width("rta") / 2, tail_bottom)
 rtb = stripe("rtb", TAIL_X - stripe_width("rtb") / 2, tail_bottom)
@@ -410,7 +406,7 @@ for side, column, cascode, tail, degeneration in ((-1, (q6, q5), qca, qta, rta),
         inner = device.left + 0.1 if side < 0 else device.right - 0.1
         hwire(2, device.ey, x, inner, 0.6)
         stack(x, device.ey, 2, 3, height=0.67)
-    hwire(2, cascode.cy, x, cascode.left + 0.1 if side < 0 else cascode.right - 0.1, BASE_WIRE)
+    hwire(2, cascode.cy, x, cascode.x, BASE_WIRE)
     stack(x, cascode.cy, 2, 3)
     vwire(3, x, column[0].ey, cascode.cy, 0.6)
     stack(cascode.x, cascode.ey, 2, 3)
@@ -430,6 +426,7 @@ vwire(3, -diode_x, qref.cy, qref.by)
 stack(-diode_x, qref.by, 2, 3)
 stack(diode_x, qref.ey, 2, 3)
 vwire(3, diode_x, qref.ey, rref[2])
+hwire(3, rref[2], diode_x, middle(rref))
 head(rref, rref[2], 3)
 
 # lo bias resistors
@@ -478,8 +475,8 @@ supply_link = bias_link + min(mim_size("cpl")[1], mim_size("cpc")[1]) / 4
 VCC3_Y = vcc_bottom - 1.2
 rc_top = vcc_bottom - 2.5
 rf_outline = outline("q3")
-RF_X = max(3.0, stripe_width("r3") / 2 + 1.0) - rf_outline.left
-collector = bank(["rc3", "rc4", "rc4", "rc3"], 0, rc_top - body_length("rc3"))
+RF_X = max(3.0, stripe_width("r3") / 2 + 1.0) - min(outline(name, flip).left for name, flip in (("q1", ""), ("q3", ""), ("q2", "x"), ("q4", "x")))
+collector = bank(["rc3", "rc4", "rc4", "rc3"], 0, top=rc_top)
 C_LINK_Y = min(resistor[2] for resistor in collector) - 0.52
 UPPER_ROW = C_LINK_Y - 1.62 - rf_outline.top
 LOWER_ROW = UPPER_ROW - rf_outline.height() - RF_ROW_GAP
@@ -522,22 +519,23 @@ stack(0, q3.ey, 2, 3)
 vwire(3, 0, q3.ey, r3[3])
 head(r3, r3[3], 3)
 inner = q1.right + 0.05
-metal(1, inner - 0.2, IN_Y - 0.2, -inner + 0.2, IN_Y + 0.2)
+metal(1, inner - 0.2, IN_Y - 0.2, q2.base.left + 0.25, IN_Y + 0.2)
 metal(1, q1.right - 0.1, q1.cy - 0.22, inner + 0.2, q1.cy + 0.22)
 metal(1, inner - 0.2, IN_Y, inner + 0.2, q1.cy)
 link = RF_X + min(q4.half, q2.half) - 0.4
 stack(link, q4.ey, 2, 3)
 vwire(3, link, q4.ey, q2.cy)
-stack(link, q2.cy, 2, 3)
+stack(link, q2.cy, 2, 3, width=0.67)
 
 # cascode base resistors beside the outer ends of the q3 and q4 base bars, joined on vb_cb below
 rb3 = stripe_at_head("rb3", q3.box.left - 1.0 - stripe_width("rb3"), q3.by, 1)
 rb4 = stripe_at_head("rb4", q4.box.right + 1.0, q4.by, 1)
 metal(1, rb3[1] - 0.02, q3.by - 0.12, q3.base.left + 0.05, q3.by + 0.12)
 metal(1, q4.base.right - 0.05, q4.by - 0.12, rb4[0] + 0.02, q4.by + 0.12)
-VB_Y = min(rb3[2], rb4[2])
-head(rb3, rb3[2], 2)
-head(rb4, rb4[2], 2)
+VB_Y = min(rb3[2], rb4[2]) - 0.6
+for resistor in (rb3, rb4):
+    head(resistor, resistor[2], 2)
+    vwire(2, middle(resistor), resistor[2], VB_Y)
 
 # emitter resistors
 for side, device, name in ((-1, q1, "r1"), (1, q2, "r2")):
@@ -597,7 +595,10 @@ for side, plate in ((-1, cs3_plate), (1, cs4_plate)):
     stack(side * VCC_X, 0, 3, 5, width=0.67, height=0.67)
 for side, plate in ((-1, cpl_plate), (1, cpc_plate)):
     hwire(5, supply_link, side * VCC_X, plate.left + 0.5 if side < 0 else plate.right - 0.5, 1.0)
-hl_y = gate_y
+# hl_n steps below the collector links when a long rc brings them down to its height
+hl_y = gate_y if abs(gate_y - C_LINK_Y) > 0.8 else C_LINK_Y - 0.8
+for x in (hl_x, -hl_x):
+    vwire(4, x, gate_y, hl_y)
 hwire(4, hl_y, hl_x, -hl_x)
 EDGE = VCC_X + 0.5
 hwire(3, 0, -EDGE, EDGE, 2 * RAIL)
@@ -610,11 +611,13 @@ rpc = stripe("rpc", PULL_X - stripe_width("rpc") / 2, VB_Y - 3.4)
 # upper ground rail
 GROUND_X = PULL_X + 3.0
 ground_top = max(rta[3], rtb[3], rref[3]) + 1.2 + RAIL
+tap_half = TAIL_X - max(stripe_width("rta"), stripe_width("rtb")) / 2 - 0.5
 for resistor in (rta, rtb, rref):
     metal(1, resistor[0] + 0.02, resistor[3], resistor[1] - 0.02, ground_top)
-    head(resistor, ground_top, 3)
+    # a head over the substrate tap would put a second via row on its own
+    if resistor[1] < -tap_half or resistor[0] > tap_half:
+        head(resistor, ground_top, 3)
 hwire(3, ground_top, -GROUND_X, PULL_X - stripe_width("rpc") / 2 - 0.6 - RAIL, 2 * RAIL)
-tap_half = TAIL_X - 2.5
 instance(variant("ptap1", {"w": microns(2 * tap_half), "l": "1u"}), db.DTrans(db.DVector(-tap_half, ground_top - 0.5)))
 cuts(1, -tap_half + 0.2, ground_top - 0.095, tap_half - 0.2, ground_top + 0.095)
 cuts(2, -tap_half + 0.2, ground_top - 0.095, tap_half - 0.2, ground_top + 0.095)
@@ -629,7 +632,7 @@ head(rpc, rpc[3], 4)
 head(rpc, rpc[2], 3)
 
 # rf dc block and vb_cb decoupling
-cin_top_y = RF_GROUND - 4.0
+cin_top_y = min(RF_GROUND - 4.0, cs3_plate.bottom - 1.4, cs4_plate.bottom - 1.4)
 cin_width, cin_length = mim_size("cin")
 cin_plate, cin_top = cmim("cin", -cin_width / 2, cin_top_y - cin_length)
 stack(0, IN_Y, 1, 5, width=0.67)
@@ -637,13 +640,14 @@ vwire(5, 0, IN_Y, cin_plate.top - 0.5, 1.0)
 metal(6, -1.0, cin_top.bottom, 1.0, cin_top.bottom + 2.0)
 # cpb sits 10 um from the dc block, because at 4 um its plate edge coupled 1.6 fF onto rf
 cpb_width, cpb_length = mim_size("cpb")
-cpb_plate, cpb_top = cmim("cpb", cin_plate.left - 8.4 - cpb_width, cin_top_y - cpb_length)
-hwire(2, VB_Y, -PULL_X, rb4[1] - 0.1)
+cpb_plate, cpb_top = cmim("cpb", min(cin_plate.left - 8.4 - cpb_width, -PULL_X - 2.0), cin_top_y - cpb_length)
+hwire(2, VB_Y, -PULL_X, middle(rb4))
 vb_stack = RF_GROUND + 5.0
 vwire(2, -PULL_X, VB_Y, vb_stack)
 stack(-PULL_X, vb_stack, 2, 6)
 vwire(6, -PULL_X, vb_stack, cpb_top.top - 1.0, 1.64)
-ground_plate_x = cpb_plate.left + 9.5
+# the ground link takes the outer corner of cpb, clear of the cs3 plate above it
+ground_plate_x = cpb_plate.left + 1.0
 vwire(5, ground_plate_x, cpb_plate.top - 0.5, RF_GROUND, 1.0)
 stack(ground_plate_x, RF_GROUND, 3, 5, width=0.67, height=0.67)
 head(rpb, rpb[2], 2)
@@ -652,7 +656,7 @@ metal(3, rpb[0] + 0.02, ground_top, rpb[1] - 0.02, rpb[3])
 metal(3, rpc[0] + 0.02, RF_GROUND, rpc[1] - 0.02, rpc[2])
 
 # lower ground rail
-hwire(3, RF_GROUND, ground_plate_x - 1.0, PULL_X + 0.5, 2 * RAIL)
+hwire(3, RF_GROUND, min(ground_plate_x + RAIL - 0.6, -GROUND_X), PULL_X + 0.5, 2 * RAIL)
 rf_tap = max(RF_X, 15.0)
 instance(variant("ptap1", {"w": microns(2 * rf_tap), "l": "1u"}), db.DTrans(db.DVector(-rf_tap, RF_GROUND - 0.5)))
 cuts(1, -rf_tap + 0.2, RF_GROUND - 0.095, rf_tap - 0.2, RF_GROUND + 0.095)
