@@ -348,10 +348,12 @@ Layout
 
 The core is drawn from the kit's PCells by its layout script (``make layout``). Every HBT is a
 single npn13G2 PCell at its schematic Nx, so its name survives extraction, and the PCell passed
-the kit's DRC deck at Nx 1, 2 and 4. The loads and the fixed collector resistors are parallel
-rppd stripes in the orders p n n p and 3 4 4 3, which LVS merges. The figures below come from
-the extracted core (Magic, capacitance only) in the core_match bench, run by
-``signoff run signoff/mixer_core.toml`` and ``signoff sim signoff/mixer_core.toml core_match
+the kit's DRC deck at Nx 1, 2 and 4. The script takes every device size from cells/mixer_core.sp
+and places each device and wire from the extents of the cells it has drawn. The loads and the
+fixed collector resistors are parallel rppd stripes in the orders n p n p and 3 4 4 3, which LVS
+merges, and outp and outn are mirror images on Metal2 and Metal3 with equal lengths. The
+figures below come from the extracted core (Magic, capacitance only) in the core_match bench, run
+by ``signoff run signoff/mixer_core.toml`` and ``signoff sim signoff/mixer_core.toml core_match
 --corner C``.
 
 HV PMOS without gate contacts or well tap
