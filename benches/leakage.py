@@ -53,7 +53,7 @@ def main():
             offsets_job = pool.submit(offsets_run, corner, "offsets")
             matched_job = pool.submit(offsets_run, corner, "offsets_matched", nominal)
             lo_job = pool.submit(corner.simulate, "lo_only", block_deck("lo_only"), {"lo_amplitude": LO_EMF, "common_current": COMMON_CURRENT},
-                                 {"settle": 4e-9, "stop_time": 8e-9}, nominal)
+                                 {"settle": 4e-9, "stop_time": 8e-9}, nominal, checks_state=True)
             load_job = pool.submit(corner.simulate, "load", block_deck("load"), {"lp_level": 0}, None, nominal)
             (offsets, retried), (matched_offsets, matched_retried) = offsets_job.result(), matched_job.result()
             (lo_folder, _), (load_folder, _) = lo_job.result(), load_job.result()

@@ -13,7 +13,7 @@ CORE_CLASSES = {"rf": ["xq1", "xq2", "xq3", "xq4"], "quad": ["xq5", "xq6", "xq7"
                 "tail": ["xqta", "xqtb", "xqref"], "cascode": ["xqca", "xqcb"]}
 BLOCK_CLASSES = {"lo_balun": "balun", "if_buffer": "buffer", "bias": "bias"}
 CLASSES = ["rf", "quad", "tail", "cascode", "balun", "buffer", "bias"]
-TOPS = {"xhl": "rf_a lo_a ifout_a lp_a vcc 0", "xlp": "rf_b lo_b ifout_b lp_b vcc 0"}
+TOPS = {"xdut": "rf lo ifout lp vcc 0"}
 
 
 def statements(text):

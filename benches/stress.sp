@@ -2,70 +2,82 @@ Canalmixer device stress over power-up, mode changes and the largest rf input
 .include ../cells/canalmixer.sp
 .param vdd=3.6
 .param ramp=0
+.param tied=0
 .param rf_peak=0.3557 $ -5 dbm available from 50 ohm, the largest rf input
 
-* supply ramp and lp toggles in the first analysis, a flat supply in the records
+* one mixer, run four times: a record in each mode, then a ramp with lp toggled and one with lp tied
+* to vcc. two copies in one deck lost their dc solution in nan at some corners, a single copy never did
 vsupply vcc 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
-vmode lp_src 0 pwl(0 0 1.5u 0 1.502u {vdd*ramp} 2.5u {vdd*ramp} 2.502u 0)
-rmode_a lp_src lp_a 1k
-rmode_b vcc lp_b 1k
+vtoggle toggle 0 pwl(0 0 1.5u 0 1.502u {vdd*ramp} 2.5u {vdd*ramp} 2.502u 0)
+bmode lp_src 0 v = tied * v(vcc) + (1 - tied) * v(toggle)
+rmode lp_src lp 1k
 
 * lo at 0 dBm and rf at the largest input in the records only
 brf rfsrc 0 v = (1 - ramp) * min(time/0.5e-9, 1) * rf_peak * sin(2*pi*28.0e9*time)
 blo losrc 0 v = (1 - ramp) * min(time/0.5e-9, 1) * 0.6325 * sin(2*pi*26e9*time)
-rrf_a rfsrc rf_a 50
-rrf_b rfsrc rf_b 50
-rlo_a losrc lo_a 50
-rlo_b losrc lo_b 50
-cpadrf_a rf_a 0 40f
-cpadrf_b rf_b 0 40f
-cpadlo_a lo_a 0 40f
-cpadlo_b lo_b 0 40f
-cpadif_a ifout_a 0 40f
-cpadif_b ifout_b 0 40f
-rif_a ifout_a 0 50
-rif_b ifout_b 0 50
+rrf rfsrc rf 50
+rlo losrc lo 50
+cpadrf rf 0 40f
+cpadlo lo 0 40f
+cpadif ifout 0 40f
+rif ifout 0 50
 
-* xhl powers up with lp low and toggles to lp and back, xlp has lp tied to vcc
-xhl rf_a lo_a ifout_a lp_a vcc 0 canalmixer
-xlp rf_b lo_b ifout_b lp_b vcc 0 canalmixer
+xdut rf lo ifout lp vcc 0 canalmixer
 
 .include stress_save.inc
 
-* both modes with lo and rf on, from a dc operating point, fine step over one 2 ns period.
-* the records run first: after the ramp the second dc solution of the two copies lost itself in nan at fast_hot
+* each mode with lo and rf on, from a dc operating point, fine step over one 2 ns period
 .control
 * no transient operating point: a failed dc solution ends the run
 optran 1 1 1 0 10u 0
-echo lo and rf records
+echo hl record
 tran 0.5p 6n 3.9n 0.5p
-set record_plot = $curplot
+set record_hl_plot = $curplot
 .endc
 .include stress_probes.inc
 
-* power-up and toggles, coarse step
+.control
+alterparam tied=1
+reset
+echo lp record
+tran 0.5p 6n 3.9n 0.5p
+set record_lp_plot = $curplot
+.endc
+.include stress_probes.inc
+
+* power-up with lp low, toggled to lp and back, coarse step
 .control
 alterparam ramp=1
+alterparam tied=0
 reset
 echo power-up and lp toggles
 tran 2n 3.5u 0 2n uic
-set ramp_plot = $curplot
+set toggle_plot = $curplot
+.endc
+.include stress_probes.inc
+
+* power-up with lp tied to vcc
+.control
+alterparam tied=1
+reset
+echo power-up in lp
+tran 2n 3.5u 0 2n uic
+set tied_plot = $curplot
 .endc
 .include stress_probes.inc
 
 .control
 let vce_max_v = 0
 foreach class rf quad tail cascode balun buffer bias
-  let ramp_worst = {$ramp_plot}.stress_{$class}
-  let record_worst = {$record_plot}.stress_{$class}
-  echo vce_{$class}_ramp_v = $&ramp_worst
-  echo vce_{$class}_record_v = $&record_worst
-  if ramp_worst > vce_max_v
-    let vce_max_v = ramp_worst
-  end
-  if record_worst > vce_max_v
-    let vce_max_v = record_worst
-  end
+  let hl_worst = {$record_hl_plot}.stress_{$class}
+  let lp_worst = {$record_lp_plot}.stress_{$class}
+  let toggle_worst = {$toggle_plot}.stress_{$class}
+  let tied_worst = {$tied_plot}.stress_{$class}
+  echo vce_{$class}_record_hl_v = $&hl_worst
+  echo vce_{$class}_record_lp_v = $&lp_worst
+  echo vce_{$class}_toggle_v = $&toggle_worst
+  echo vce_{$class}_tied_v = $&tied_worst
+  let vce_max_v = max(vce_max_v, max(max(hl_worst, lp_worst), max(toggle_worst, tied_worst)))
 end
 print vce_max_v
 .endc

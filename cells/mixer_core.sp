@@ -20,11 +20,11 @@ xq4 c4 b4 c2 gnd npn13G2 Nx=4 $ keeps q2 at about 1.1 V
 xrb4 vb_cb b4 gnd rppd w=2u l=0.55u $ matches q3, which keeps c3 and c4 alike at the lo
 
 * collector resistors, lp part shorted in hl
-xrc3 vcc3 c3 gnd rppd w=4u l=6.6u $ 446 ohm fixed part, takes the drop that the emitter resistors gave up
+xrc3 vcc3 c3 gnd rppd w=4u l=6.75u $ 456 ohm fixed part, takes the drop that the emitter resistors gave up
 xrs3 vcc vcc3 gnd rppd w=2u l=4.85u $ 655 ohm, lp only, lp sits at the hl vce
 xms3 vcc3 hl_n vcc vcc sg13_hv_pmos w=100u l=0.45u ng=10 as=34p ad=34p ps=220u pd=220u $ about 60 ohm on
 xcs3 vcc3 vcc cap_cmim w=20u l=20u $ holds rc at its hl value at rf in both modes
-xrc4 vcc4 c4 gnd rppd w=4u l=6.6u
+xrc4 vcc4 c4 gnd rppd w=4u l=6.75u
 xrs4 vcc vcc4 gnd rppd w=2u l=4.85u
 xms4 vcc4 hl_n vcc vcc sg13_hv_pmos w=100u l=0.45u ng=10 as=34p ad=34p ps=220u pd=220u
 xcs4 vcc4 vcc cap_cmim w=20u l=20u

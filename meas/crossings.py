@@ -45,7 +45,7 @@ TARGETS = {
 }
 POINTS = {"startup": ["vcc_ramp_us=1.0", "vcc_ramp_us=100.0"]}
 STRESS_CLASSES = ["rf", "quad", "tail", "cascode", "balun", "buffer", "bias"]
-STRESS_PHASES = {"ramp": "power-up and toggles", "record": "LO and RF record"}
+STRESS_PHASES = {"record_hl": "HL record", "record_lp": "LP record", "toggle": "power-up and toggles", "tied": "power-up in LP"}
 
 TRANSIENT_OP = "Transient op started"
 GMIN_FAILED = re.compile(r"gmin stepping failed", re.I)

@@ -21,13 +21,22 @@ xdut rf lo ifout lp vcc 0 canalmixer
 bcommonp 0 xdut.xchip.lop i = min(time/0.5e-9, 1) * common_current * sin(2*pi*26.5e9*time)
 bcommonn 0 xdut.xchip.lon i = min(time/0.5e-9, 1) * common_current * sin(2*pi*26.5e9*time)
 
-.save v(xdut.xchip.lop) v(xdut.xchip.lon) v(ifout)
+.save v(xdut.xchip.lop) v(xdut.xchip.lon) v(ifout) @q.xdut.xchip.xcore.xqta.qnpn13g2[ic]
 
 .control
 set num_threads=1
 * no transient operating point: a failed dc solution ends the run
 optran 1 1 1 0 10u 0
 tran 0.5p $&stop_time $&settle 0.5p
+
+* the operating point may come from true gmin stepping, so the tail current shows that the bias runs
+meas tran tail_a avg @q.xdut.xchip.xcore.xqta.qnpn13g2[ic] from=$&settle to=$&stop_time
+let tail_ma = tail_a*1000
+print tail_ma
+if tail_ma < 0.5
+  echo error: the tail carries $&tail_ma mA, so the bias reference is off
+  quit 1
+end
 let v_lo_differential = v(xdut.xchip.lop) - v(xdut.xchip.lon)
 let v_lo_common = (v(xdut.xchip.lop) + v(xdut.xchip.lon))/2
 let v_if = v(ifout)
