@@ -29,17 +29,27 @@ def run_lo_only(corner, parameters, name):
     return spectrum.conversion(time, values, (), LO_HZ, 0.0, PERIOD)["lo_ifout_dbm"]
 
 
+# gmin values tried in turn when a sample's operating point is not found. Which value converges
+# changes from sample to sample, so several are kept, each run from scratch
+GMIN_RETRIES = ("1e-12", "1e-9", "1e-11", "3e-10")
+
+
 def offsets_run(corner, name, header=None):
     """The DC mismatch deck, which checks that the tails carry current. A sample whose operating
-    point fails at the configured gmin is run once more at gmin=1e-12, which has solved every such
-    sample met so far. The second figure says whether it was needed."""
-    try:
-        return corner.simulate(name, deck("benches/offsets.sp"), {}, None, header, checks_state=True)[1], 0
-    except BenchError:
-        log = (corner.folder / name / "run.log").read_text(errors="replace")
-        if "operating point could not be simulated" not in log:
-            raise
-        return corner.simulate(f"{name}_gmin", deck("benches/offsets.sp"), {}, None, header, checks_state=True, options="gmin=1e-12")[1], 1
+    point fails at the configured gmin is run again at each gmin of GMIN_RETRIES until one
+    converges, and its own tail check still has to pass. The second figure counts the retries."""
+    attempt = name
+    for retry, gmin in enumerate((None,) + GMIN_RETRIES):
+        if retry:
+            attempt = f"{name}_gmin_{gmin}"
+        try:
+            return corner.simulate(attempt, deck("benches/offsets.sp"), {}, None, header, checks_state=True,
+                                   options=gmin and f"gmin={gmin}")[1], retry
+        except BenchError:
+            log = (corner.folder / attempt / "run.log").read_text(errors="replace")
+            if "operating point could not be simulated" not in log:
+                raise
+    raise BenchError(f"{name}: no operating point at any gmin of {', '.join(GMIN_RETRIES)} (see {corner.folder / attempt / 'run.log'})")
 
 
 def main():

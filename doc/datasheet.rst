@@ -5,7 +5,7 @@ Canalmixer is an active downconversion mixer for the 26.5 to 29.5 GHz band of a 
 built from the npn13G2 HBTs and HV MOS devices of IHP SG13G2. A 26 GHz LO at 0 dBm converts the band
 to an IF of 0.5 to 3.5 GHz, delivered into 50 ohm. A micromixer input stage splits the single-ended
 RF into two antiphase currents without inductors. These currents are coupled through capacitors into
-a Gilbert quad with 400 ohm resistive loads, which is driven by a common-emitter and common-base
+a Gilbert quad with 430 ohm resistive loads, which is driven by a common-emitter and common-base
 (CE/CB) active LO balun. A CE/CC buffer turns the differential quad output into the single-ended IF.
 A PTAT bias cell sets every current, and the static lp pin selects the high-linearity (HL) or the
 low-power (LP) mode.
@@ -32,9 +32,10 @@ Block diagram
      - Contents
      - Connections
    * - mixer_core
-     - 2 pF RF DC block, micromixer (Q1 diode and Q3 common base at the input, Q2 mirror with Q4
-       cascode), switched collector resistors (Rc), 1 pF coupling capacitors, quad Q5 to Q8 with
-       cascoded tails, 400 ohm loads
+     - 2 pF RF DC block, micromixer (Q1 diode and Q3 common base at the input, 43 ohm emitter
+       resistors, Q2 mirror with Q4 cascode, 103 ohm in series with the Q3 and Q4 bases), switched
+       collector resistors (Rc), 1 pF coupling capacitors, quad Q5 to Q8 with cascoded tails,
+       430 ohm loads
      - rf from the pin, lop and lon from the balun, outp and outn to the buffer, vb_cb, vlo, vtail,
        vcas and hl_n from the bias cell
    * - lo_balun
@@ -42,9 +43,10 @@ Block diagram
        1 pF input DC block, 115 ohm input shunt
      - lo from the pin, lop and lon to the quad bases, vbal from the bias cell
    * - if_buffer
-     - NPN follower on outp and cascoded CE stage on outn, 10 mA output stack in HL, 0.4 pF
-       output low-pass, 30 pF output DC block
-     - outp and outn from the quad, ifout to the pin, vbuf from the bias cell
+     - NPN follower on outp and cascoded CE stage on outn, 10 mA output stack in HL and 4.5 mA in
+       LP, follower collector resistance switched by hl_n, 0.4 pF output low-pass, 30 pF output DC
+       block
+     - outp and outn from the quad, ifout to the pin, vbuf and hl_n from the bias cell
    * - bias
      - Brokaw-style PTAT reference with start-up, diode-connected RF stack replica for vb_cb, mirrors,
        two HV CMOS inverters that decode lp, Rc switch gate control (hl_n)
@@ -89,9 +91,11 @@ Operating conditions
 --------------------
 
 The supply range is 3.0 to 3.6 V and the temperature range is -40 to 85 C. Every row of the
-specification is judged at the three corners below, which pair slow devices with cold and the lowest
-supply (headroom), and fast devices with hot and the highest supply. The device stress row runs at
-3.6 V at every corner. The other pairings within the ranges are run in the Crossing runs document.
+specification is judged at the four corners below. slow_cold pairs slow devices with cold and the
+lowest supply (headroom), fast_hot pairs fast devices with hot and the highest supply, and slow_hot
+pairs slow devices with hot and the lowest supply, where the input match and the gain at 29.5 GHz
+are at their worst. The device stress row runs at 3.6 V at every corner. The other pairings within
+the ranges are run in the Crossing runs document.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -115,6 +119,11 @@ supply (headroom), and fast devices with hot and the highest supply. The device 
      - ff
      - bcs/bcs/bcs
      - 3.6 V
+     - 85 C
+   * - slow_hot
+     - ss
+     - wcs/wcs/wcs
+     - 3.0 V
      - 85 C
 
 Modes
