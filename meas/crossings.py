@@ -178,6 +178,12 @@ def read_conditions(deck):
 
 def read_log(run, log):
     text = log.read_text(errors="replace")
+    # signoff sim shortens a long line of figures on its console, so the rest come from the log
+    for name in FIGURES[run.bench]:
+        if run.figures.get(name) is None:
+            printed = re.findall(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)\s*$", text)
+            if printed:
+                run.figures[name] = float(printed[-1])
     run.transient_op = TRANSIENT_OP in text
     run.gmin_failed = bool(GMIN_FAILED.search(text))
     run.source_stepped = SOURCE_STEPPED in text
@@ -425,7 +431,7 @@ def write(runs, limits, units, path):
         "",
         "The stress bench powers up, toggles lp both ways, then records both modes with the LO at 0 dBm and a tone at the",
         "largest RF input (-5 dBm) at 28 GHz. The collector-emitter rule is stated at 3.6 V, so the bench runs at 3.6 V at every crossing, with the",
-        "crossing's devices and temperature. At the three crossings at 3.0 V its supply therefore differs from the crossing's",
+        "crossing's devices and temperature. At the two crossings at 3.0 V its supply therefore differs from the crossing's",
         "own, and the slow_cold and slow_cold_3v6 runs have the same conditions. The largest collector-emitter voltage must",
         f"be {limit_text('stress.vce_max_v')}. The worst device is the one that sets the largest voltage, named as in the schematic.",
         "",

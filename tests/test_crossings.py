@@ -47,6 +47,20 @@ def test_gain_under_the_limit_is_a_miss(tmp_path):
     assert run.misses == ["cg_29g5_db"]
 
 
+def test_a_figure_cut_from_the_console_is_read_from_the_log(tmp_path):
+    place(tmp_path, "rf_branch_hl_ma=2.64, rf_branch_lp_ma=1.30 and 24 more", bench="stability",
+          log=CLEAN_LOG + "pm_deg = 6.870500e+01\n")
+    run = run_of(tmp_path, "stability")
+    assert run.status == "met"
+    assert run.figures["pm_deg"] == 68.705
+
+
+def test_a_figure_in_neither_place_fails(tmp_path):
+    place(tmp_path, "rf_branch_hl_ma=2.64, rf_branch_lp_ma=1.30 and 24 more", bench="stability")
+    run = run_of(tmp_path, "stability")
+    assert run.status == "failed"
+
+
 def test_gain_inside_the_limit_but_under_the_margin_is_short(tmp_path):
     place(tmp_path, FIGURES.replace("cg_29g5_db=7.8", "cg_29g5_db=5.2"))
     run = run_of(tmp_path)
@@ -109,17 +123,18 @@ def test_missing_runs_are_failed_not_blank(tmp_path):
 
 
 def test_stress_ranking_in_either_order():
-    forward = crossings.Run("slow_cold", "stress", figures={"vce_rf_record_v": 1.41, "vce_buffer_ramp_v": 1.38},
-                            devices={"rf": ["xq3", "xq4"], "buffer": ["xqfollow", "xqce"]})
-    backward = crossings.Run("slow_cold", "stress", figures={"vce_rf_record_v": 1.38, "vce_buffer_ramp_v": 1.41},
-                             devices={"rf": ["xq3", "xq4"], "buffer": ["xqfollow", "xqce"]})
-    assert crossings.stress_ranking(forward)[0] == (1.41, "rf", "record", "xq4")
-    assert crossings.stress_ranking(backward)[0] == (1.41, "buffer", "ramp", "xqfollow")
+    devices = {"rf": ["xq3", "xq4", "xq3", "xq3"], "buffer": ["xqfollow", "xqce", "xqfollow", "xqcascode"]}
+    forward = crossings.Run("slow_cold", "stress", figures={"vce_rf_record_lp_v": 1.41, "vce_buffer_toggle_v": 1.38},
+                            devices=devices)
+    backward = crossings.Run("slow_cold", "stress", figures={"vce_rf_record_lp_v": 1.38, "vce_buffer_toggle_v": 1.41},
+                             devices=devices)
+    assert crossings.stress_ranking(forward)[0] == (1.41, "rf", "record_lp", "xq4")
+    assert crossings.stress_ranking(backward)[0] == (1.41, "buffer", "toggle", "xqfollow")
 
 
 def test_stress_device_is_not_guessed_from_a_short_list():
-    run = crossings.Run("slow_cold", "stress", figures={"vce_rf_record_v": 1.41}, devices={"rf": ["xq3"]})
-    assert crossings.stress_ranking(run) == [(1.41, "rf", "record", "not read")]
+    run = crossings.Run("slow_cold", "stress", figures={"vce_rf_record_hl_v": 1.41}, devices={"rf": ["xq3"]})
+    assert crossings.stress_ranking(run) == [(1.41, "rf", "record_hl", "not read")]
 
 
 def test_netlist_is_read_from_what_signoff_reported(tmp_path):
