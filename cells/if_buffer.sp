@@ -5,7 +5,7 @@
 * hl_n with the rc switch, and the bias cell holds the hl stack current until hl_n is up
 xrlow vcc collector_lp gnd rppd w=20u l=3.46u $ 48.5 ohm, lp only
 xmlow collector_lp hl_n vcc vcc sg13_hv_pmos w=400u l=0.45u ng=40 as=79p ad=76p ps=435.8u pd=415.2u $ 13 ohm on at tt, 10.5 ohm with xrlow
-xrcollector collector_lp follower_collector gnd rppd w=20u l=3.35u $ 47 ohm, 0.58 v off the follower vce at 10 ma with the switch
+xrcollector collector_lp follower_collector gnd rppd w=20u l=3.12u $ 44 ohm, 0.55 v off the follower vce at 10 ma with the switch
 xcbypass follower_collector gnd cap_cmim w=115u l=115u $ 20 pf, bypass corner 0.16 ghz in hl
 xqfollow follower_collector outp follower_emitter gnd npn13G2 Nx=8 $ 10 ma at 1.25 ma per stripe, below the knee
 * most of the gain is the ce current developed across this resistor, which lets the ce run with

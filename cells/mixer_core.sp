@@ -42,8 +42,8 @@ xrbp lop vlo gnd rppd w=1u l=7.4u $ 2 kohm lo bias
 xrbn lon vlo gnd rppd w=1u l=7.4u
 
 * loads
-xrlp vcc outp gnd rppd w=2u l=3.05u $ 430 ohm, 0.47 V drop, sized for the lp gain at 85 C
-xrln vcc outn gnd rppd w=2u l=3.05u
+xrlp vcc outp gnd rppd w=2u l=3.01u $ 425 ohm, 0.47 V drop, sized for the lp gain at 85 C
+xrln vcc outn gnd rppd w=2u l=3.01u
 
 * tails with cascodes
 xqca ea vcas ta gnd npn13G2 Nx=1 $ takes the lo lift and rf swing of the quad emitter

@@ -5,7 +5,7 @@ Canalmixer is an active downconversion mixer for the 26.5 to 29.5 GHz band of a 
 built from the npn13G2 HBTs and HV MOS devices of IHP SG13G2. A 26 GHz LO at 0 dBm converts the band
 to an IF of 0.5 to 3.5 GHz, delivered into 50 ohm. A micromixer input stage splits the single-ended
 RF into two antiphase currents without inductors. These currents are coupled through capacitors into
-a Gilbert quad with 430 ohm resistive loads, which is driven by a common-emitter and common-base
+a Gilbert quad with 425 ohm resistive loads, which is driven by a common-emitter and common-base
 (CE/CB) active LO balun. A CE/CC buffer turns the differential quad output into the single-ended IF.
 A PTAT bias cell sets every current, and the static lp pin selects the high-linearity (HL) or the
 low-power (LP) mode.
@@ -35,7 +35,7 @@ Block diagram
      - 2 pF RF DC block, micromixer (Q1 diode and Q3 common base at the input, 43 ohm emitter
        resistors, Q2 mirror with Q4 cascode, 103 ohm in series with the Q3 and Q4 bases), switched
        collector resistors (Rc), 1 pF coupling capacitors, quad Q5 to Q8 with cascoded tails,
-       430 ohm loads
+       425 ohm loads
      - rf from the pin, lop and lon from the balun, outp and outn to the buffer, vb_cb, vlo, vtail,
        vcas and hl_n from the bias cell
    * - lo_balun

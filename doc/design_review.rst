@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan, working concrete cases by hand from the kit's model cards. A second reading of the plan
 against the specification added cases R1 and R2. A review of the first landed circuit added
-cases 10 to 14. The table keeps each failing case, its severity, the fix and the testbench or
+cases 10 to 14, and a review of the circuit as first signed off, with a reading of the revised plan,
+added cases 15 to 27. The table keeps each failing case, its severity, the fix and the testbench or
 run that covers it.
 
 .. list-table::
@@ -145,3 +146,88 @@ run that covers it.
        the harmonic under -30 dBm.
      - lo2_ifout_dbm from conversion_hl and conversion_lp: -30.6 to -36.5 dBm over the three
        corners on the extracted core (-34.3 to -38.4 dBm on the schematic core)
+   * - 15
+     - The input match does not hold over the specification's range: LP S11 is -7.66 dB at ss MOS
+       with wcs passives at 85 C, -7.84 dB at ff MOS with wcs at 27 C, and HL -8.30 dB at slow and
+       hot, because VT/I rises with temperature and about 47 fF sits behind the pad.
+     - blocks s11_lp
+     - A fourth corner, slow_hot. The emitter resistors went from 69 to 43 ohm, which raises the
+       shunt conductance, and 103 ohm in series with the Q3 and Q4 bases makes the Q3 emitter
+       inductive, which cancels about 8 fF. The 2 pF DC block stays (its bottom plate is 18 fF of
+       the capacitance). Design target -8.5 dB at every corner and crossing.
+     - S11_RUN
+   * - 16
+     - LP gain at 29.5 GHz is 4.48 dB at slow and hot at 3.0 V.
+     - blocks gain_lp_29g5 at slow_hot
+     - The lower input resistance and RL of 425 ohm raise every gain. Design target 5.5 dB for
+       every gain at every corner and crossing.
+     - GAIN_RUN
+   * - 17
+     - The 1.4 V rule held only up to -10 dBm: at -6 dBm the LP IF follower reached 1.46 V and an
+       HL quad device 1.445 V (slow_cold, 3.6 V).
+     - blocks vce_max at the inputs the datasheet covers
+     - The datasheet states a largest RF input of -5 dBm and the stress bench drives it in both
+       modes. The LP follower keeps its HL headroom through a switched collector resistance, and
+       vlo gives the quad its room.
+     - STRESS_RUN
+   * - 18
+     - The model's linearity is optimistic and follows the corners wrongly, and its quad carries no
+       tail current in the linearity sweeps.
+     - serious for iip3 and p1db credibility
+     - Not built yet. The model's large-signal terms are the next piece of work.
+     - not built yet
+   * - 19
+     - The leakage bench's 1 dB check of the model against its own LO-only transient cannot fail.
+     - serious, a check that cannot fail
+     - Not built yet. The comparison with transistor LO-only transients of two mismatch samples
+       is the next piece of work.
+     - not built yet
+   * - 20
+     - The buffer's vbuf reference loop is never opened by the stability bench.
+     - gap in a row that the specification names
+     - The vbuf loop comes out as a port pair of canalmixer_open and the stability bench opens it
+       in both modes. Design target 55 deg.
+     - STAB_RUN
+   * - 21
+     - The drawn quad's outputs ran on different metals, and the LO at the IF port rose from -69 to
+       -55 dBm on extraction.
+     - minor
+     - outp and outn are routed as mirror images on the same metals with equal lengths, and the
+       layout script reads every size from the schematic.
+     - LAYOUT_RUN
+   * - 22
+     - The conversion record started after 4 ns while the IF output still drifted. vlo's drop
+       carries the vcas pull-down current. Q1 and Q2 comments called them below the knee.
+     - serious for the gain figures' accuracy
+     - The record starts after 8 ns. Comments follow the sizes.
+     - SETTLE_RUN
+   * - 23
+     - An LP power of 62 mW at tt becomes about 70.5 mW at the ss_bcs crossing.
+     - margin target wrong
+     - The LP buffer stack runs at 4.5 mA, which puts LP at about 56.5 mW at tt.
+     - POWER_RUN
+   * - 24
+     - The input budget left out the DC block's series reactance, and the block's plates and route
+       use most of 30 fF.
+     - blocks the S11 margin and the band
+     - As 15: the block stays at 2 pF and the capacitance left is tuned by the Q3 base resistance.
+     - as 15
+   * - 25
+     - A window of 40 to 48 ohm cannot be held, and rin_ohm is the real part of the impedance, not
+       the shunt resistance.
+     - the budget could not catch a miss
+     - The S11 benches and core_match print the shunt conductance and capacitance behind the pad at
+       29.5 GHz (g_in_ms, c_in_ff).
+     - as 15
+   * - 26
+     - The follower cannot keep full current while the CE halves, and moving the load drop only
+       trades the quad's Vce against the follower's.
+     - blocks the largest-input rule
+     - About 40 ohm more follower collector resistance in LP, shorted in HL by an HV PMOS on hl_n,
+       and vlo for the quad.
+     - as 17
+   * - 27
+     - Power-down by turning the currents off breaks the 1.4 V rule.
+     - blocks the power-down mode as first planned
+     - Not built yet: the mode belongs to later work.
+     - not built yet

@@ -15,10 +15,10 @@ from results import InputError
 
 SPEC = "build/signoff/canalmixer/spec"
 LIMITS = "signoff/canalmixer.limits.toml"
-CORNERS = ("tt", "slow_cold", "fast_hot")
+CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot")
 MODES = ("hl", "lp")
 TONES = ("26g5", "28g0", "29g5")
-CORNER_COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+CORNER_COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red", "slow_hot": "tab:orange"}
 MODE_STYLES = {"hl": "-", "lp": "--"}
 TWO_TONE_SOURCES = (
     ("make two-tone, extracted core, HL, tt", "build/two_tone"),

@@ -12,7 +12,7 @@ CORE_NETLIST = "build/signoff/canalmixer/netlists/mixer_core.spice"
 MODEL_BENCHES = ("model", "leakage")
 DECIMALS = {"dB": 2, "dBm": 1, "mW": 1, "V": 3, "us": 2, "deg": 1}
 CONDITION_WORDS = {"vdd": "{} V", "temp": "{} C", "vcc_ramp_us": "{} us ramp"}
-CORNERS = ("tt", "slow_cold", "fast_hot")
+CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot")
 MODES = ("hl", "lp")
 SPURS = ("lo_ifout_dbm", "lo2_ifout_dbm")
 # model parameter, its label, the scale to the shown unit and the block run it comes from
