@@ -62,12 +62,14 @@ class Corner:
         lines += [f".csparam {key}={value:.9g}" for key, value in (csparams or {}).items()]
         (folder / "circuit.inc").write_text("\n".join(lines) + "\n")
         (folder / "deck.sp").write_text(deck_text)
-        with open(folder / "run.log", "w") as log:
-            status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+        # ngspice's notes on stderr would otherwise land inside the printed figures of stdout
+        with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
+            status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=notes).returncode
         text = (folder / "run.log").read_text(errors="replace")
+        both = text + (folder / "run.err").read_text(errors="replace")
         for pattern in FAILURES + (() if checks_state else (STEPPING,)):
-            if pattern in text.lower():
-                raise BenchError(f"{name}: the simulation log says '{pattern}' (see {folder / 'run.log'})")
+            if pattern in both.lower():
+                raise BenchError(f"{name}: the simulation log says '{pattern}' (see {folder / 'run.log'} and run.err)")
         if status != 0:
             raise BenchError(f"{name}: ngspice exited {status} (see {folder / 'run.log'})")
         return folder, text

@@ -1,5 +1,8 @@
 Canalmixer core input match, extracted core alone, both modes
 .include ../cells/bias.sp
+* the core and bias alone need none of the raised gmin of the whole circuit, and at 1e-10 the
+* hl operating point failed at fast_hot, so this deck solves at ngspice's default
+.option gmin=1e-12
 .param vdd=3.3
 .param lp_level=0
 

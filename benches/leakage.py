@@ -46,7 +46,7 @@ def offsets_run(corner, name, header=None):
             return corner.simulate(attempt, deck("benches/offsets.sp"), {}, None, header, checks_state=True,
                                    options=gmin and f"gmin={gmin}")[1], retry
         except BenchError:
-            log = (corner.folder / attempt / "run.log").read_text(errors="replace")
+            log = "".join((corner.folder / attempt / log_name).read_text(errors="replace") for log_name in ("run.log", "run.err"))
             if "operating point could not be simulated" not in log:
                 raise
     raise BenchError(f"{name}: no operating point at any gmin of {', '.join(GMIN_RETRIES)} (see {corner.folder / attempt / 'run.log'})")

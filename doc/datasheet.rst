@@ -133,10 +133,10 @@ The lp pin is read by two HV CMOS inverters in the bias cell, whose outputs swit
 the bias currents and control the gate of the Rc switches (hl_n). In HL the HV PMOS switch shorts
 the LP part of each collector resistor, and the RF branch runs at about twice its LP current. In LP
 the full collector resistor is used, so Q3 and Q4 keep about the collector-emitter voltage they have
-in HL, and the output buffer runs at half current. The currents follow the bias cell's +900 ppm/K
+in HL, and the output buffer stack runs at 4.5 mA instead of 10 mA. The currents follow the bias cell's +900 ppm/K
 law, which keeps every stack voltage a temperature-flat distance below VCC.
 
-.. list-table:: Modes (RF branch current from the conversion benches at tt, the clean-clone .ci/run of commit 30deebd)
+.. list-table:: Modes (RF branch current from the conversion benches at tt, RUNNAME)
    :header-rows: 1
 
    * - Mode
@@ -145,17 +145,32 @@ law, which keeps every stack voltage a temperature-flat distance below VCC.
      - Rows
    * - HL
      - low or open
-     - 2.64 mA
+     - RF_HL mA
      - gain_hl_*, s11_hl, power_hl, iip3_hl, p1db_hl
    * - LP
      - high (VCC)
-     - 1.31 mA
+     - RF_LP mA
      - gain_lp_*, s11_lp, power_lp, iip3_lp
 
 The mode can be changed with the supply up. The stress bench powers up one mixer with lp low and one
 with lp tied to VCC, then toggles the first to LP and back, and every HBT stays within the 1.4 V
 collector-emitter rule through both changes. The bias cell orders a change so that the LP current
 never meets the low HL collector resistance.
+
+Largest RF input
+~~~~~~~~~~~~~~~~
+
+The largest RF input is -5 dBm available from 50 ohm, above the HL input P1dB. Up to that level,
+in either mode and with the LO at 0 dBm, every HBT stays within 1.4 V collector-emitter at 3.6 V.
+The stress bench drives a -5 dBm tone at 28 GHz through a 6 ns record in each mode, then ramps the
+supply in 1 us with lp low (toggled to LP and back) and with lp tied to VCC. The largest
+collector-emitter voltage is VCE_WORST (stress, RUNNAME, extracted core), and the
+crossing runs stay at or under VCE_CROSS.
+
+.. list-table:: Largest collector-emitter voltage by device class at 3.6 V and -5 dBm (stress, RUNNAME)
+   :header-rows: 1
+
+VCE_TABLE
 
 The IP has no clocked logic. The static mode pin is decoded by the HV CMOS inverters in the bias
 cell, which every bench simulates as transistors, so no Icarus reset test, OpenROAD flow or logic
@@ -169,17 +184,15 @@ Results
 .. figure:: gain.png
    :width: 700
 
-   Conversion gain at the three RF tones, both modes and three corners (conversion_hl and
-   conversion_lp, the clean-clone .ci/run of commit 30deebd, extracted core). The dotted line is
+   Conversion gain at the three RF tones, both modes and four corners (conversion_hl and
+   conversion_lp, RUNNAME, extracted core). The dotted line is
    the 4 dB limit.
 
 .. figure:: s11.png
    :width: 700
 
-   Input match from 26.5 to 29.5 GHz with the LO off, both modes and three corners (s11_hl and s11_lp,
-   the clean-clone .ci/run of commit 30deebd, extracted core). The dotted line is the -8 dB limit.
-   LP at slow_cold
-   sets the worst value at 29.5 GHz.
+   Input match from 26.5 to 29.5 GHz with the LO off, both modes and four corners (s11_hl and s11_lp,
+   RUNNAME, extracted core). The dotted line is the -8 dB limit. S11_WORST_TEXT
 
 Noise figure
 ------------
@@ -189,7 +202,7 @@ holds the quad at eight LO phases from 0 to 180 degrees with a source in place o
 .noise analysis at the 2 GHz IF at each phase, and refers the mean output noise to the input through
 the conversion gain of a transient run of the same circuit. The RF source and the IF load are
 noiseless. The estimate is the stretch row nf_ssb, which gives 16.5 to 17.6 dB over the three
-corners in HL against its 15 dB aim (the clean-clone .ci/run of commit 30deebd, extracted core). It
+corners in HL against its 15 dB aim (RUNNAME, extracted core). It
 leaves out the noise that the LO balun adds and the frequency translation of noise by the switching
 quad, which a periodic noise analysis would give.
 
@@ -211,7 +224,7 @@ a 26.5 GHz common-mode tone at the quad bases, which separates the common-mode p
 quad's residue, and the AC run of the load and buffer. The model without mismatch must give back
 that transient within 1 dB, or the bench stops.
 
-Over the 30 samples of the clean-clone .ci/run of commit 30deebd the LO at the IF port is -44.5 dBm
+Over the 30 samples of RUNNAME the LO at the IF port is -44.5 dBm
 at worst, against the -30 dBm limit. Without mismatch the bench's own transient gives -55.5 dBm,
 close to the -55.4 dBm that conversion_hl gives at tt with the RF tones on (LO products table
 above). The drawn quad's residue (-55.6 dBm) sets the floor, and the tail mismatch commutated by the
@@ -231,7 +244,7 @@ lie within 0.3 of them, and it sweeps one 28.0 GHz tone in 1 dB steps for the in
 sides of the two-tone are fitted and the lower IIP3 is reported. The worst corners are in the
 results table, and the model tables below give every corner.
 
-.. list-table:: Linearity (the clean-clone .ci/run of commit 30deebd)
+.. list-table:: Linearity (RUNNAME)
    :header-rows: 1
 
    * - Figure

@@ -53,19 +53,28 @@ Three planted faults are caught: a load resistor length slip in the core's schem
 
 `signoff` is a required tool: it runs the benches at every corner, checks the drawn core (DRC, LVS, extraction) and judges each figure against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. ngspice, KLayout with its Python module (found through $PYTHON_EXE), Magic, netgen and the IHP SG13G2 kit under $PDK_ROOT are also required. Verilator and g++ build the real-number model, and `.ci/run` installs them from Debian's packages when they are missing.
 
+## Set-up
+
+On a fresh machine with the tools above, the first command installs the Debian packages that are missing and runs the tests and `signoff run` on every configuration, and the second runs the whole-circuit conversion bench (HL, tt) and prints its gains:
+
+```
+bash .ci/run
+make conversion
+```
+
 ## Commands
 
 From a fresh clone:
 
 | Command | What it runs |
 | --- | --- |
-| `make conversion` | the whole-circuit conversion bench in HL mode at the typical corner |
+| `make conversion` | the core layout, then the whole-circuit conversion bench in HL mode at the typical corner |
 | `make model` | the real-number model in model/, built by Verilator into build/model/Vtestbench |
 | `make two-tone` | the extracted two-tone run (HL, tt, 28.0 and 28.5 GHz, -30 to -6 dBm per tone) and its IP3 fit, into build/two_tone/ |
 | `make check` | the model build, the tests of the spectrum, IP3, model-fit and crossing-report code, then the core layout, then `signoff run` on every configuration in signoff/ |
 | `make layout` | the drawn core, build/layout/mixer_core.gds, from layout/mixer_core.py |
 | `make layout-plot` | the core layout picture in doc/ |
-| `make crossings` | each block's shortest bench once at each crossing of process, supply and temperature, then the crossing runs document from their output |
+| `make crossings` | the core layout, then the conversion, S11, core_match, start-up, stability and stress benches once at each crossing of process, supply and temperature, then the crossing runs document from their output |
 | `make results` | the datasheet's results and LO product tables in doc/ from the last `signoff run signoff/canalmixer.toml` |
 | `make plots` | the results tables, the core layout picture and the datasheet plots in doc/ (gain, S11, two-tone fits) from the runs' own output |
 
