@@ -16,7 +16,7 @@ xrb3 vb_cb b3 gnd rppd w=2u l=0.55u $ 103 ohm
 * mirror and its cascode
 xq2 c2 in e2 gnd npn13G2 Nx=2
 xr2 e2 gnd gnd rppd w=4.6u l=0.5u
-xq4 c4 b4 c2 gnd npn13G2 Nx=4 $ keeps q2 at about 1.1 V
+xq4 c4 b4 c2 gnd npn13G2 Nx=4 $ keeps q2 near 1.05 V
 xrb4 vb_cb b4 gnd rppd w=2u l=0.55u $ matches q3, which keeps c3 and c4 alike at the lo
 
 * collector resistors, lp part shorted in hl

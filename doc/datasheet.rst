@@ -136,7 +136,7 @@ the full collector resistor is used, so Q3 and Q4 keep about the collector-emitt
 in HL, and the output buffer stack runs at 4.5 mA instead of 10 mA. The currents follow the bias cell's +900 ppm/K
 law, which keeps every stack voltage a temperature-flat distance below VCC.
 
-.. list-table:: Modes (RF branch current from the conversion benches at tt, RUNNAME)
+.. list-table:: Modes (RF branch current from the conversion benches at tt, the clean-clone .ci/run of commit d81a682)
    :header-rows: 1
 
    * - Mode
@@ -145,11 +145,11 @@ law, which keeps every stack voltage a temperature-flat distance below VCC.
      - Rows
    * - HL
      - low or open
-     - RF_HL mA
+     - 2.64 mA
      - gain_hl_*, s11_hl, power_hl, iip3_hl, p1db_hl
    * - LP
      - high (VCC)
-     - RF_LP mA
+     - 1.30 mA
      - gain_lp_*, s11_lp, power_lp, iip3_lp
 
 The mode can be changed with the supply up. The stress bench powers up one mixer with lp low and one
@@ -160,17 +160,57 @@ never meets the low HL collector resistance.
 Largest RF input
 ~~~~~~~~~~~~~~~~
 
-The largest RF input is -5 dBm available from 50 ohm, above the HL input P1dB. Up to that level,
+The largest RF input is -5 dBm available from 50 ohm, within the spread of the HL input P1dB
+(-7.1 to -3.0 dBm over the corners, model). Up to that level,
 in either mode and with the LO at 0 dBm, every HBT stays within 1.4 V collector-emitter at 3.6 V.
 The stress bench drives a -5 dBm tone at 28 GHz through a 6 ns record in each mode, then ramps the
 supply in 1 us with lp low (toggled to LP and back) and with lp tied to VCC. The largest
-collector-emitter voltage is VCE_WORST (stress, RUNNAME, extracted core), and the
-crossing runs stay at or under VCE_CROSS.
+collector-emitter voltage is 1.354 V, on the IF follower at slow_cold in the power-up with lp toggled (stress, the clean-clone .ci/run of commit d81a682, extracted core), and the
+crossing runs stay at or under 1.365 V (Q4 in the HL record, ff MOS with wcs passives at 27 C).
 
-.. list-table:: Largest collector-emitter voltage by device class at 3.6 V and -5 dBm (stress, RUNNAME)
+.. list-table:: Largest collector-emitter voltage by device class at 3.6 V and -5 dBm (stress, the clean-clone .ci/run of commit d81a682)
    :header-rows: 1
 
-VCE_TABLE
+   * - Class
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_hot
+   * - RF stage
+     - 1.282 V
+     - 1.347 V
+     - 1.191 V
+     - 1.293 V
+   * - quad
+     - 1.248 V
+     - 1.322 V
+     - 1.169 V
+     - 1.217 V
+   * - tail
+     - 1.203 V
+     - 1.215 V
+     - 1.198 V
+     - 1.166 V
+   * - tail cascode
+     - 1.043 V
+     - 1.019 V
+     - 1.056 V
+     - 1.031 V
+   * - LO balun
+     - 1.246 V
+     - 1.348 V
+     - 1.226 V
+     - 1.329 V
+   * - IF buffer
+     - 1.315 V
+     - 1.354 V
+     - 1.340 V
+     - 1.289 V
+   * - bias
+     - 0.937 V
+     - 1.055 V
+     - 0.803 V
+     - 0.774 V
 
 The IP has no clocked logic. The static mode pin is decoded by the HV CMOS inverters in the bias
 cell, which every bench simulates as transistors, so no Icarus reset test, OpenROAD flow or logic
@@ -185,14 +225,14 @@ Results
    :width: 700
 
    Conversion gain at the three RF tones, both modes and four corners (conversion_hl and
-   conversion_lp, RUNNAME, extracted core). The dotted line is
+   conversion_lp, the clean-clone .ci/run of commit d81a682, extracted core). The dotted line is
    the 4 dB limit.
 
 .. figure:: s11.png
    :width: 700
 
    Input match from 26.5 to 29.5 GHz with the LO off, both modes and four corners (s11_hl and s11_lp,
-   RUNNAME, extracted core). The dotted line is the -8 dB limit. S11_WORST_TEXT
+   the clean-clone .ci/run of commit d81a682, extracted core). The dotted line is the -8 dB limit. HL at fast_hot (-9.08 dB) and LP at slow_hot (-9.09 dB) set the worst values, both at 29.5 GHz.
 
 Noise figure
 ------------
@@ -201,8 +241,8 @@ ngspice has no periodic noise analysis, so the SSB noise figure is an estimate. 
 holds the quad at eight LO phases from 0 to 180 degrees with a source in place of the balun, runs a
 .noise analysis at the 2 GHz IF at each phase, and refers the mean output noise to the input through
 the conversion gain of a transient run of the same circuit. The RF source and the IF load are
-noiseless. The estimate is the stretch row nf_ssb, which gives 16.5 to 17.6 dB over the three
-corners in HL against its 15 dB aim (RUNNAME, extracted core). It
+noiseless. The estimate is the stretch row nf_ssb, which gives 16.0 to 18.0 dB over the four
+corners in HL against its 15 dB aim (the clean-clone .ci/run of commit d81a682, extracted core). It
 leaves out the noise that the LO balun adds and the frequency translation of noise by the switching
 quad, which a periodic noise analysis would give.
 
@@ -224,13 +264,16 @@ a 26.5 GHz common-mode tone at the quad bases, which separates the common-mode p
 quad's residue, and the AC run of the load and buffer. The model without mismatch must give back
 that transient within 1 dB, or the bench stops.
 
-Over the 30 samples of RUNNAME the LO at the IF port is -44.5 dBm
-at worst, against the -30 dBm limit. Without mismatch the bench's own transient gives -55.5 dBm,
-close to the -55.4 dBm that conversion_hl gives at tt with the RF tones on (LO products table
-above). The drawn quad's residue (-55.6 dBm) sets the floor, and the tail mismatch commutated by the
-LO sets the worst samples. The balun's common mode comes from the offsets deck's AC run, taken as
-its change under mismatch on top of the LO-only transient. One sample's operating point needed the
-offsets deck's retry at gmin=1e-12 (Design notes, Model).
+Over the 30 samples of the clean-clone .ci/run of commit d81a682 the LO at the IF port is -39.2 dBm
+at worst, against the -30 dBm limit. Without mismatch the bench's own transient gives -42.0 dBm.
+The drawn quad's residue (-42.2 dBm) sets the floor and most of every sample. It rose from
+-55.6 dBm on the first signed-off circuit because the base resistors on Q3 and Q4 let the quad
+emitters' swing at twice the LO unbalance the two RF branches (Design notes, Mixer core). The
+tail mismatch commutated by the LO sets the spread between samples. The balun's common mode comes
+from the offsets deck's AC run, taken as its change under mismatch on top of the LO-only
+transient. A sample whose offsets deck finds no operating point at gmin=1e-10 is run again at
+other gmin values and accepted through its own tail-current check (offsets_gmin_retry, Design
+notes).
 
 .. include:: leakage.rst
 
@@ -244,7 +287,7 @@ lie within 0.3 of them, and it sweeps one 28.0 GHz tone in 1 dB steps for the in
 sides of the two-tone are fitted and the lower IIP3 is reported. The worst corners are in the
 results table, and the model tables below give every corner.
 
-.. list-table:: Linearity (RUNNAME)
+.. list-table:: Linearity (the clean-clone .ci/run of commit d81a682, model)
    :header-rows: 1
 
    * - Figure
@@ -252,51 +295,39 @@ results table, and the model tables below give every corner.
      - tt
      - slow_cold
      - fast_hot
-     - Source
+     - slow_hot
    * - IIP3 (iip3_hl, at least -2 dBm)
      - HL
-     - +5.69 dBm
-     - +3.89 dBm
-     - +6.67 dBm
-     - model
+     - +4.22 dBm
+     - +2.20 dBm
+     - +4.73 dBm
+     - +2.98 dBm
    * - IIP3 (iip3_lp, at least -10 dBm)
      - LP
-     - +1.04 dBm
-     - +0.13 dBm
-     - +2.09 dBm
-     - model
+     - -0.44 dBm
+     - -1.39 dBm
+     - +0.64 dBm
+     - -0.36 dBm
    * - Input P1dB (p1db_hl, stretch, at least -10 dBm)
      - HL
-     - -3.00 dBm
-     - -5.38 dBm
-     - -1.84 dBm
-     - model
-   * - IIP3, two-tone fit
-     - HL
-     - +3.39 dBm
-     - not run
-     - not run
-     - transistors, extracted core (``make two-tone``)
+     - -4.65 dBm
+     - -7.14 dBm
+     - -3.03 dBm
+     - -6.50 dBm
 
-The extracted two-tone run (``make two-tone`` at commit f6a2c5f, whose cells, decks and fit are
-those of 30deebd, HL, tt, seven powers from -30 to
--6 dBm per tone, 12 ns settle and a 4 ns record) gives an IIP3 of +3.39 dBm on the worse side
-(28.5 GHz, product at 3.0 GHz) and +4.47 dBm on the other, with 7.66 dB of gain from the fit. The
-fit takes -18 to -10 dBm, because the products at -30 to -22 dBm stand too close to the record's
-settling leakage and the gain has fallen by about 1 dB at -10 dBm, which puts the figure about
-0.4 dB low. Read from single powers in the slope-3 region (-22 and -18 dBm) the two sides give +3.7
-to +3.9 dBm and +4.8 to +4.9 dBm. The model at the same corner gives +5.69 dBm on its worse side, so
-it is about 2 dB more linear than the transistors here. The model's two sides agree within 0.1 dB
-where the transistors' differ by 1.1 dB, which points to memory in the circuit that the model's
-cubic terms, each fitted at one pair of tones and one power, do not carry. The cause was not
-isolated further. Both figures clear the -2 dBm limit by more than 5 dB.
+The transistors' own two-tone (``make two-tone``) was last run on the first signed-off circuit
+(commit f6a2c5f, HL, tt), where it gave +3.39 dBm against the model's +5.69 dBm, so the model was
+about 2 dB more linear than the transistors there. It has not been run on this circuit, whose
+gain is about 2 dB higher, and the model's large-signal terms have not yet been reworked to
+follow the transistors (signoff/pending, model_large_signal). The figure below is of that
+earlier run.
 
 .. figure:: two_tone.png
    :width: 700
 
-   Two-tone fits: the extracted transistors (``make two-tone``, HL, tt) and the model (the
-   clean-clone .ci/run of commit 30deebd, HL and LP, tt). Filled points lie inside the fitted
-   range, and the lines have slopes 1 and 3.
+   Two-tone fits of the first signed-off circuit: the extracted transistors (``make two-tone`` at
+   commit f6a2c5f, HL, tt) and the model (the clean-clone .ci/run of commit 30deebd, HL and LP,
+   tt). Filled points lie inside the fitted range, and the lines have slopes 1 and 3.
 
 Model
 -----
@@ -349,11 +380,13 @@ three -30 dBm tones and compares the model with it at each tone and mode (model_
 Layout
 ------
 
-The mixer core is drawn from the kit's PCells and measures 15,639 um² (bounding box of the drawn
-core, mixer_core.area_um2), most of it in the eight MIM capacitors. The area and a clean DRC (the
-kit's KLayout deck) and LVS come from ``signoff run signoff/mixer_core.toml`` in the clean-clone
-.ci/run of commit 30deebd. The LO balun, IF buffer and bias cell are not drawn yet, and there is no
-top-level layout.
+The mixer core is drawn from the kit's PCells and measures 16,162 um² (bounding box of the drawn
+core, mixer_core.area_um2), most of it in the eight MIM capacitors. The layout script takes every
+device size from the core's schematic, and outp and outn are routed as mirror images on the same
+metals with equal lengths. The area and a clean DRC (the kit's KLayout deck) and LVS come from
+``signoff run signoff/mixer_core.toml`` in the clean-clone .ci/run of commit d81a682. The extracted core alone gives S11 of
+-9.60 dB at worst (core_s11). The LO balun, IF buffer and bias cell are not drawn yet, and
+there is no top-level layout.
 
 .. figure:: mixer_core_layout.png
    :width: 500
@@ -372,8 +405,8 @@ What was not simulated
 - Mismatch is run at tt only, by the offsets bench on the schematic (Design notes, Mismatch) and by
   the leakage bench on the extracted core. The mismatch enters the LO leakage through the model,
   not through a transient of each sample.
-- Linearity at every corner comes from the model. The transistors' two-tone IIP3 is run at tt in
-  HL only (``make two-tone``).
+- Linearity at every corner comes from the model. The transistors' two-tone IIP3 was run at tt in
+  HL only, on the first signed-off circuit (``make two-tone``), and not on this one.
 - The model's buffer cubic keeps only its in-phase part, and its load and buffer are one pole
   each, so IF responses of another shape are not followed (the planted output DC block slip shows
   this through model_gain).

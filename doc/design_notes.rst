@@ -1,11 +1,161 @@
 Design notes
 ============
 
-Each entry is a failure met while designing a block, with its cause and the fix that was kept.
-Figures come from schematic simulations with ngspice at the named corner.
+The design
+----------
+
+Canalmixer is built from four blocks: the mixer core (micromixer RF stage, coupling capacitors,
+quad, tails and loads), the CE/CB LO balun, the CE/CC IF buffer and the bias cell. The core is
+drawn and extracted. The other three blocks are schematics, and the routes between the blocks
+are estimated wire loads. Every figure in this part comes from ``signoff run
+signoff/canalmixer.toml`` and ``signoff run signoff/mixer_core.toml`` on the extracted core
+(the clean-clone .ci/run of commit d81a682), or from ``make crossings`` at the crossings of process, supply and temperature.
+
+Input stage
+   Q1 (diode) and Q3 (common base) sit in parallel at the input behind the 2 pF DC block, each
+   with a 43 ohm emitter resistor, and Q2 mirrors Q1 under its cascode Q4. Q1 and Q2 are Nx 2,
+   which keeps junction capacitance off the input, and run at 0.5 to 0.7 of their knee current
+   (ikf 4.5 mA) in HL. Q3 and Q4 are Nx 4. 103 ohm in series with each cascode base makes the
+   Q3 emitter look inductive, which cancels part of the capacitance behind the pad. The
+   collector resistors are 456 ohm, plus 655 ohm switched in for LP by an HV PMOS on hl_n.
+
+Quad and loads
+   The quad runs on its own 1.1 mA tails through 1 pF coupling capacitors, with 425 ohm loads.
+   vlo sits about 0.44 V below VCC, which gives the quad its room at the largest RF input.
+
+IF buffer
+   The follower on outp and the cascoded CE on outn share one stack of 10 mA in HL and 4.5 mA in
+   LP. The follower's collector resistance is 44 ohm plus 48.5 ohm that an HV PMOS on hl_n
+   shorts in HL, so the follower keeps its HL headroom in LP.
+
+Bias cell
+   A delta-Vbe reference and a Vbe/R branch give currents of about +900 ppm/K, referenced to
+   rppd. A 1:13 replica of the RF stack sets vb_cb. The mode pin is decoded by HV CMOS
+   inverters, and hl_n orders every mode change so that no collector resistance drops before
+   its current has risen.
+
+.. list-table:: Operating point at tt (conversion and stability benches)
+   :header-rows: 1
+
+   * - Quantity
+     - HL
+     - LP
+   * - RF branch (Q3) current
+     - 2.64 mA
+     - 1.30 mA
+   * - Quad tail current, each pair
+     - 1.1 mA
+     - 1.1 mA
+   * - IF buffer stack
+     - 10 mA
+     - 4.5 mA
+   * - DC power
+     - 86.3 mW
+     - 56.5 mW
+
+The design margins hold over the whole range: every gain at least 5.5 dB, S11 at most -8.5 dB,
+the largest collector-emitter voltage at most 1.37 V at the -5 dBm largest input, and every phase
+margin at least 55 deg. The table gives the worst value over the four corners and over the seven
+crossings.
+
+.. list-table:: Design margins (worst of the four corners from the signoff runs, worst of the seven crossings from ``make crossings``)
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - Four corners
+     - Crossings
+   * - Every gain, HL
+     - at least 5.5 dB
+     - 7.66 dB (29.5 GHz, slow_hot)
+     - 8.00 dB (29.5 GHz, slow_hot_3v6)
+   * - Every gain, LP
+     - at least 5.5 dB
+     - 5.96 dB (29.5 GHz, slow_hot)
+     - 6.17 dB (29.5 GHz, slow_hot_3v6)
+   * - S11, HL
+     - at most -8.5 dB
+     - -9.08 dB (fast_hot)
+     - -9.01 dB (ss_bcs)
+   * - S11, LP
+     - at most -8.5 dB
+     - -9.09 dB (slow_hot)
+     - -9.14 dB (slow_hot_3v6)
+   * - S11, core alone (core_match)
+     - at most -8.5 dB
+     - -9.60 dB (fast_hot)
+     - -9.52 dB (ss_bcs)
+   * - Largest Vce at 3.6 V and -5 dBm
+     - at most 1.37 V
+     - 1.354 V (slow_cold, IF follower)
+     - 1.365 V (ff_wcs, Q4)
+   * - Phase margin (vb_cb, reference and vbuf loops)
+     - at least 55 deg
+     - 68.7 deg (fast_hot, reference loop)
+     - 68.9 deg (fast_hot_3v0)
+   * - LP power at 3.3 V and 27 C
+     - under 65 mW
+     - 56.5 mW (tt)
+     - 64.2 mW (ss_bcs)
+
+The vbuf loop has 86.4 to 92.9 deg at the four corners. The LP power at the ss_bcs crossing is
+1.14 times its tt figure, because every current follows rppd. Linearity, model agreement and
+leakage are judged on the model: iip3_hl +2.20 dBm and iip3_lp -1.39 dBm (slow_cold),
+model_gain 0.29 dB, and the LO at the IF port -39.2 dBm at worst over 30 samples at tt.
+
+Failures and fixes
+------------------
+
+Each entry is a failure met while designing a block, with its cause and the fix that was kept,
+grouped by block. Figures come from ngspice at the named corner, on the schematic unless the
+entry names the extracted core.
+
 
 Mixer core
-----------
+~~~~~~~~~~
+
+Input match over the operating range
+   The first signed-off core met S11 at its three corners but gave -7.66 dB in LP at ss with wcs
+   passives and 85 C, because VT/I of each branch rises with temperature and the input measured
+   16.7 mS and 47.9 fF behind the pad there (s11_lp, slow_hot, extracted core of the first
+   drawn layout). 18.3 fF of it is the DC block's bottom plate. Three attempts were recorded on
+   copies of that extracted netlist with devices changed (ngspice on the signoff run folder of
+   s11_lp at slow_hot):
+
+   1. 150 ohm in series with the Q3 base alone cut the capacitance to 39.3 fF, but its real part
+      took the conductance to 14.8 mS, so S11 only reached -7.70 dB. Q3 and Q4 at Nx 2 left the
+      capacitance at 47.3 fF and lowered the conductance, so the Q3 junctions are not where the
+      capacitance sits.
+   2. Emitter resistors of 47 ohm with 150 ohm on both cascode bases gave -8.89 dB, but the base
+      resistors cost 0.33 dB of LP gain at 29.5 GHz and raised the LO at the IF port from -58.8 to
+      -48.5 dBm (conversion_lp, slow_hot).
+   3. Emitter resistors of 43 ohm (w=4.6u l=0.5u) with 103 ohm on both bases give -9.10 dB in LP
+      at slow_hot and -9.08 dB in HL at fast_hot on the redrawn, extracted core (signoff run),
+      with the replica resistors and the HL feed share retuned to hold 2.64 and 1.30 mA at tt.
+
+   A 1 pF DC block would have gained another 0.36 dB, but the 2 pF block is kept for the
+   38 GHz band, whose match needs the smaller series reactance.
+
+Emitter resistors shorter than the kit draws
+   The 47 ohm resistors were first written as w=4u l=0.45u. The kit's rppd cell draws no body
+   shorter than 0.5 um (rule Rppd.e), so LVS found a size mismatch. Every emitter resistor is now
+   at l=0.5u, with the width setting the value.
+
+LO at the IF port through the cascode base resistors
+   The base resistors let the quad emitters' swing at twice the LO, which reaches c3 and c4
+   through the coupling capacitors, move the Q3 and Q4 bases, so the two RF branches draw
+   unequal currents at 52 GHz and the quad turns them into LO at the IF port. Without them the
+   redrawn core gives -53.4 dBm at tt in HL, with them -42.1 dBm (conversion_hl at tt). Equal
+   resistors on both bases keep it 1.5 to 4 dB lower than one on Q3 alone. The leakage row keeps
+   about 9 dB of margin.
+
+LP gain at 85 C
+   LP at 29.5 GHz gave 4.48 dB at slow_hot (first signed-off circuit). The lower input
+   resistance raised it to 5.53 dB, the base resistors took 0.3 dB back, and RL of 430 ohm
+   instead of 400 ohm brought it to 6.03 dB (conversion_lp, slow_hot, signoff run, extracted
+   core). The quad then sits 33 mV lower and the follower 33 mV higher, which the follower's
+   collector resistance takes up. RL is now 425 ohm (w=2u l=3.01u), which gives the follower
+   5 mV back (Device stress) and leaves 5.96 dB.
 
 Rc switch too weak
    The first LP switch (HV PMOS, 20 um wide) measured about 320 ohm on at tt, so the
@@ -14,7 +164,7 @@ Rc switch too weak
    (about 60 ohm on) and the fixed part of Rc cut to 355 ohm to keep about 420 ohm in HL.
 
 IF buffer
----------
+~~~~~~~~~
 
 Gain and IM3 with the planned degeneration
    With no follower emitter resistor and 3 ohm of CE degeneration the buffer gave -2.5 dB
@@ -43,6 +193,12 @@ Follower headroom at the largest input
    HV PMOS on hl_n shorts in HL, about 50 ohm in HL and 88 ohm in LP, and the follower peaks at
    1.31 V in both modes there.
 
+LP power margin
+   With the lower input resistance LP drew 58.4 mW at tt, and every current follows rppd, so the
+   ss MOS with bcs passives crossing draws about 1.14 times that. The LP buffer stack went from
+   5 to 4.5 mA (vbuf share 0.225 mA, HL share 0.275 mA, so HL keeps 10 mA), which gives 56.5 mW
+   at tt and costs 0.06 dB of LP gain at 29.5 GHz (conversion_lp, signoff run).
+
 Stack current raced hl_n on a mode change
    The HL share of vbuf was switched by lp_buf alone, so from HL to LP vbuf fell only 1.7 ns
    after hl_n had opened the switches, both from one edge. A second switch on rc_off beside the
@@ -51,7 +207,7 @@ Stack current raced hl_n on a mode change
    stretches the 1 us start-up at slow_cold from 0.51 to 0.71 us.
 
 LO balun
---------
+~~~~~~~~
 
 Bias divider on with the bias cell idle
    The cascode and base divider returned straight to ground and drew 0.25 mA at tt with no
@@ -71,7 +227,7 @@ CE cascode headroom at slow_cold
    slow_cold while fast_hot stays at 1.31 V.
 
 Bias cell
----------
+~~~~~~~~~
 
 The reference is a Brokaw-style pair (Nx 1 and Nx 8 on one base node, 2.7 kohm rppd) whose
 collectors are held equal by a 1:1 HV PMOS mirror with NMOS cascodes, so the pair carries a
@@ -142,7 +298,7 @@ RF branch spread over corners
    Every I·R drop still cancels, and every gain and S11 row holds.
 
 Operating point
----------------
+~~~~~~~~~~~~~~~
 
 ngspice reports that the temperature limiting function of the HBT model received NaN at the
 start of most whole-circuit runs. With the parked HL copies the startup deck's DC operating
@@ -154,72 +310,25 @@ configuration now sets gmin=1e-10 for every simulation, because KLU breaks .nois
 bench of the signoff run reached a DC solution without a failed gmin step.
 
 Device stress
--------------
+~~~~~~~~~~~~~
 
-The stress bench ramps VCC to 3.6 V in 1 us with one copy at lp low (toggled to LP at 1.5 us
-and back at 2.5 us) and one with lp tied to VCC, with a 2 ns step, then takes both copies from
-a DC operating point through a 6 ns record with the LO at 0 dBm and a -10 dBm tone at 28 GHz,
-with a 0.5 ps step.
+Two mixers in one stress deck
+   The stress deck held one mixer with lp low and one with lp tied to VCC, and took both through
+   one DC solution for the records. At -5 dBm that solution failed at fast_hot after every
+   stepping method (gmin 1e-10), and a version that powered one copy at a time failed at tt
+   and slow_cold instead. The deck now has one mixer and runs four analyses: a record in each
+   mode from its own DC solution, then the 1 us ramp with lp toggled and the ramp with lp tied
+   to VCC, which start from zero with uic. Every run of the signoff configuration reaches its
+   DC solution.
 
-.. list-table:: Worst collector-emitter voltage by class (stress, extracted core, 3.6 V, last signoff run)
-   :header-rows: 1
-
-   * - Class
-     - tt ramp
-     - tt record
-     - slow_cold ramp
-     - slow_cold record
-     - fast_hot ramp
-     - fast_hot record
-   * - RF stage
-     - 1.18
-     - 1.26
-     - 1.23
-     - 1.31
-     - 1.12
-     - 1.19
-   * - quad
-     - 1.10
-     - 1.27
-     - 1.19
-     - 1.34
-     - 1.04
-     - 1.21
-   * - tail
-     - 1.11
-     - 1.00
-     - 1.12
-     - 1.02
-     - 1.10
-     - 0.99
-   * - tail cascode
-     - 0.93
-     - 0.94
-     - 1.04
-     - 0.90
-     - 0.81
-     - 0.97
-   * - LO balun
-     - 1.11
-     - 1.25
-     - 1.21
-     - 1.35
-     - 1.05
-     - 1.23
-   * - IF buffer
-     - 1.33
-     - 1.34
-     - 1.36
-     - 1.38
-     - 1.30
-     - 1.31
-   * - bias
-     - 0.94
-     - 0.81
-     - 1.05
-     - 0.87
-     - 0.80
-     - 0.75
+Follower at the largest input
+   With -5 dBm and the 39 ohm fixed collector resistor the follower peaked at 1.374 V in the HL
+   record and 1.376 V in the LP to HL toggle at slow_cold and 3.6 V (stress, extracted core). At
+   44 ohm it gave 1.366 V there, but 1.3704 V at 3.6 V and -40 C with typical devices, a short
+   spike about 4 ns after lp falls (crossing run). At 46 and 47 ohm the peak fell to 1.362 V, but
+   every HL bench at fast_hot lost its DC solution after all stepping methods. The follower
+   keeps 44 ohm, and RL at 425 ohm instead of 430 ohm lowers the follower's base by 5 mV, which
+   gives 1.361 V at the crossing with every fast_hot run converged.
 
 RF stage and buffer in the records (first attempt)
    The power-up with lp low and with lp tied to VCC and both mode changes stay at or under
@@ -274,11 +383,13 @@ Operating point with xrlo at 5.86 um
    converged. 5.8 um is kept, and every bench run since reached a DC solution.
 
 RF stage at the largest input
-   With -5 dBm in HL, Q4 reaches 1.44 V at slow_cold and 3.6 V, and the vlo change leaves it
-   there. This is still open.
+   With -5 dBm in HL, Q4 reached 1.44 V at slow_cold and 3.6 V on the schematic core, and the vlo
+   change left it there. On the extracted core the collector resistors took back the drop that
+   the 43 ohm emitter resistors gave up (Rc fixed part 456 ohm), and Q4 peaks at 1.35 V there
+   (stress, signoff run, extracted core).
 
 Mismatch
---------
+~~~~~~~~
 
 The offsets bench takes the whole circuit in HL with the LO off to a DC operating point, sweeps a
 differential current into the quad bases to find the lop minus lon voltage that balances each
@@ -375,7 +486,7 @@ scales the emitter area by a 10 % sigma that does not depend on Nx, so a larger 
 match better in simulation.
 
 Layout
-------
+~~~~~~
 
 The core is drawn from the kit's PCells by its layout script (``make layout``). Every HBT is a
 single npn13G2 PCell at its schematic Nx, so its name survives extraction, and the PCell passed
@@ -435,7 +546,7 @@ Two operating points in one deck
    and Q3 carries 2.23, 2.65 and 3.15 mA in HL and 1.11, 1.31 and 1.56 mA in LP at slow_cold,
    tt and fast_hot.
 
-.. list-table:: Input match of the extracted core alone, Q1 and Q2 at Nx 2 (core_match, ``signoff run signoff/mixer_core.toml``)
+.. list-table:: Input match of the first drawn core alone, Q1 and Q2 at Nx 2 (core_match, ``signoff run signoff/mixer_core.toml``)
    :header-rows: 1
 
    * - Corner
@@ -455,11 +566,11 @@ Two operating points in one deck
      - -9.11
      - -9.11
 
-The drawn core measures 15,639 um² (mixer_core.area_um2, bounding box), most of it in the eight
+The first drawn core measured 15,639 um² (mixer_core.area_um2, bounding box), most of it in the eight
 MIM capacitors.
 
 Extracted core in the whole circuit
------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the layout key in signoff/canalmixer.toml every whole-circuit bench runs on the extracted
 core, and the routes between blocks stay as estimates. Against the schematic core the gains
@@ -484,7 +595,7 @@ Input match on the extracted core
    worst of both modes and three corners (signoff run, extracted core).
 
 Model
------
+~~~~~
 
 The real-number model in model/ is fitted at each corner by the model bench from its own block
 runs on the extracted core, and the leakage bench fits the LO terms for each mismatch sample.
@@ -551,3 +662,24 @@ A reused deck's own supply
    The model bench reuses the conversion deck, which sets .param vdd=3.3 after the corner's
    header. At slow_cold and fast_hot that would have run the transistors at 3.3 V. Reused decks
    now lose their own supply line, and the corner's header sets it.
+
+Conversion record settle
+   The conversion record started after 4 ns while the IF side still drifted as the LO shifted
+   the bias. On the first signed-off circuit (conversion_hl at slow_hot, copies of the signoff
+   run deck with a longer settle) the 26.5 GHz gain fell from 7.865 dB after 4 ns to 7.808,
+   7.797 and 7.799 dB after 8, 12 and 24 ns, and the other tones moved by under 0.02 dB. The
+   record now starts after 8 ns. On the final circuit the same check gives 9.891 dB after 8 ns
+   against 9.882 dB after 24 ns at 26.5 GHz, and the 28.0 and 29.5 GHz gains agree within
+   0.002 dB.
+
+Operating points of the mismatch samples
+   With the redrawn core, four of the 30 offsets decks found no DC solution at gmin=1e-10, and
+   two of them none at 1e-12 either. Which gmin converges changes from sample to sample (the
+   whole configuration at 1e-9 lost the start-up and stability runs at fast_hot instead), so
+   the leakage bench tries 1e-12, 1e-9, 1e-11 and 3e-10 in turn, each from scratch, and accepts
+   a sample only through the deck's own tail-current check. The LO-only run accepts a solution
+   from true gmin stepping in the same way, through its tail current. The noise bench's frozen
+   phases each solve their operating point from scratch, and one failed at fast_hot at 1e-10,
+   so that deck sets gmin=3e-10, at which tt, slow_cold and slow_hot give the same figures as at
+   1e-10.
+

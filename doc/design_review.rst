@@ -155,13 +155,13 @@ run that covers it.
        shunt conductance, and 103 ohm in series with the Q3 and Q4 bases makes the Q3 emitter
        inductive, which cancels about 8 fF. The 2 pF DC block stays (its bottom plate is 18 fF of
        the capacitance). Design target -8.5 dB at every corner and crossing.
-     - S11_RUN
+     - s11_hl and s11_lp at four corners (the clean-clone .ci/run of commit d81a682, extracted core): -9.08 dB (HL, fast_hot) and -9.09 dB (LP, slow_hot); core_match -9.60 dB; -9.01 dB at worst over the crossings (make crossings), with g_in_ms and c_in_ff printed
    * - 16
      - LP gain at 29.5 GHz is 4.48 dB at slow and hot at 3.0 V.
      - blocks gain_lp_29g5 at slow_hot
      - The lower input resistance and RL of 425 ohm raise every gain. Design target 5.5 dB for
        every gain at every corner and crossing.
-     - GAIN_RUN
+     - conversion_lp at slow_hot: 5.96 dB at 29.5 GHz (the clean-clone .ci/run of commit d81a682); 6.17 dB at worst over the crossings
    * - 17
      - The 1.4 V rule held only up to -10 dBm: at -6 dBm the LP IF follower reached 1.46 V and an
        HL quad device 1.445 V (slow_cold, 3.6 V).
@@ -169,7 +169,7 @@ run that covers it.
      - The datasheet states a largest RF input of -5 dBm and the stress bench drives it in both
        modes. The LP follower keeps its HL headroom through a switched collector resistance, and
        vlo gives the quad its room.
-     - STRESS_RUN
+     - stress at four corners at 3.6 V and -5 dBm: 1.354 V at worst (slow_cold, IF follower, the clean-clone .ci/run of commit d81a682); 1.365 V over the crossings
    * - 18
      - The model's linearity is optimistic and follows the corners wrongly, and its quad carries no
        tail current in the linearity sweeps.
@@ -187,25 +187,25 @@ run that covers it.
      - gap in a row that the specification names
      - The vbuf loop comes out as a port pair of canalmixer_open and the stability bench opens it
        in both modes. Design target 55 deg.
-     - STAB_RUN
+     - stability at four corners: vbuf loop 86.4 to 92.9 deg, pm_deg 68.7 deg at worst (the clean-clone .ci/run of commit d81a682)
    * - 21
      - The drawn quad's outputs ran on different metals, and the LO at the IF port rose from -69 to
        -55 dBm on extraction.
      - minor
      - outp and outn are routed as mirror images on the same metals with equal lengths, and the
        layout script reads every size from the schematic.
-     - LAYOUT_RUN
+     - drc and lvs of signoff/mixer_core.toml (the clean-clone .ci/run of commit d81a682); LO at the IF port -42.1 dBm at tt in HL, set by the base resistors (finding 15), not by the routing
    * - 22
      - The conversion record started after 4 ns while the IF output still drifted. vlo's drop
        carries the vcas pull-down current. Q1 and Q2 comments called them below the knee.
      - serious for the gain figures' accuracy
      - The record starts after 8 ns. Comments follow the sizes.
-     - SETTLE_RUN
+     - conversion_hl at slow_hot with an 8 ns and a 24 ns settle: 0.009 dB apart at 26.5 GHz (Design notes, Model)
    * - 23
      - An LP power of 62 mW at tt becomes about 70.5 mW at the ss_bcs crossing.
      - margin target wrong
      - The LP buffer stack runs at 4.5 mA, which puts LP at about 56.5 mW at tt.
-     - POWER_RUN
+     - conversion_lp: 56.5 mW at tt (the clean-clone .ci/run of commit d81a682); 64.2 mW at the ss_bcs crossing (make crossings)
    * - 24
      - The input budget left out the DC block's series reactance, and the block's plates and route
        use most of 30 fF.
@@ -223,7 +223,7 @@ run that covers it.
      - The follower cannot keep full current while the CE halves, and moving the load drop only
        trades the quad's Vce against the follower's.
      - blocks the largest-input rule
-     - About 40 ohm more follower collector resistance in LP, shorted in HL by an HV PMOS on hl_n,
+     - 48.5 ohm more follower collector resistance in LP, shorted in HL by an HV PMOS on hl_n,
        and vlo for the quad.
      - as 17
    * - 27

@@ -266,7 +266,7 @@ def model(spec_folder, run):
         lines.append([f"gain at {tone} GHz, model (dB)"] + [f"{printed[corner][f'{mode}_model_{name}']:.2f}" for mode in MODES for corner in CORNERS]
                      + ["model, the same tones"])
     return list_table(f"Model parameters and gains by mode and corner ({run}, extracted core)", header, lines,
-                      (26, 9, 9, 9, 9, 9, 9, 20))
+                      (22,) + (7,) * (len(MODES) * len(CORNERS)) + (18,))
 
 
 def leakage(spec_folder, run):

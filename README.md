@@ -11,41 +11,43 @@ Canalmixer is a 28 GHz active downconversion mixer on IHP SG13G2 npn13G2 HBTs fo
 
 ## Results
 
-The tables come from `.ci/run` on a clean clone of commit 30deebd on 2026-12-23, which runs `signoff run` on signoff/canalmixer.toml and signoff/mixer_core.toml. Both end in SIGNOFF PASS. The mixer core is the extracted layout (Magic, capacitance only). The LO balun, IF buffer and bias cell are schematics, and the routes between the blocks are estimated wire loads. The linearity, model gain and leakage rows come from the real-number model, fitted at each corner to block runs on that circuit. The margin is taken from the worst corner. signoff/pending lists what is still unmet, and the design notes give the causes.
+The tables come from `.ci/run` on a clean clone of commit d81a682 on 2026-12-23, with an empty HOME, which runs `signoff run` on signoff/canalmixer.toml and signoff/mixer_core.toml. Both end in SIGNOFF PASS. Every row is judged at four corners: tt, slow_cold, fast_hot and slow_hot (ss MOS with wcs passives and HBTs at 3.0 V and 85 C). The mixer core is the extracted layout (Magic, capacitance only). The LO balun, IF buffer and bias cell are schematics, and the routes between the blocks are estimated wire loads. The linearity, model gain and leakage rows come from the real-number model, fitted at each corner to block runs on that circuit. The margin is taken from the worst corner. signoff/pending lists what is still unmet or not built, and the design notes give the causes.
 
 | Row | Limit | Worst | Corner | Margin | Status |
 | --- | --- | --- | --- | --- | --- |
-| function_tt, gain at 28.0 GHz, HL | at least 4 dB | 8.47 dB | tt | 4.47 dB | met |
-| function, gain at 28.0 GHz, HL | at least 4 dB | 8.03 dB | slow_cold | 4.03 dB | met |
-| gain_hl_26g5 | at least 4 dB | 8.72 dB | slow_cold | 4.72 dB | met |
-| gain_hl_28g0 | at least 4 dB | 8.03 dB | slow_cold | 4.03 dB | met |
-| gain_hl_29g5 | at least 4 dB | 6.90 dB | slow_cold | 2.90 dB | met |
-| gain_lp_26g5 | at least 4 dB | 7.60 dB | slow_cold | 3.60 dB | met |
-| gain_lp_28g0 | at least 4 dB | 6.90 dB | slow_cold | 2.90 dB | met |
-| gain_lp_29g5 | at least 4 dB | 5.77 dB | slow_cold | 1.77 dB | met |
-| s11_hl | at most -8 dB | -8.44 dB | slow_cold | 0.44 dB | met |
-| s11_lp | at most -8 dB | -8.01 dB | slow_cold | 0.01 dB | met |
-| iip3_hl (model) | at least -2 dBm | +3.89 dBm | slow_cold | 5.89 dB | met |
-| iip3_lp (model) | at least -10 dBm | +0.13 dBm | slow_cold | 10.13 dB | met |
-| model_gain (model against transistors) | at most 1 dB | 0.18 dB | slow_cold | 0.82 dB | met |
-| lo_leakage (model, 30 samples) | at most -30 dBm | -44.5 dBm | tt | 14.5 dB | met |
-| power_hl | at most 110 mW | 86.3 mW | tt | 23.7 mW | met |
-| power_lp | at most 65 mW | 58.2 mW | tt | 6.8 mW | met |
-| vce_max | at most 1.4 V | 1.375 V | slow_cold, 3.6 V | 0.025 V | met |
-| bias_startup | at most 10 us | 0.50 us | tt, 1 us ramp | 9.50 us | met |
-| bias_stability | at least 45 deg | 68.7 deg | fast_hot | 23.7 deg | met |
-| p1db_hl (stretch, model) | at least -10 dBm | -5.38 dBm | slow_cold | 4.62 dB | met |
-| nf_ssb (stretch, estimate) | at most 15 dB | 17.6 dB | fast_hot | -2.6 dB | missed |
+| function_tt, gain at 28.0 GHz, HL | at least 4 dB | 10.49 dB | tt | 6.49 dB | met |
+| function, gain at 28.0 GHz, HL | at least 4 dB | 9.01 dB | slow_hot | 5.01 dB | met |
+| gain_hl_26g5 | at least 4 dB | 9.80 dB | slow_hot | 5.80 dB | met |
+| gain_hl_28g0 | at least 4 dB | 9.01 dB | slow_hot | 5.01 dB | met |
+| gain_hl_29g5 | at least 4 dB | 7.66 dB | slow_hot | 3.66 dB | met |
+| gain_lp_26g5 | at least 4 dB | 8.10 dB | slow_hot | 4.10 dB | met |
+| gain_lp_28g0 | at least 4 dB | 7.30 dB | slow_hot | 3.30 dB | met |
+| gain_lp_29g5 | at least 4 dB | 5.96 dB | slow_hot | 1.96 dB | met |
+| s11_hl | at most -8 dB | -9.08 dB | fast_hot | 1.08 dB | met |
+| s11_lp | at most -8 dB | -9.09 dB | slow_hot | 1.09 dB | met |
+| iip3_hl (model) | at least -2 dBm | +2.20 dBm | slow_cold | 4.20 dB | met |
+| iip3_lp (model) | at least -10 dBm | -1.39 dBm | slow_cold | 8.61 dB | met |
+| model_gain (model against transistors) | at most 1 dB | 0.29 dB | slow_cold | 0.71 dB | met |
+| lo_leakage (model, 30 samples) | at most -30 dBm | -39.2 dBm | tt, sample 1 | 9.19 dB | met |
+| power_hl | at most 110 mW | 86.3 mW | tt | 23.66 mW | met |
+| power_lp | at most 65 mW | 56.5 mW | tt | 8.48 mW | met |
+| vce_max | at most 1.4 V | 1.354 V | slow_cold, 3.6 V | 0.05 V | met |
+| bias_startup | at most 10 us | 1.14 us | slow_hot, 1 us ramp | 8.86 us | met |
+| bias_stability | at least 45 deg | 68.7 deg | fast_hot | 23.70 deg | met |
+| p1db_hl (stretch, model) | at least -10 dBm | -7.14 dBm | slow_cold | 2.86 dB | met |
+| nf_ssb (stretch, estimate) | at most 15 dB | 18.0 dB | slow_hot | -3.01 dB | missed |
 
 | Drawn core (signoff/mixer_core.toml) | Limit | Worst | Corner | Margin | Status |
 | --- | --- | --- | --- | --- | --- |
 | drc (kit KLayout deck), lvs | zero errors, match | passed | | | met |
-| core_s11, extracted core alone | at most -8 dB | -8.72 dB | slow_cold | 0.72 dB | met |
-| core_area (stretch) | | 15,639 um² | | | reported |
+| core_s11, extracted core alone | at most -8 dB | -9.60 dB | fast_hot | 1.60 dB | met |
+| core_area (stretch) | | 16,162 um² | | | reported |
 
-`make two-tone` (commit f6a2c5f, which differs from 30deebd only in doc/; extracted core, HL, tt) gives an IIP3 of +3.39 dBm against the model's +5.69 dBm at tt, so the model is about 2 dB more linear than the transistors there (datasheet, Linearity). The only open item is the stretch row nf_ssb.
+The design margins over the whole operating range (every gain at least 5.5 dB, S11 at most -8.5 dB, the largest collector-emitter voltage at most 1.37 V at the -5 dBm largest RF input, every phase margin at least 55 deg) hold at the four corners and at the seven crossings of `make crossings` (Crossing runs document, `make crossings` at commit fe017c2, whose cells are those of d81a682; only core_match's gmin changed after it). The tightest are LP gain at 29.5 GHz (5.96 dB at slow_hot), S11 (-9.01 dB at the ss_bcs crossing) and the largest collector-emitter voltage (1.365 V at the ff_wcs crossing). LP power is 56.5 mW at tt and 64.2 mW at the ss_bcs crossing.
 
-Three planted faults are caught: a load resistor length slip in the core's schematic and layout fails function_tt, an output DC block slip in the IF buffer fails model_gain (the model's one-pole buffer does not follow it), and a tail emitter via drawn on the collector fails lvs. `.ci/run` took 18 min 25 s on 8 cores, of which `make check` took 1105 s. A second clean-clone run on commit 535cb07, after a refactor of the model bench, gave SIGNOFF PASS on both configurations with the same figures in 17 min 52 s. No bench of that run fell back to a transient operating point. One leakage sample's DC mismatch deck found its operating point only on its retry at gmin=1e-12, with its tails carrying current. The runs at the crossings of process, supply and temperature are in the Crossing runs document. The datasheet (doc/datasheet.rst) has the model's parameters at every corner, the plots and what was not simulated, and the drawn core is pictured below.
+The transistors' two-tone (`make two-tone`) was last run on the first signed-off circuit (commit f6a2c5f), and the model's large-signal terms and the leakage bench's transistor check are the next piece of work (signoff/pending). The only unmet row is the stretch row nf_ssb.
+
+Three planted faults are caught: a load resistor width slip in the core's schematic, which the layout script draws too, fails function_tt; an output DC block slip in the IF buffer fails model_gain; and a tail emitter via drawn on the collector fails lvs. `.ci/run` took 10 min 27 s on 8 cores, of which `make check` took 627 s. No bench of that run fell back to a transient operating point. One leakage sample found its DC solution only at another gmin, accepted through its tail-current check. The datasheet (doc/datasheet.rst) has the model's parameters at every corner, the plots and what was not simulated, and the drawn core is pictured below.
 
 ![mixer core layout](doc/mixer_core_layout.png)
 
