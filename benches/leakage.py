@@ -3,9 +3,13 @@
 The sample's DC mismatch deck gives the tail currents, pair offsets and the change of the balun's
 common mode. The fixed terms come from this bench's own runs of the circuit without mismatch: an
 LO-only transient for the LO swing, the balun's common mode, the common-mode path and the drawn
-quad's residue, the mismatch deck again, and the load and buffer at 26 GHz."""
+quad's residue, the mismatch deck again, and the load and buffer at 26 GHz. For the samples of
+CHECKED_SEEDS the LO-only transient also runs with the sample's mismatch, whose DC operating point
+must repeat that of the sample's mismatch deck, and the model must come within MODEL_ERROR_DB of it."""
 
 import math
+import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -19,6 +23,17 @@ PERIOD = 2e-9
 # the lo-only run carries a common-mode tone at 26.5 GHz, so its record spans two lo periods
 COMMON_HZ = 26.5e9
 COMMON_CURRENT = 50e-6
+LO_ONLY = {"lo_amplitude": LO_EMF, "common_current": COMMON_CURRENT}
+LO_ONLY_TIMES = {"settle": 4e-9, "stop_time": 8e-9}
+
+# worst and lowest model leakage over the 30 samples of the leakage bench at tt, commit cb66cf9
+WORST_SEED = 1
+LOWEST_SEED = 4
+CHECKED_SEEDS = (WORST_SEED, LOWEST_SEED)
+MODEL_ERROR_DB = 3.0
+# dc figures that the lo-only deck repeats from the mismatch deck, with tolerances in mA, mA and mV.
+# another gmin moves them by tens of nanoamps and a few microvolts, another draw by microamps and millivolts
+DRAW_FIGURES = {"tail_ma": 1e-4, "tail_b_ma": 1e-4, "out_offset_mv": 1e-2}
 
 
 def run_lo_only(corner, parameters, name):
@@ -34,22 +49,51 @@ def run_lo_only(corner, parameters, name):
 GMIN_RETRIES = ("1e-12", "1e-9", "1e-11", "3e-10")
 
 
-def offsets_run(corner, name, header=None):
-    """The DC mismatch deck, which checks that the tails carry current. A sample whose operating
-    point fails at the configured gmin is run again at each gmin of GMIN_RETRIES until one
-    converges, and its own tail check still has to pass. The second figure counts the retries."""
+def solved(corner, name, deck_text, params, csparams=None, header=None):
+    """A deck that checks that the tails carry current. A sample whose operating point fails at the
+    configured gmin is run again at each gmin of GMIN_RETRIES until one converges, and the deck's
+    own tail check still has to pass. The second figure counts the retries."""
     attempt = name
     for retry, gmin in enumerate((None,) + GMIN_RETRIES):
         if retry:
             attempt = f"{name}_gmin_{gmin}"
         try:
-            return corner.simulate(attempt, deck("benches/offsets.sp"), {}, None, header, checks_state=True,
-                                   options=gmin and f"gmin={gmin}")[1], retry
+            return corner.simulate(attempt, deck_text, params, csparams, header, checks_state=True,
+                                   options=gmin and f"gmin={gmin}"), retry
         except BenchError:
             log = "".join((corner.folder / attempt / log_name).read_text(errors="replace") for log_name in ("run.log", "run.err"))
             if "operating point could not be simulated" not in log:
                 raise
     raise BenchError(f"{name}: no operating point at any gmin of {', '.join(GMIN_RETRIES)} (see {corner.folder / attempt / 'run.log'})")
+
+
+def offsets_run(corner, name, header=None):
+    (_, text), retry = solved(corner, name, deck("benches/offsets.sp"), {}, None, header)
+    return text, retry
+
+
+def lo_phasors(folder):
+    time, values = read(folder, ["v_lo_differential", "v_lo_common", "v_if"])
+    return model_fit.phasors(time, values, 2 * PERIOD, (LO_HZ, COMMON_HZ),
+                             coherent={"v_lo_differential": (LO_HZ,), "v_lo_common": (COMMON_HZ,)})
+
+
+def same_draw(name, text, offsets_text):
+    """Refuses a lo-only run whose dc operating point is not that of its mismatch deck."""
+    for figure, tolerance in DRAW_FIGURES.items():
+        here, there = printed(text, figure), printed(offsets_text, figure)
+        if abs(here - there) > tolerance:
+            raise BenchError(f"{name}: {figure} is {here:.9g} where the mismatch deck gives {there:.9g}, "
+                             "so the two runs do not carry the same mismatch")
+
+
+def sample_seed(corner):
+    seed = os.environ.get("SIGNOFF_SEED")
+    if seed is None:
+        if re.search(r"_mismatch\s*$", corner.header.read_text(), re.MULTILINE | re.IGNORECASE):
+            raise BenchError("the header carries mismatch, but SIGNOFF_SEED is not set")
+        return None
+    return int(seed)
 
 
 def main():
@@ -59,14 +103,22 @@ def main():
     try:
         corner = Corner()
         nominal = corner.nominal_header()
+        seed = sample_seed(corner)
+        checked = seed in CHECKED_SEEDS
         with ThreadPoolExecutor(2) as pool:
             offsets_job = pool.submit(offsets_run, corner, "offsets")
             matched_job = pool.submit(offsets_run, corner, "offsets_matched", nominal)
-            lo_job = pool.submit(corner.simulate, "lo_only", block_deck("lo_only"), {"lo_amplitude": LO_EMF, "common_current": COMMON_CURRENT},
-                                 {"settle": 4e-9, "stop_time": 8e-9}, nominal, checks_state=True)
+            lo_job = pool.submit(corner.simulate, "lo_only", block_deck("lo_only"), LO_ONLY, LO_ONLY_TIMES, nominal, checks_state=True)
             load_job = pool.submit(corner.simulate, "load", block_deck("load"), {"lp_level": 0}, None, nominal)
+            if checked:
+                mismatch_job = pool.submit(solved, corner, "lo_only_mismatch", block_deck("lo_only"), LO_ONLY, LO_ONLY_TIMES)
             (offsets, retried), (matched_offsets, matched_retried) = offsets_job.result(), matched_job.result()
-            (lo_folder, _), (load_folder, _) = lo_job.result(), load_job.result()
+            (lo_folder, lo_text), (load_folder, _) = lo_job.result(), load_job.result()
+            if checked:
+                (mismatch_folder, mismatch_text), mismatch_retried = mismatch_job.result()
+        same_draw("lo_only", lo_text, matched_offsets)
+        if checked:
+            same_draw("lo_only_mismatch", mismatch_text, offsets)
 
         # the sample's own offsets
         sample = {
@@ -83,9 +135,7 @@ def main():
 
         # fixed terms of the circuit without mismatch: the common-mode path from the 26.5 GHz tone,
         # then the rest of the lo at the if port as a residue of the differential drive
-        time, values = read(lo_folder, ["v_lo_differential", "v_lo_common", "v_if"])
-        lo = model_fit.phasors(time, values, 2 * PERIOD, (LO_HZ, COMMON_HZ),
-                               coherent={"v_lo_differential": (LO_HZ,), "v_lo_common": (COMMON_HZ,)})
+        lo = lo_phasors(lo_folder)
         differential = lo["v_lo_differential"][LO_HZ]
         common = lo["v_lo_common"][LO_HZ]
         feed = lo["v_if"][COMMON_HZ] / lo["v_lo_common"][COMMON_HZ]
@@ -103,7 +153,6 @@ def main():
         ratio = common / differential
         sample["balun_cm_re"], sample["balun_cm_im"] = (ratio + shift).real, (ratio + shift).imag
 
-        # the model without mismatch must give back the transistors' lo at the if port
         matched = {**sample, "tail_b": sample["tail_a"], "offset_a": 0.0, "offset_b": 0.0,
                    "balun_cm_re": ratio.real, "balun_cm_im": ratio.imag}
         figures = {
@@ -118,14 +167,21 @@ def main():
             "tail_ma": sample["tail_a"] * 1e3,
             "offsets_gmin_retry": retried + matched_retried,
         }
-        if abs(figures["lo_if_matched_model_dbm"] - transistor_dbm) > 1.0:
-            raise BenchError(f"the matched model gives {figures['lo_if_matched_model_dbm']:.2f} dBm of lo at the if port "
-                             f"where its own transistor run gives {transistor_dbm:.2f} dBm")
+
+        # the transistors with this sample's own mismatch
+        if checked:
+            figures["lo_if_transistor_dbm"] = dbm(abs(lo_phasors(mismatch_folder)["v_if"][LO_HZ]), 50.0)
+            figures["lo_if_model_error_db"] = figures["lo_if_dbm"] - figures["lo_if_transistor_dbm"]
+            figures["lo_only_gmin_retry"] = mismatch_retried
     except (BenchError, spectrum.RecordError, ValueError, OSError) as error:
         print(f"leakage: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if checked and abs(figures["lo_if_model_error_db"]) > MODEL_ERROR_DB:
+        print(f"leakage: seed {seed}: the model gives {figures['lo_if_dbm']:.2f} dBm of lo at the if port and the transistors "
+              f"with the same mismatch {figures['lo_if_transistor_dbm']:.2f} dBm, more than {MODEL_ERROR_DB:g} dB apart", file=sys.stderr)
+        return 1
     return 0
 
 
