@@ -261,11 +261,11 @@ mismatch samples. For each sample the DC mismatch deck gives the two tail curren
 the two quad pairs and the change of the balun's common mode, and the model gives the LO at the IF
 port. The fixed terms come from the bench's own runs without mismatch: an LO-only transient with
 a 26.5 GHz common-mode tone at the quad bases, which separates the common-mode path from the drawn
-quad's residue, and the AC run of the load and buffer. The model without mismatch must give back
-that transient within 1 dB, or the bench stops.
+quad's residue, and the AC run of the load and buffer.
 
 Over the 30 samples of the clean-clone .ci/run of commit d81a682 the LO at the IF port is -39.2 dBm
-at worst, against the -30 dBm limit. Without mismatch the bench's own transient gives -42.0 dBm.
+at worst, against the -30 dBm limit, and signoff sim leakage of commit e4fda0c gives the same
+figures. Without mismatch the bench's own transient gives -42.0 dBm.
 The drawn quad's residue (-42.2 dBm) sets the floor and most of every sample. It rose from
 -55.6 dBm on the first signed-off circuit because the base resistors on Q3 and Q4 let the quad
 emitters' swing at twice the LO unbalance the two RF branches (Design notes, Mixer core). The
@@ -274,6 +274,42 @@ from the offsets deck's AC run, taken as its change under mismatch on top of the
 transient. A sample whose offsets deck finds no operating point at gmin=1e-10 is run again at
 other gmin values and accepted through its own tail-current check (offsets_gmin_retry, Design
 notes).
+
+The model is checked against the transistors on two samples, seed 1 and seed 4, which gave the
+highest and the lowest model leakage over the 30 samples of signoff sim leakage of commit cb66cf9.
+For each of them the bench runs the LO-only transient once more with the sample's own mismatch, with
+the gmin retries of the offsets deck (lo_only_gmin_retry), and fails when the model's LO at the IF port lies more
+than 3 dB from the transistors'. The mismatch of both decks is drawn from the same seed as the
+netlist is expanded, one draw for each kit device in instance order. Before the comparison, the
+LO-only deck solves its DC operating point with its sources at zero, which is the circuit of the DC
+mismatch deck, and its two tail currents and its output offset must agree with that deck's within
+0.1 uA and 10 uV. Another draw moves them by microamps and millivolts. On both seeds the two decks
+agree to ten digits.
+
+.. list-table:: LO at the IF port with mismatch, model against transistors, tt (signoff sim leakage of commit e4fda0c, extracted core)
+   :header-rows: 1
+
+   * - Seed
+     - Tail mismatch
+     - Model (lo_if_dbm)
+     - Transistors (lo_if_transistor_dbm)
+     - Difference (lo_if_model_error_db)
+   * - 1
+     - 40.6 uA
+     - -39.2 dBm
+     - -37.8 dBm
+     - -1.35 dB
+   * - 4
+     - 6.0 uA
+     - -43.1 dBm
+     - -43.4 dBm
+     - +0.31 dB
+
+Seed 1 carries the largest tail mismatch of the 30 samples. Its mismatch adds -41.3 dBm to the
+transistors' LO at the IF port and -45.2 dBm to the model's, both at nearly the phase of the
+model's tail term (-44.3 dBm alone), so the model reads 1.35 dB low. The model keeps the drawn
+quad's residue at its value without mismatch, so any change of that residue under mismatch is
+missing from it.
 
 .. include:: leakage.rst
 
@@ -403,8 +439,8 @@ What was not simulated
 - No ESD protection, pads, package or bond wires. The cells contain none, and the testbenches add
   only the pad capacitance.
 - Mismatch is run at tt only, by the offsets bench on the schematic (Design notes, Mismatch) and by
-  the leakage bench on the extracted core. The mismatch enters the LO leakage through the model,
-  not through a transient of each sample.
+  the leakage bench on the extracted core. The mismatch enters the LO leakage through the model.
+  Only seeds 1 and 4 are also run as a transistor transient with their mismatch.
 - Linearity at every corner comes from the model. The transistors' two-tone IIP3 was run at tt in
   HL only, on the first signed-off circuit (``make two-tone``), and not on this one.
 - The model's buffer cubic keeps only its in-phase part, and its load and buffer are one pole

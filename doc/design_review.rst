@@ -74,8 +74,8 @@ run that covers it.
      - minor
      - The model's LO feedthrough includes the balun common-mode term.
      - The leakage bench runs its own LO-only transient without mismatch, with a common-mode
-       tone that separates the balun's common-mode path from the drawn quad's residue. Its
-       model without mismatch gives back that transient within 1 dB or the bench stops, and
+       tone that separates the balun's common-mode path from the drawn quad's residue. The
+       model is compared with the LO-only transients of two mismatch samples (finding 19), and
        the transient's LO bin is compared with conversion_hl's in the datasheet
    * - 9
      - The stress bench with a ramp, toggles and two records is far slower than a plain record.
@@ -179,9 +179,11 @@ run that covers it.
    * - 19
      - The leakage bench's 1 dB check of the model against its own LO-only transient cannot fail.
      - serious, a check that cannot fail
-     - Not built yet. The comparison with transistor LO-only transients of two mismatch samples
-       is the next piece of work.
-     - not built yet
+     - For seeds 1 and 4, the highest and the lowest model leakage over the 30 samples, the
+       leakage bench runs the LO-only transient with the sample's mismatch and fails when the
+       model is more than 3 dB away. The deck's DC operating point must first repeat the tail
+       currents and output offset of the sample's mismatch deck, so both carry the same draw.
+     - the leakage bench at tt (signoff sim leakage of commit e4fda0c): seed 1 -1.35 dB, seed 4 +0.31 dB
    * - 20
      - The buffer's vbuf reference loop is never opened by the stability bench.
      - gap in a row that the specification names
