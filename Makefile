@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all model check test signoff conversion two-tone crossings crossing-runs probes cases lock clean layout layout-plot plots results
+.PHONY: all model check test signoff conversion two-tone p1db crossings crossing-runs probes cases lock clean layout layout-plot plots results
 
 all: $(VENV)/ready probes model
 
@@ -60,30 +60,70 @@ results: $(VENV)/ready
 conversion: all layout
 	signoff sim signoff/canalmixer.toml conversion_hl --corner tt
 
-# two-tone sweep on the extracted core, HL mode, typical corner
-# signoff names each run's folder after the power as a float (tt_pin_dbm_-30.0), so the
-# powers are written that way here. signoff only notes a transient operating point, so the
-# logs are read here, and such a run or a failed gmin step fails the target
-TWO_TONE_POWERS := -30.0 -26.0 -22.0 -18.0 -14.0 -10.0 -6.0
+# transistor sweeps on the extracted core, to set beside the model. signoff names each run's folder
+# after its corner and parameters as floats (tt_lp_level_0.0_pin_dbm_-30.0), so the values are
+# written that way here. signoff only notes a transient operating point, so the logs are read here,
+# and such a run or a failed gmin step fails the target
+TWO_TONE_CORNERS := tt slow_hot slow_cold
+TWO_TONE_POWERS := -30.0 -28.0 -26.0 -24.0 -22.0 -20.0 -18.0 -16.0 -14.0 -12.0 -10.0 -8.0
 TWO_TONE_RUNS := build/two_tone/runs/spec/two_tone
+P1DB_POWERS := -30.0 -28.0 -20.0 -16.0 -14.0 -12.0 -11.0 -10.0 -9.0 -8.0 -7.0 -6.0 -5.0 -4.0 -2.0 0.0
+P1DB_RUNS := build/p1db/runs/spec/p1db
+MODE_LEVEL_hl := 0.0
+MODE_LEVEL_lp := 1.0
 empty :=
 space := $(empty) $(empty)
 comma := ,
+list = $(subst $(space),$(comma),$(strip $(1)))
 
+# a run folder with its record and a log free of a doubtful operating point
+define clean_run
+test -s $(1)/record.dat -a -s $(1)/run.log || { echo "$(1) has no record.dat or run.log" >&2; exit 1; }; \
+if grep -i -e 'transient op started' -e 'stepping failed' -e 'step failed' $(1)/run.log; then \
+	echo "$(1)/run.log has no clean dc operating point" >&2; exit 1; \
+fi
+endef
+
+# both modes at each corner of TWO_TONE_CORNERS, 28.0 and 28.5 GHz, and the fit of each
 two-tone: all layout
-	rm -f build/two_tone/figures.txt build/two_tone/ip3.csv
-	signoff sim signoff/canalmixer.toml two_tone --corner tt --at pin_dbm=$(subst $(space),$(comma),$(TWO_TONE_POWERS)) -j 2 --out build/two_tone/runs
-	for power in $(TWO_TONE_POWERS); do \
-		run=$(TWO_TONE_RUNS)/tt_pin_dbm_$$power; \
-		test -s $$run/record.dat -a -s $$run/run.log || { echo "two-tone: $$run has no record.dat or run.log" >&2; exit 1; }; \
-		if grep -i -e 'transient op started' -e 'stepping failed' -e 'step failed' $$run/run.log; then \
-			echo "two-tone: $$run/run.log has no clean dc operating point" >&2; exit 1; \
-		fi; \
+	rm -rf build/two_tone
+	signoff sim signoff/canalmixer.toml two_tone --corner $(call list,$(TWO_TONE_CORNERS)) --at lp_level=0,1 \
+		--at pin_dbm=$(call list,$(TWO_TONE_POWERS)) -j 8 --out build/two_tone/runs
+	for corner in $(TWO_TONE_CORNERS); do for mode in hl lp; do \
+		case $$mode in hl) level=$(MODE_LEVEL_hl);; lp) level=$(MODE_LEVEL_lp);; esac; \
+		records=""; \
+		for power in $(TWO_TONE_POWERS); do \
+			run=$(TWO_TONE_RUNS)/$${corner}_lp_level_$${level}_pin_dbm_$$power; \
+			$(call clean_run,$$run); \
+			records="$$records $$power=$$run/record.dat"; \
+		done; \
+		mkdir -p build/two_tone/$${corner}_$$mode; \
+		python3 -m meas.ip3 --tones 28.0,28.5 --lo 26 --period 4 --csv build/two_tone/$${corner}_$$mode/ip3.csv $$records \
+			> build/two_tone/$${corner}_$$mode/figures.tmp || exit 1; \
+		mv build/two_tone/$${corner}_$$mode/figures.tmp build/two_tone/$${corner}_$$mode/figures.txt; \
+		echo "$$corner $$mode:"; cat build/two_tone/$${corner}_$$mode/figures.txt; \
+	done; done
+
+# one 28.0 GHz tone in HL, at tt and at slow_cold, where the model's compression is worst
+P1DB_CORNERS := tt slow_cold
+
+p1db: all layout
+	rm -rf build/p1db
+	signoff sim signoff/canalmixer.toml p1db --corner $(call list,$(P1DB_CORNERS)) --at pin_dbm=$(call list,$(P1DB_POWERS)) -j 8 \
+		--out build/p1db/runs
+	for corner in $(P1DB_CORNERS); do \
+		records=""; \
+		for power in $(P1DB_POWERS); do \
+			run=$(P1DB_RUNS)/$${corner}_pin_dbm_$$power; \
+			$(call clean_run,$$run); \
+			records="$$records $$power=$$run/record.dat"; \
+		done; \
+		mkdir -p build/p1db/$$corner; \
+		python3 -m meas.compression --tone 28.0 --lo 26 --period 2 --csv build/p1db/$$corner/gain.csv $$records \
+			> build/p1db/$$corner/figures.tmp || exit 1; \
+		mv build/p1db/$$corner/figures.tmp build/p1db/$$corner/figures.txt; \
+		echo "$$corner:"; cat build/p1db/$$corner/figures.txt; \
 	done
-	python3 -m meas.ip3 --tones 28.0,28.5 --lo 26 --period 4 --csv build/two_tone/ip3.csv \
-		$(foreach power,$(TWO_TONE_POWERS),$(power)=$(TWO_TONE_RUNS)/tt_pin_dbm_$(power)/record.dat) > build/two_tone/figures.tmp
-	mv build/two_tone/figures.tmp build/two_tone/figures.txt
-	cat build/two_tone/figures.txt
 
 # crossings: configuration, corner, supply, temperature
 CROSSINGS := slow_cold fast_hot_3v0 slow_hot_3v6 typical_cold_3v6 slow_cold_3v6 ss_bcs ff_wcs

@@ -25,10 +25,13 @@ MODES = {"hl": 0, "lp": 1}
 FIT_PIN_DBM = {"hl": -20.0, "lp": -22.0}
 MODEL_STEP_S = 0.5e-12
 WORKERS = 2
-# a matched quad in a balanced drive: the lo leakage terms belong to the leakage bench
+# a matched quad in a balanced drive, which keeps its tails: the lo leakage terms belong to the
+# leakage bench
 MATCHED = {"balun_cm_re": 0, "balun_cm_im": 0, "feed_cm_re": 0, "feed_cm_im": 0, "feed_fixed_re": 0, "feed_fixed_im": 0,
-           "tail_a": 0, "tail_b": 0, "offset_a": 0, "offset_b": 0}
+           "offset_a": 0, "offset_b": 0}
 BOLTZMANN_OVER_Q = 8.617333e-5
+# the model takes each quadrature term from a derivative scaled at 28 GHz
+RF_REFERENCE_HZ = 28e9
 
 
 def block_deck(name):
@@ -52,9 +55,6 @@ def fit_mode(corner, mode, pool):
         "rf_small": pool.submit(corner.simulate, f"{mode}_rf_small", block_deck("rf_stage"),
                                 {"lp_level": level, "amplitude": emf(-30), "tone1": TONES_HZ[0], "tone2": TONES_HZ[1], "tone3": TONES_HZ[2]},
                                 {"settle": 4e-9, "stop_time": 6e-9}),
-        "rf_two": pool.submit(corner.simulate, f"{mode}_rf_two", block_deck("rf_stage"),
-                              {"lp_level": level, "amplitude": emf(pin), "tone1": TWO_TONES_HZ[0], "tone2": TWO_TONES_HZ[1], "tone3": 0},
-                              {"settle": 4e-9, "stop_time": 8e-9}),
         # the quad's collector currents drift for several ns after the lo ramps in, which leaks
         # into the bins beside its weak im3, so this run settles for 12 ns
         "quad": pool.submit(corner.simulate, f"{mode}_quad", block_deck("quad"),
@@ -75,37 +75,60 @@ def fit_mode(corner, mode, pool):
     branch = printed(text, "branch_a")
     parameters["rf_limit"] = 2 * branch
 
-    folder, _ = runs["rf_two"]
-    time, values = read(folder, ["i_rf", "v_source"])
-    low, high = TWO_TONES_HZ
-    product = 2 * low - high
-    two = model_fit.phasors(time, values, 4e-9, (low, high, product), coherent={"i_rf": TWO_TONES_HZ, "v_source": TWO_TONES_HZ},
-                             products={"i_rf": (product,)})
-    gm_here = abs(two["i_rf"][low] / two["v_source"][low])
-    observed = model_fit.cubic(gm_here, two["i_rf"][low], two["i_rf"][high], two["i_rf"][product])
-    # the soft limit adds gm^3 / (3 limit^2) of its own, in phase
-    parameters["rf_g3"] = observed.real - gm_here ** 3 / (3 * parameters["rf_limit"] ** 2)
-    parameters["rf_g3q"] = observed.imag
-
-    # the division is taken with the lo on, because a switching quad takes about 15 % less of the
-    # rf current than a balanced one. then the quad's conversion over that of an ideal tanh pair
-    # at the measured lo swing, and its own cubic
+    # every cubic comes from the quad run, the whole circuit with two tones at the fit power and the
+    # lo on, because the division and the buffer set most of the im3 and neither shows it on its own
+    # bench. a block's own product is what its output holds beyond the product carried from its input
     folder, _ = runs["quad"]
-    time, values = read(folder, ["i_rf", "i_quad", "i_out", "v_lo_differential", "v_lo_common", "v_load", "v_if"])
-    intermediate = [abs(f - LO_HZ) for f in (low, high, product)]
-    quad = model_fit.phasors(time, values, 4e-9, (low, high, product, LO_HZ, *intermediate), coherent={"i_quad": TWO_TONES_HZ, "v_lo_differential": (LO_HZ,)},
-                                 products={"i_out": (intermediate[2],)})
+    time, values = read(folder, ["i_rf", "i_quad", "i_emitter_a", "i_emitter_b", "i_out", "v_lo_differential", "v_lo_common", "v_load", "v_if"])
+    low, high = TWO_TONES_HZ
+    rf_sides = {"low": (low, high, 2 * low - high), "high": (high, low, 2 * high - low)}
+    if_sides = {side: tuple(abs(f - LO_HZ) for f in tones) for side, tones in rf_sides.items()}
+    frequencies = {f for tones in (*rf_sides.values(), *if_sides.values()) for f in tones} | {LO_HZ}
+    quad = model_fit.phasors(time, values, 4e-9, sorted(frequencies), coherent={"i_quad": TWO_TONES_HZ, "v_lo_differential": (LO_HZ,)},
+                             products={"i_rf": (rf_sides["low"][2], rf_sides["high"][2]), "i_quad": (rf_sides["low"][2], rf_sides["high"][2]),
+                                       "i_out": (if_sides["low"][2], if_sides["high"][2]),
+                                       "v_if": (if_sides["low"][2], if_sides["high"][2])})
+    record, _ = spectrum.window(time, values, 4e-9)
+    parameters["tail_a"] = parameters["tail_b"] = float(numpy.mean(record["i_emitter_a"]) + numpy.mean(record["i_emitter_b"])) / 2
+
+    # where the im3 builds up, as each product against its tone at each node
+    report = {}
+    for side in rf_sides:
+        for node in ("i_rf", "i_quad", "i_out", "v_load", "v_if"):
+            first, _, third = rf_sides[side] if node in ("i_rf", "i_quad") else if_sides[side]
+            report[f"im3_{node}_{side}_dbc"] = 20 * math.log10(abs(quad[node][third] / quad[node][first]))
+
+    # the model's two sides come out nearly equal, so every cubic is fitted on the side that is
+    # worse at the if port, and the model takes the worse side
+    side = max(rf_sides, key=lambda name: report[f"im3_v_if_{name}_dbc"])
+    report["fit_side_high"] = float(side == "high")
+    near, far, product = rf_sides[side]
+    near_if, far_if, product_if = if_sides[side]
+
+    # rf stage, with the soft limit's own gm^3 / (3 limit^2) taken off
+    rf = model_fit.cubic(parameters["rf_gm"], quad["i_rf"][near], quad["i_rf"][far], quad["i_rf"][product])
+    parameters["rf_g3"] = rf.real - parameters["rf_gm"] ** 3 / (3 * parameters["rf_limit"] ** 2)
+    parameters["rf_g3q"] = model_fit.quadrature(rf, product, RF_REFERENCE_HZ)
+
+    # division, taken with the lo on because a switching quad takes about 15 % less of the rf
+    # current than a balanced one
     parameters["share"] = abs(quad["i_quad"][low] / quad["i_rf"][low])
+    division = model_fit.cubic(parameters["share"], quad["i_quad"][near], quad["i_quad"][far], quad["i_quad"][product],
+                               quad["i_rf"][near], quad["i_rf"][product]) / parameters["share"]
+    parameters["division_d3"] = division.real
+    parameters["division_d3q"] = model_fit.quadrature(division, product, RF_REFERENCE_HZ)
+
+    # quad, as its conversion over that of an ideal tanh pair at the measured lo swing
     swing = abs(quad["v_lo_differential"][LO_HZ])
     parameters["balun_gain"] = swing / LO_EMF
     parameters["quad_vt2"] = 2 * BOLTZMANN_OVER_Q * (corner.temp + 273.15)
-    conversion = abs(quad["i_out"][intermediate[0]] / quad["i_quad"][low])
+    conversion = abs(quad["i_out"][if_sides["low"][0]] / quad["i_quad"][low])
     parameters["quad_efficiency"] = conversion / (model_fit.switching_fundamental(swing, parameters["quad_vt2"]) / 2)
-    own = model_fit.cubic(conversion, quad["i_out"][intermediate[0]], quad["i_out"][intermediate[1]], quad["i_out"][intermediate[2]],
-                          quad["i_quad"][low], quad["i_quad"][product])
+    own = model_fit.cubic(conversion, quad["i_out"][near_if], quad["i_out"][far_if], quad["i_out"][product_if],
+                          quad["i_quad"][near], quad["i_quad"][product])
     # the model's pair cubic acts on half the differential current
     parameters["quad_b3"] = 4 * own.real / conversion
-    parameters["quad_b3q"] = 4 * own.imag / conversion
+    parameters["quad_b3q"] = 4 * model_fit.quadrature(own, product, RF_REFERENCE_HZ) / conversion
 
     # load and buffer: one pole each over the if band and 26 GHz
     folder, _ = runs["load"]
@@ -114,20 +137,24 @@ def fit_mode(corner, mode, pool):
     impedance_if = abs(numpy.interp(2e9, band[:, 0], band[:, 1] + 1j * band[:, 3]))
     transfer_if = abs(numpy.interp(2e9, band[:, 0], band[:, 5] + 1j * band[:, 7]))
 
-    # buffer: two if tones sized for -5 dBm each at the if port
+    # buffer, on the load voltage through the whole circuit. its product sits within a few degrees
+    # of its cubic's phase, so it keeps the real part. a quadrature term taken from a derivative
+    # would lift the load's sum products at 54 GHz 27 times over the if
+    buffer = model_fit.cubic(parameters["buffer_gain"], quad["v_if"][near_if], quad["v_if"][far_if], quad["v_if"][product_if],
+                             quad["v_load"][near_if], quad["v_load"][product_if])
+    parameters["buffer_g3"] = buffer.real
+
+    # the buffer on its own: two if tones sized for -5 dBm each at the if port
     drive = math.sqrt(2 * 50 * 1e-3 * 10 ** (-5 / 10)) / transfer_if / (2 * impedance_if)
     folder, _ = corner.simulate(f"{mode}_buffer", block_deck("buffer"), {"lp_level": level, "amplitude": drive},
                                 {"settle": 8e-9, "stop_time": 12e-9})
     time, values = read(folder, ["v_load", "v_if"])
-    buffer = model_fit.phasors(time, values, 4e-9, (2.0e9, 2.5e9, 1.5e9), coherent={"v_if": (2.0e9, 2.5e9)},
-                                   products={"v_if": (1.5e9,)})
-    buffer_gain_here = abs(buffer["v_if"][2.0e9] / buffer["v_load"][2.0e9])
-    # the product carried from the load nodes at the fundamental's transfer is taken off first
-    own_product = buffer["v_if"][1.5e9] - buffer["v_if"][2.0e9] / buffer["v_load"][2.0e9] * buffer["v_load"][1.5e9]
-    # the buffer's product sits within a few degrees of its cubic's phase, so it keeps the real part
-    parameters["buffer_g3"] = model_fit.cubic(buffer_gain_here, buffer["v_if"][2.0e9], buffer["v_if"][2.5e9], own_product).real
-    fundamental = dbm(abs(buffer["v_if"][2.0e9]), 50.0)
-    report = {"buffer_out_dbm": fundamental, "buffer_im3_dbc": dbm(abs(own_product), 50.0) - fundamental}
+    alone = model_fit.phasors(time, values, 4e-9, (2.0e9, 2.5e9, 1.5e9), coherent={"v_if": (2.0e9, 2.5e9)},
+                              products={"v_if": (1.5e9,)})
+    own_product = alone["v_if"][1.5e9] - alone["v_if"][2.0e9] / alone["v_load"][2.0e9] * alone["v_load"][1.5e9]
+    fundamental = dbm(abs(alone["v_if"][2.0e9]), 50.0)
+    report["buffer_out_dbm"] = fundamental
+    report["buffer_im3_dbc"] = dbm(abs(own_product), 50.0) - fundamental
     report["buffer_oip3_dbm"] = fundamental - report["buffer_im3_dbc"] / 2
 
     # the whole circuit on transistors, three -30 dBm tones
@@ -161,6 +188,10 @@ def model_ip3(corner, parameters, mode):
         rows.append((float(pin), ip3.two_tone(time, values["ifout"], TWO_TONES_HZ, LO_HZ, 4e-9)))
     fits = ip3.fit_sides(rows)
     figures = ip3.summary(fits)
+    # the model against the quad run that its cubics come from, at the fit power
+    fitted = dict(rows)[FIT_PIN_DBM[mode]]
+    for side in ("low", "high"):
+        figures[f"im3_{side}_dbc"] = fitted[f"im3_{side}_dbm"] - fitted[f"fund_{side}_dbm"]
     folder = corner.folder / f"ip3_{mode}"
     folder.mkdir(exist_ok=True)
     ip3.write_table(folder / "ip3.csv", rows, fits)
@@ -196,7 +227,10 @@ def main():
                 figures[f"{mode}_{key}"] = transistors[key]
                 figures[f"{mode}_model_{key}"] = model[key]
                 errors.append(abs(model[key] - transistors[key]))
-            figures[f"iip3_{mode}_dbm"] = model_ip3(corner, matched, mode)["iip3_dbm"]
+            linearity = model_ip3(corner, matched, mode)
+            figures[f"iip3_{mode}_dbm"] = linearity["iip3_dbm"]
+            for side in ("low", "high"):
+                figures[f"{mode}_model_im3_{side}_dbc"] = linearity[f"im3_{side}_dbc"]
             if mode == "hl":
                 figures["p1db_hl_dbm"] = model_p1db(corner, matched, mode)
             for key, value in report.items():

@@ -21,8 +21,9 @@ TONES = ("26g5", "28g0", "29g5")
 CORNER_COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red", "slow_hot": "tab:orange"}
 MODE_STYLES = {"hl": "-", "lp": "--"}
 TWO_TONE_SOURCES = (
-    ("make two-tone, extracted core, HL, tt", "build/two_tone"),
+    ("transistors, make two-tone, HL, tt", "build/two_tone/tt_hl"),
     ("model, {run}, HL, tt", f"{SPEC}/model/tt/ip3_hl"),
+    ("transistors, make two-tone, LP, tt", "build/two_tone/tt_lp"),
     ("model, {run}, LP, tt", f"{SPEC}/model/tt/ip3_lp"),
 )
 PLOTS = ("gain", "s11", "two_tone")

@@ -19,11 +19,14 @@ SPURS = ("lo_ifout_dbm", "lo2_ifout_dbm")
 PARAMETERS = (
     ("rf_gm", "RF stage gm (mA/V of source emf)", 1e3, "rf_stage, three -30 dBm tones, LO off"),
     ("rf_pole_hz", "RF stage pole (GHz)", 1e-9, "rf_stage, three -30 dBm tones, LO off"),
-    ("rf_g3", "RF stage cubic, in phase (A/V^3)", 1, "rf_stage, two tones, LO off"),
-    ("rf_g3q", "RF stage cubic, quadrature (A/V^3)", 1, "rf_stage, two tones, LO off"),
+    ("rf_g3", "RF stage cubic, in phase (A/V^3)", 1, "quad, two tones, LO on"),
+    ("rf_g3q", "RF stage cubic, quadrature (A/V^3)", 1, "quad, two tones, LO on"),
     ("rf_limit", "RF stage limit (mA)", 1e3, "rf_stage, twice the Q3 current"),
     ("share", "current division into the quad", 1, "quad, two tones, LO on"),
+    ("division_d3", "division cubic, in phase (1/A^2)", 1, "quad, two tones, LO on"),
+    ("division_d3q", "division cubic, quadrature (1/A^2)", 1, "quad, two tones, LO on"),
     ("balun_gain", "LO swing at the quad bases over the LO emf", 1, "quad, two tones, LO on"),
+    ("tail_a", "quad pair tail (mA)", 1e3, "quad, mean pair emitter current"),
     ("quad_efficiency", "quad conversion over an ideal tanh pair", 1, "quad, two tones, LO on"),
     ("quad_b3", "quad pair cubic, in phase (1/A^2)", 1, "quad, two tones, LO on"),
     ("quad_b3q", "quad pair cubic, quadrature (1/A^2)", 1, "quad, two tones, LO on"),
@@ -31,9 +34,13 @@ PARAMETERS = (
     ("load_pole_hz", "load pole (GHz)", 1e-9, "load, ac into the load nodes"),
     ("buffer_gain", "buffer gain into 50 ohm", 1, "load, ac into the load nodes"),
     ("buffer_pole_hz", "buffer pole (GHz)", 1e-9, "load, ac into the load nodes"),
-    ("buffer_g3", "buffer cubic (1/V^2)", 1, "buffer, two IF tones"),
+    ("buffer_g3", "buffer cubic (1/V^2)", 1, "quad, two tones, LO on"),
     ("buffer_oip3_dbm", "buffer's own output IP3 (dBm)", 1, "buffer, -5 dBm per tone at the IF port"),
+    ("fit_side_high", "cubics fitted on the upper product (1) or the lower (0)", 1, "quad, the side worse at the IF port"),
 )
+# im3 against its tone along the chain in the quad run, on the side the cubics are fitted on
+NODES = (("i_rf", "Q3 and Q4 collectors"), ("i_quad", "quad emitters"), ("i_out", "quad collectors"), ("v_load", "load nodes"),
+         ("v_if", "IF port"))
 GAINS = ("cg_26g5_db", "cg_28g0_db", "cg_29g5_db")
 LEAKAGE = ("lo_if_dbm", "lo_if_tail_dbm", "lo_if_common_dbm", "lo_if_residue_dbm", "lo_if_matched_model_dbm",
            "lo_if_matched_transistor_dbm")
@@ -253,6 +260,8 @@ def model(spec_folder, run):
     printed = {}
     names = [f"{mode}_{name}" for mode in MODES for name in [entry[0] for entry in PARAMETERS] + list(GAINS)]
     names += [f"{mode}_model_{name}" for mode in MODES for name in GAINS]
+    names += [f"{mode}_im3_{node}_{side}_dbc" for mode in MODES for node, _ in NODES for side in ("low", "high")]
+    names += [f"{mode}_model_im3_{side}_dbc" for mode in MODES for side in ("low", "high")]
     for corner in CORNERS:
         printed[corner] = read_printed(os.path.join(spec_folder, "model", corner, "command.log"), names)
     header = ["Parameter"] + [f"{mode.upper()} {corner}" for mode in MODES for corner in CORNERS] + ["Block run"]
@@ -265,6 +274,17 @@ def model(spec_folder, run):
                      + ["conversion, three -30 dBm tones"])
         lines.append([f"gain at {tone} GHz, model (dB)"] + [f"{printed[corner][f'{mode}_model_{name}']:.2f}" for mode in MODES for corner in CORNERS]
                      + ["model, the same tones"])
+
+    def fitted_side(corner, mode):
+        return "high" if printed[corner][f"{mode}_fit_side_high"] else "low"
+
+    for node, label in NODES:
+        lines.append([f"IM3 at the {label}, transistors (dBc)"]
+                     + [f"{printed[corner][f'{mode}_im3_{node}_{fitted_side(corner, mode)}_dbc']:.1f}" for mode in MODES for corner in CORNERS]
+                     + ["quad, the fitted side"])
+    lines.append(["IM3 at the IF port, model (dBc)"]
+                 + [f"{printed[corner][f'{mode}_model_im3_{fitted_side(corner, mode)}_dbc']:.1f}" for mode in MODES for corner in CORNERS]
+                 + ["model, the quad run's tones"])
     return list_table(f"Model parameters and gains by mode and corner ({run}, extracted core)", header, lines,
                       (22,) + (7,) * (len(MODES) * len(CORNERS)) + (18,))
 

@@ -8,7 +8,7 @@ import sys
 
 import numpy
 
-from meas.spectrum import RecordError, load_record, spectrum, tone_bin, tone_power_dbm, window
+from meas.spectrum import RecordError, load_record, remove_drift, spectrum, tone_bin, tone_power_dbm, window
 
 FUNDAMENTAL_SLOPE = 1.0
 IM3_SLOPE = 3.0
@@ -44,7 +44,6 @@ def two_tone(time, ifout, tones_hz, lo_hz, period, load_ohm=50.0):
         raise RecordError(f"a two-tone record needs two distinct tones, got {', '.join(f'{tone / 1e9:g}' for tone in tones_hz)} GHz")
     low, high = sorted(tones_hz)
     record, _ = window(time, {"ifout": ifout}, period)
-    amplitude = spectrum(record["ifout"])
 
     bins = {
         "fund_low": tone_bin(abs(low - lo_hz), period),
@@ -53,8 +52,14 @@ def two_tone(time, ifout, tones_hz, lo_hz, period, load_ohm=50.0):
         "im3_high": tone_bin(abs(2 * high - low - lo_hz), period),
     }
     ordered = sorted(bins.values())
-    if ordered[0] < 1 or ordered[-1] >= len(amplitude) or min(numpy.diff(ordered)) < 2:
+    if ordered[0] < 1 or ordered[-1] > len(record["ifout"]) // 2 or min(numpy.diff(ordered)) < 2:
         raise RecordError(f"the IF tones and IM3 products fall in bins {ordered}, which must be off DC with a free bin between them (lengthen the period)")
+
+    # the if port settles for tens of ns after the lo ramps in. every tone and product repeats
+    # within half the record, so that slow drift is fitted from the two halves and taken off
+    for frequency in (low, high, lo_hz):
+        tone_bin(frequency, period / 2)
+    amplitude = spectrum(remove_drift(record["ifout"]))
 
     figures = {
         "fund_low_dbm": tone_power_dbm(amplitude, bins["fund_low"], load_ohm),

@@ -65,6 +65,12 @@ def cubic(gain, output_first, output_second, output_product, input_first=None, i
     return complex(-own * gain ** 3 / (0.75 * output_first ** 2 * numpy.conj(output_second)))
 
 
+def quadrature(coefficient, product_hz, reference_hz):
+    """The model's quadrature term for a fitted complex cubic. The model takes the quadrature from
+    a derivative scaled at reference_hz, which turns a product at product_hz by that ratio."""
+    return coefficient.imag * reference_hz / product_hz
+
+
 def switching_fundamental(amplitude, vt2, points=4096):
     """Fundamental amplitude of tanh(amplitude sin(theta) / vt2), which is 4/pi for a hard switch."""
     theta = 2 * math.pi * numpy.arange(points) / points

@@ -43,6 +43,24 @@ def window(time, values, period):
     return {name: column[-count - 1:-1] for name, column in values.items()}, step
 
 
+def remove_drift(samples, order=3):
+    """The samples less a slow drift, for a record whose signal repeats once within it.
+
+    The drift is a polynomial of the given order, fitted to the difference of the record's two
+    halves, in which every periodic part cancels. A part that is neither periodic nor slow stays
+    and shows as leakage."""
+    count = len(samples)
+    if count % 2:
+        raise RecordError(f"a record of {count} samples has no two equal halves")
+    half = count // 2
+    position = numpy.arange(count) / count
+    start = position[:half]
+    powers = range(1, order + 1)
+    basis = numpy.column_stack([(start + 0.5) ** power - start ** power for power in powers])
+    coefficients, *_ = numpy.linalg.lstsq(basis, samples[half:] - samples[:half], rcond=None)
+    return samples - sum(coefficient * position ** power for coefficient, power in zip(coefficients, powers))
+
+
 def spectrum(samples):
     """Peak amplitude of each bin of one coherent period (bin k is k / period)."""
     amplitude = numpy.abs(numpy.fft.rfft(samples)) / len(samples)

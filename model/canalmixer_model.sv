@@ -9,7 +9,7 @@ module canalmixer_model (
   real v_lo_differential, v_lo_common, v_feed;
 
   rf_stage u_rf_stage (.clk(clk), .v_source(v_rf), .i_rf(i_rf));
-  current_division u_division (.i_rf(i_rf), .i_quad(i_quad));
+  current_division u_division (.clk(clk), .i_rf(i_rf), .i_quad(i_quad));
   lo_balun u_balun (.clk(clk), .v_lo(v_lo), .v_differential(v_lo_differential), .v_common(v_lo_common));
   quad u_quad (.clk(clk), .v_lo(v_lo_differential), .i_quad(i_quad), .i_out(i_out));
   load u_load (.clk(clk), .i_out(i_out), .v_out(v_load));

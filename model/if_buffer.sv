@@ -7,7 +7,7 @@ module if_buffer (
   real step_s;
   real gain;        // load run, ac gain at the if into 50 ohm
   real pole_hz;     // load run, ac gain from the if to 26 GHz
-  real g3;          // buffer run, two if tones
+  real g3;          // quad run, two tones through the whole circuit
   real alpha;
   real v_filtered;
 

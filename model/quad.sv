@@ -10,12 +10,13 @@ module quad (
   real step_s;
   real b3;          // quad run, two tones with the lo on, in phase
   real b3q;         // quad run, the same in quadrature
-  real tail_a;      // offsets run, dc tail currents
+  real tail_a;      // dc tail currents, quad run or the offsets run of a mismatch sample
   real tail_b;
   real offset_a;    // offsets run, pair offsets at the quad bases
   real offset_b;
   real steer_a, steer_b;
   real rf_a, rf_b;
+  real emitter_a, emitter_b;
   real half, half_previous, quadrature;
 
   initial begin
@@ -46,6 +47,10 @@ module quad (
   assign rf_a = efficiency * (half - b3 * half * half * half - 3.0 * b3q * half * half * quadrature);
   assign rf_b = -rf_a;
 
+  // a pair cuts off once an rf peak takes its whole tail
+  assign emitter_a = tail_a + rf_a > 0.0 ? tail_a + rf_a : 0.0;
+  assign emitter_b = tail_b + rf_b > 0.0 ? tail_b + rf_b : 0.0;
+
   // outp minus outn; a tail mismatch is commutated by the lo
-  assign i_out = steer_a * (tail_a + rf_a) - steer_b * (tail_b + rf_b);
+  assign i_out = steer_a * emitter_a - steer_b * emitter_b;
 endmodule

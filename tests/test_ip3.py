@@ -162,3 +162,20 @@ def test_command_fails_on_wrong_slope(capsys):
     code, out, err = command(capsys, [f"{pin}={CASES / record_name('two_tone_slope2', pin)}" for pin in SWEEP[:4]])
     assert (code, out) == (1, "")
     assert "IM3 slopes" in err
+
+
+def test_slow_drift_is_taken_off():
+    # an if port still settling, as after the lo ramps in: 1 mV decaying with a 10 ns time constant
+    time, values = spectrum.load_record(CASES / "two_tone_m28.dat", ["ifout"])
+    clean = ip3.two_tone(time, values["ifout"], TONES, 26e9, 4e-9)
+    drifting = ip3.two_tone(time, values["ifout"] + 1e-3 * numpy.exp(-(time - time[0]) / 10e-9), TONES, 26e9, 4e-9)
+    assert not drifting["im3_low_floor"] and not drifting["im3_high_floor"]
+    for name in ("fund_low_dbm", "fund_high_dbm", "im3_low_dbm", "im3_high_dbm"):
+        assert drifting[name] == pytest.approx(clean[name], abs=0.05)
+
+
+def test_a_tone_that_does_not_repeat_in_half_the_record_is_refused():
+    time, values = spectrum.load_record(CASES / "two_tone_m28.dat", ["ifout"])
+    with pytest.raises(spectrum.RecordError, match="not coherent"):
+        # the if tones and products repeat in 4 ns, the lo only in 4 ns and not in 2
+        ip3.two_tone(time, values["ifout"], (28.0e9, 29.0e9), 26.25e9, 4e-9)

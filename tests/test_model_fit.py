@@ -96,3 +96,20 @@ def test_quadrature_cubic_is_recovered():
     coefficient = model_fit.cubic(2.0, found[2.0e9], found[2.5e9], found[1.5e9])
     assert coefficient.imag == pytest.approx(0.4, rel=0.02)
     assert abs(coefficient.real) < 0.02
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_quadrature_of_a_derivative_term_on_either_side(side):
+    # the model's form: y = 2 u - 3 kq u^2 du/dt / (2 pi reference), which turns a product at f by f / reference
+    time = numpy.arange(0, 8e-9 + STEP / 2, STEP)
+    tones = ((0.05, 28.0e9, 0.3), (0.06, 28.5e9, -0.7))
+    drive = sum(amplitude * numpy.cos(2 * math.pi * frequency * time + phase) for amplitude, frequency, phase in tones)
+    slope = sum(-amplitude * 2 * math.pi * frequency * numpy.sin(2 * math.pi * frequency * time + phase) for amplitude, frequency, phase in tones)
+    output = 2 * drive - 3 * 0.4 * drive ** 2 * slope / (2 * math.pi * 28e9)
+    near, far = (28.0e9, 28.5e9) if side == "low" else (28.5e9, 28.0e9)
+    product = 2 * near - far
+    found = model_fit.phasors(time, {"y": output}, PERIOD, (near, far, product))["y"]
+    coefficient = model_fit.cubic(2.0, found[near], found[far], found[product])
+    assert coefficient.imag == pytest.approx(0.4 * product / 28e9, rel=1e-3)
+    assert model_fit.quadrature(coefficient, product, 28e9) == pytest.approx(0.4, rel=1e-3)
+    assert abs(coefficient.real) < 1e-3

@@ -1,6 +1,7 @@
 import math
 from pathlib import Path
 
+import numpy
 import pytest
 
 from meas import spectrum
@@ -81,3 +82,26 @@ def test_command_prints_figures(capsys):
 
 def test_tone_names():
     assert [spectrum.tone_name(tone) for tone in TONES] == ["26g5", "28g0", "29g5"]
+
+
+def test_drift_removal_keeps_a_periodic_signal():
+    count = 2000
+    position = numpy.arange(count)
+    periodic = numpy.cos(2 * math.pi * 3 * position / (count // 2)) + 0.2 * numpy.sin(2 * math.pi * 7 * position / (count // 2))
+    drift = 0.5 * numpy.exp(-position / 4000)
+    cleaned = spectrum.remove_drift(periodic + drift)
+    assert numpy.ptp(cleaned - periodic) < 1e-3 * numpy.ptp(drift)
+
+
+def test_drift_removal_leaves_a_tone_that_does_not_repeat():
+    count = 2000
+    position = numpy.arange(count)
+    # 3.5 cycles in each half, so the halves differ by the tone itself
+    tone = numpy.cos(2 * math.pi * 3.5 * position / (count // 2))
+    amplitude = spectrum.spectrum(spectrum.remove_drift(tone))
+    assert amplitude[7] == pytest.approx(1.0, rel=0.05)
+
+
+def test_drift_removal_needs_two_halves():
+    with pytest.raises(spectrum.RecordError, match="halves"):
+        spectrum.remove_drift(numpy.zeros(11))

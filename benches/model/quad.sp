@@ -37,13 +37,16 @@ let i_rf = @q.xdut.xchip.xcore.xq3.qnpn13g2[ic] - @q.xdut.xchip.xcore.xq4.qnpn13
 let i_quad_a = @q.xdut.xchip.xcore.xqca.qnpn13g2[ic] + @q.xdut.xchip.xcore.xq5.qnpn13g2[ie] + @q.xdut.xchip.xcore.xq6.qnpn13g2[ie]
 let i_quad_b = @q.xdut.xchip.xcore.xqcb.qnpn13g2[ic] + @q.xdut.xchip.xcore.xq7.qnpn13g2[ie] + @q.xdut.xchip.xcore.xq8.qnpn13g2[ie]
 let i_quad = i_quad_a - i_quad_b
+* pair emitter currents, whose mean is the tail because the coupling capacitors carry no dc
+let i_emitter_a = -(@q.xdut.xchip.xcore.xq5.qnpn13g2[ie] + @q.xdut.xchip.xcore.xq6.qnpn13g2[ie])
+let i_emitter_b = -(@q.xdut.xchip.xcore.xq7.qnpn13g2[ie] + @q.xdut.xchip.xcore.xq8.qnpn13g2[ie])
 * collector currents drawn from outp less those drawn from outn
 let i_out = @q.xdut.xchip.xcore.xq5.qnpn13g2[ic] + @q.xdut.xchip.xcore.xq8.qnpn13g2[ic] - @q.xdut.xchip.xcore.xq6.qnpn13g2[ic] - @q.xdut.xchip.xcore.xq7.qnpn13g2[ic]
 let v_lo_differential = v(xdut.xchip.lop) - v(xdut.xchip.lon)
 let v_lo_common = (v(xdut.xchip.lop) + v(xdut.xchip.lon))/2
 let v_load = v(xdut.xchip.outp) - v(xdut.xchip.outn)
 let v_if = v(ifout)
-linearize i_rf i_quad i_out v_lo_differential v_lo_common v_load v_if
-wrdata record.dat i_rf i_quad i_out v_lo_differential v_lo_common v_load v_if
+linearize i_rf i_quad i_emitter_a i_emitter_b i_out v_lo_differential v_lo_common v_load v_if
+wrdata record.dat i_rf i_quad i_emitter_a i_emitter_b i_out v_lo_differential v_lo_common v_load v_if
 .endc
 .end
