@@ -39,8 +39,8 @@ DRAW_FIGURES = {"tail_ma": 1e-4, "tail_b_ma": 1e-4, "out_offset_mv": 1e-2}
 def run_lo_only(corner, parameters, name):
     # no rf in these runs, so the rf stage, the division, the quad's rf terms and the buffer's cubic
     # take neutral values
-    neutral = {"rf_gm": 0, "rf_pole_hz": 1e12, "rf_g3": 0, "rf_g3q": 0, "rf_limit": 1, "share": 1, "division_d3": 0, "division_d3q": 0,
-               "quad_efficiency": 1, "quad_b3": 0, "quad_b3q": 0, "buffer_g3": 0}
+    neutral = {"rf_gm": 0, "rf_pole_hz": 1e12, "rf_g3": 0, "rf_g3q": 0, "rf_limit": 1, "share": 1, "division_d3": 0, "division_d3q": 0, "division_d5": 0,
+               "quad_efficiency": 1, "quad_b3": 0, "quad_b3q": 0, "buffer_g3": 0, "buffer_g5": 0}
     time, values = run_model(corner, {**neutral, **parameters}, name, (), -200.0, PERIOD)
     return spectrum.conversion(time, values, (), LO_HZ, 0.0, PERIOD)["lo_ifout_dbm"]
 

@@ -23,6 +23,8 @@ TWO_TONES_HZ = (28.0e9, 28.5e9)
 MODES = {"hl": 0, "lp": 1}
 # two-tone level of the block fits, well inside the weakly nonlinear range of each mode
 FIT_PIN_DBM = {"hl": -20.0, "lp": -22.0}
+# one tone near the input p1db, where each fifth-order term is fitted
+COMPRESSION_PIN_DBM = -8.0
 MODEL_STEP_S = 0.5e-12
 WORKERS = 2
 # a matched quad in a balanced drive, which keeps its tails: the lo leakage terms belong to the
@@ -60,6 +62,11 @@ def fit_mode(corner, mode, pool):
         "quad": pool.submit(corner.simulate, f"{mode}_quad", block_deck("quad"),
                             {"lp_level": level, "amplitude": emf(pin), "lo_amplitude": LO_EMF, "tone1": TWO_TONES_HZ[0], "tone2": TWO_TONES_HZ[1]},
                             {"settle": 12e-9, "stop_time": 16e-9}),
+        # the quad deck with both tones at 28 GHz, which gives one tone of the summed emf
+        "compression": pool.submit(corner.simulate, f"{mode}_compression", block_deck("quad"),
+                                   {"lp_level": level, "amplitude": emf(COMPRESSION_PIN_DBM) / 2, "lo_amplitude": LO_EMF,
+                                    "tone1": TWO_TONES_HZ[0], "tone2": TWO_TONES_HZ[0]},
+                                   {"settle": 8e-9, "stop_time": 10e-9}),
         "load": pool.submit(corner.simulate, f"{mode}_load", block_deck("load"), {"lp_level": level}),
         "conversion": pool.submit(corner.simulate, f"{mode}_conversion", conversion_deck(mode), {"lp_level": level}),
     }
@@ -143,6 +150,28 @@ def fit_mode(corner, mode, pool):
     buffer = model_fit.cubic(parameters["buffer_gain"], quad["v_if"][near_if], quad["v_if"][far_if], quad["v_if"][product_if],
                              quad["v_load"][near_if], quad["v_load"][product_if])
     parameters["buffer_g3"] = buffer.real
+
+    # the compression of one tone near the p1db, against the quad run's nearly linear transfer.
+    # the cubic alone left the model 0.95 dB less compressed than the transistors at slow_cold, so
+    # what it does not account for goes to a fifth-order term of the division and of the buffer.
+    # the cubics stay as the two tones give them, which leaves the model's iip3 below the
+    # transistors' (a joint fit of both terms put it 0.54 dB above at slow_cold)
+    folder, _ = runs["compression"]
+    time, values = read(folder, ["i_rf", "i_quad", "i_emitter_a", "i_emitter_b", "i_out", "v_lo_differential", "v_lo_common", "v_load", "v_if"])
+    tone, tone_if = TWO_TONES_HZ[0], if_sides["low"][0]
+    large = model_fit.phasors(time, values, 2e-9, (tone, tone_if), coherent={"i_rf": (tone,), "v_if": (tone_if,)})
+    kept = abs(large["i_quad"][tone] / large["i_rf"][tone]) / abs(quad["i_quad"][low] / quad["i_rf"][low])
+    parameters["division_d5"] = model_fit.fifth(1.0, parameters["division_d3"], abs(large["i_rf"][tone]), kept)
+
+    # the model's load is linear, so the buffer's term also carries the load nodes' compression
+    impedance = abs(quad["v_load"][tone_if] / quad["i_out"][tone_if])
+    pole = 1 / math.sqrt(1 + (tone_if / parameters["buffer_pole_hz"]) ** 2)
+    kept = abs(large["v_if"][tone_if] / large["i_out"][tone_if]) / abs(quad["v_if"][tone_if] / quad["i_out"][tone_if])
+    parameters["buffer_g5"] = model_fit.fifth(parameters["buffer_gain"], parameters["buffer_g3"], abs(large["i_out"][tone_if]) * impedance * pole, kept)
+    for node in ("i_rf", "i_quad", "i_out", "v_load", "v_if"):
+        frequency = tone if node in ("i_rf", "i_quad") else tone_if
+        first = low if node in ("i_rf", "i_quad") else if_sides["low"][0]
+        report[f"compression_{node}_db"] = 20 * math.log10(abs(large[node][frequency]) / abs(quad[node][first])) - (COMPRESSION_PIN_DBM - pin)
 
     # the buffer on its own: two if tones sized for -5 dBm each at the if port
     drive = math.sqrt(2 * 50 * 1e-3 * 10 ** (-5 / 10)) / transfer_if / (2 * impedance_if)

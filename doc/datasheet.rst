@@ -383,33 +383,47 @@ transistor record. Verilator builds it (``make model``), with a 0.5 ps step.
    * - rf_stage
      - The source emf passes one pole, then i = L tanh((gm v - g3 v^3 - 3 g3q v^2 q) / L), where
        q is the 28 GHz quadrature of v and L is twice the Q3 current.
-     - RF stage run, three -30 dBm tones and two tones, LO off
+     - RF stage run, three -30 dBm tones, LO off (gm, pole, L); quad run (g3, g3q)
    * - current_division
-     - The share of the RF current that passes the coupling capacitors into the quad.
-     - quad run, LO on
+     - i_quad = s (i - d3 i^3 - 3 d3q i^2 q - d5 i^5). The share s of the RF current passes the
+       coupling capacitors into the quad, and it bends with the current because the quad's
+       emitter resistance follows it.
+     - quad run (s, d3, d3q); compression run (d5)
    * - lo_balun
      - The LO swing at the quad bases, and its common mode as a complex fraction of it.
      - quad run; offsets deck (leakage bench)
    * - quad
-     - Each pair steers its tail and its half of the RF current by tanh((v_lo + offset) / 2V_T),
-       with an efficiency on the RF current and a pair cubic in phase and in quadrature.
-     - quad run, two tones, LO on; offsets deck (leakage bench)
+     - Each pair steers its tail plus its half of the RF current by tanh((v_lo + offset) / 2V_T),
+       with an efficiency on the RF current and a pair cubic in phase and in quadrature. A pair's
+       emitter current stops at zero.
+     - quad run (tails as the mean pair emitter current); offsets deck (leakage bench)
    * - load
      - The differential load voltage is R i with one pole.
      - AC run into the load nodes
    * - if_buffer
-     - One pole, then g u - g3 u^3 into 50 ohm.
-     - AC run and a two-tone IF run into the load nodes
+     - One pole, then g u - g3 u^3 - g5 u^5 into 50 ohm.
+     - AC run into the load nodes (g, pole); quad run (g3); compression run (g5)
    * - lo_feedthrough
      - The balun common mode through the quad to the IF port, and a fixed residue of the drawn
        quad that follows the differential drive.
      - LO-only transient with a 26.5 GHz common-mode tone (leakage bench)
 
-The quad's cubic comes from a two-tone transient of the extracted quad driven by the transistor
-balun, because a quad that is linear in RF current would hide the switching IM3. The measured IM3
-of the quad sits close to 90 degrees from that of a memoryless cubic, so the quad and the RF stage
-carry a cubic in quadrature as well. The model bench also runs the whole circuit's conversion with
-three -30 dBm tones and compares the model with it at each tone and mode (model_gain).
+The quad run is the whole circuit with two tones at 28.0 and 28.5 GHz (-20 dBm each in HL, -22
+dBm in LP) and the LO on. Every cubic comes from it, as the product that a block's output holds
+beyond the one carried from its input, because most of the IM3 arises where no block bench shows
+it. In HL at tt the IM3 stands at -65 dBc in the Q3 and Q4 collector current, -50 dBc in the
+current into the quad emitters, -48 dBc at the quad collectors and -44 dBc at the IF port (upper
+product). The division and the buffer set most of it, and in LP the buffer alone lifts it by 9
+dB. The transistors' upper product stands about 1 dB above the lower one in HL, where the model's
+two sides differ by under 0.3 dB, so the cubics are fitted on the side that is worse at the IF
+port. The compression run is the same deck with one -8 dBm tone, near the input P1dB. Its
+compression at the quad emitters and at the IF port, beyond what the cubics give, sets a
+fifth-order term in the division and in the buffer. The buffer's term also carries the load
+nodes' compression, since the model's load is linear. The cubics stay as the two tones give them,
+so the fifth-order terms add to the model's IM3 near the fit power, which keeps its IIP3 below the
+transistors'. The model bench also runs the whole circuit's
+conversion with three -30 dBm tones and compares the model with it at each tone and mode
+(model_gain).
 
 .. include:: model.rst
 

@@ -71,6 +71,12 @@ def quadrature(coefficient, product_hz, reference_hz):
     return coefficient.imag * reference_hz / product_hz
 
 
+def fifth(gain, third, amplitude, kept):
+    """Coefficient k5 of y = gain u - third u^3 - k5 u^5 that leaves kept of the small-signal gain
+    for one tone of the given amplitude, from the fundamental gain A - 3/4 third A^3 - 5/8 k5 A^5."""
+    return (gain * (1 - kept) - 0.75 * third * amplitude ** 2) / (0.625 * amplitude ** 4)
+
+
 def switching_fundamental(amplitude, vt2, points=4096):
     """Fundamental amplitude of tanh(amplitude sin(theta) / vt2), which is 4/pi for a hard switch."""
     theta = 2 * math.pi * numpy.arange(points) / points

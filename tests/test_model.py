@@ -13,12 +13,12 @@ LO_HZ = 26e9
 # a linear chain with a hard-switched quad, whose terms each test sets on its own
 LINEAR = {
     "rf_gm": 0.01, "rf_pole_hz": 1e13, "rf_g3": 0, "rf_g3q": 0, "rf_limit": 1.0,
-    "share": 1.0, "division_d3": 0, "division_d3q": 0,
+    "share": 1.0, "division_d3": 0, "division_d3q": 0, "division_d5": 0,
     "balun_gain": 1.0, "balun_cm_re": 0, "balun_cm_im": 0,
     "quad_vt2": 0.02, "quad_efficiency": 1.0, "quad_b3": 0, "quad_b3q": 0,
     "tail_a": 1.0, "tail_b": 1.0, "offset_a": 0, "offset_b": 0,
     "load_r": 100.0, "load_pole_hz": 1e13,
-    "buffer_gain": 1.0, "buffer_pole_hz": 1e13, "buffer_g3": 0,
+    "buffer_gain": 1.0, "buffer_pole_hz": 1e13, "buffer_g3": 0, "buffer_g5": 0,
     "feed_cm_re": 0, "feed_cm_im": 0, "feed_fixed_re": 0, "feed_fixed_im": 0,
 }
 

@@ -113,3 +113,13 @@ def test_quadrature_of_a_derivative_term_on_either_side(side):
     assert coefficient.imag == pytest.approx(0.4 * product / 28e9, rel=1e-3)
     assert model_fit.quadrature(coefficient, product, 28e9) == pytest.approx(0.4, rel=1e-3)
     assert abs(coefficient.real) < 1e-3
+
+
+def test_fifth_order_term_from_one_tone():
+    time, drive = record((0.4, 2.0e9, 0.2))
+    output = 2 * drive - 0.3 * drive ** 3 - 0.5 * drive ** 5
+    found = model_fit.phasors(time, {"u": drive, "y": output}, PERIOD, (2.0e9,))
+    kept = abs(found["y"][2.0e9] / found["u"][2.0e9]) / 2
+    assert model_fit.fifth(2.0, 0.3, 0.4, kept) == pytest.approx(0.5, rel=1e-6)
+    # a block that compresses no more than its cubic needs no fifth-order term
+    assert model_fit.fifth(2.0, 0.3, 0.4, 1 - 0.75 * 0.3 * 0.4 ** 2 / 2) == pytest.approx(0.0, abs=1e-9)
