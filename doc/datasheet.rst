@@ -136,7 +136,7 @@ the full collector resistor is used, so Q3 and Q4 keep about the collector-emitt
 in HL, and the output buffer stack runs at 4.5 mA instead of 10 mA. The currents follow the bias cell's +900 ppm/K
 law, which keeps every stack voltage a temperature-flat distance below VCC.
 
-.. list-table:: Modes (RF branch current from the conversion benches at tt, the clean-clone .ci/run of commit d81a682)
+.. list-table:: Modes (RF branch current from the conversion benches at tt, the clean-clone .ci/run of commit 48efe9a)
    :header-rows: 1
 
    * - Mode
@@ -165,10 +165,10 @@ The largest RF input is -5 dBm available from 50 ohm, within the spread of the H
 in either mode and with the LO at 0 dBm, every HBT stays within 1.4 V collector-emitter at 3.6 V.
 The stress bench drives a -5 dBm tone at 28 GHz through a 6 ns record in each mode, then ramps the
 supply in 1 us with lp low (toggled to LP and back) and with lp tied to VCC. The largest
-collector-emitter voltage is 1.354 V, on the IF follower at slow_cold in the power-up with lp toggled (stress, the clean-clone .ci/run of commit d81a682, extracted core), and the
+collector-emitter voltage is 1.354 V, on the IF follower at slow_cold in the power-up with lp toggled (stress, the clean-clone .ci/run of commit 48efe9a, extracted core), and the
 crossing runs stay at or under 1.365 V (Q4 in the HL record, ff MOS with wcs passives at 27 C).
 
-.. list-table:: Largest collector-emitter voltage by device class at 3.6 V and -5 dBm (stress, the clean-clone .ci/run of commit d81a682)
+.. list-table:: Largest collector-emitter voltage by device class at 3.6 V and -5 dBm (stress, the clean-clone .ci/run of commit 48efe9a)
    :header-rows: 1
 
    * - Class
@@ -225,14 +225,14 @@ Results
    :width: 700
 
    Conversion gain at the three RF tones, both modes and four corners (conversion_hl and
-   conversion_lp, the clean-clone .ci/run of commit d81a682, extracted core). The dotted line is
+   conversion_lp, the clean-clone .ci/run of commit 48efe9a, extracted core). The dotted line is
    the 4 dB limit.
 
 .. figure:: s11.png
    :width: 700
 
    Input match from 26.5 to 29.5 GHz with the LO off, both modes and four corners (s11_hl and s11_lp,
-   the clean-clone .ci/run of commit d81a682, extracted core). The dotted line is the -8 dB limit. HL at fast_hot (-9.08 dB) and LP at slow_hot (-9.09 dB) set the worst values, both at 29.5 GHz.
+   the clean-clone .ci/run of commit 48efe9a, extracted core). The dotted line is the -8 dB limit. HL at fast_hot (-9.08 dB) and LP at slow_hot (-9.09 dB) set the worst values, both at 29.5 GHz.
 
 Noise figure
 ------------
@@ -242,7 +242,7 @@ holds the quad at eight LO phases from 0 to 180 degrees with a source in place o
 .noise analysis at the 2 GHz IF at each phase, and refers the mean output noise to the input through
 the conversion gain of a transient run of the same circuit. The RF source and the IF load are
 noiseless. The estimate is the stretch row nf_ssb, which gives 16.0 to 18.0 dB over the four
-corners in HL against its 15 dB aim (the clean-clone .ci/run of commit d81a682, extracted core). It
+corners in HL against its 15 dB aim (the clean-clone .ci/run of commit 48efe9a, extracted core). It
 leaves out the noise that the LO balun adds and the frequency translation of noise by the switching
 quad, which a periodic noise analysis would give.
 
@@ -263,9 +263,8 @@ port. The fixed terms come from the bench's own runs without mismatch: an LO-onl
 a 26.5 GHz common-mode tone at the quad bases, which separates the common-mode path from the drawn
 quad's residue, and the AC run of the load and buffer.
 
-Over the 30 samples of the clean-clone .ci/run of commit d81a682 the LO at the IF port is -39.2 dBm
-at worst, against the -30 dBm limit, and signoff sim leakage of commit e4fda0c gives the same
-figures. Without mismatch the bench's own transient gives -42.0 dBm.
+Over the 30 samples of the clean-clone .ci/run of commit 48efe9a the LO at the IF port is -39.2 dBm
+at worst, against the -30 dBm limit. Without mismatch the bench's own transient gives -42.0 dBm.
 The drawn quad's residue (-42.2 dBm) sets the floor and most of every sample. It rose from
 -55.6 dBm on the first signed-off circuit because the base resistors on Q3 and Q4 let the quad
 emitters' swing at twice the LO unbalance the two RF branches (Design notes, Mixer core). The
@@ -286,7 +285,7 @@ mismatch deck, and its two tail currents and its output offset must agree with t
 0.1 uA and 10 uV. Another draw moves them by microamps and millivolts. On both seeds the two decks
 agree to ten digits.
 
-.. list-table:: LO at the IF port with mismatch, model against transistors, tt (signoff sim leakage of commit e4fda0c, extracted core)
+.. list-table:: LO at the IF port with mismatch, model against transistors, tt (the clean-clone .ci/run of commit 48efe9a, extracted core)
    :header-rows: 1
 
    * - Seed
@@ -316,14 +315,14 @@ missing from it.
 Linearity
 ---------
 
-Linearity is judged on the model, whose parameters come from block runs on the extracted core at
-the same corner (Model, below). The model bench sweeps two tones at 28.0 and 28.5 GHz from -40 to
-+4 dBm per tone in 2 dB steps and fits lines of slope 1 and 3 over the powers whose measured slopes
+Linearity is judged on the model, whose parameters come from runs on the extracted core at the
+same corner (Model, below). The model bench sweeps two tones at 28.0 and 28.5 GHz from -40 to +4
+dBm per tone in 2 dB steps and fits lines of slope 1 and 3 over the powers whose measured slopes
 lie within 0.3 of them, and it sweeps one 28.0 GHz tone in 1 dB steps for the input P1dB. Both
 sides of the two-tone are fitted and the lower IIP3 is reported. The worst corners are in the
 results table, and the model tables below give every corner.
 
-.. list-table:: Linearity (the clean-clone .ci/run of commit d81a682, model)
+.. list-table:: Linearity (the clean-clone .ci/run of commit 48efe9a, model)
    :header-rows: 1
 
    * - Figure
@@ -334,36 +333,98 @@ results table, and the model tables below give every corner.
      - slow_hot
    * - IIP3 (iip3_hl, at least -2 dBm)
      - HL
-     - +4.22 dBm
-     - +2.20 dBm
-     - +4.73 dBm
-     - +2.98 dBm
+     - +1.81 dBm
+     - +1.34 dBm
+     - +2.19 dBm
+     - +1.41 dBm
    * - IIP3 (iip3_lp, at least -10 dBm)
      - LP
-     - -0.44 dBm
-     - -1.39 dBm
-     - +0.64 dBm
-     - -0.36 dBm
+     - -2.09 dBm
+     - -2.90 dBm
+     - -1.26 dBm
+     - -1.52 dBm
    * - Input P1dB (p1db_hl, stretch, at least -10 dBm)
      - HL
-     - -4.65 dBm
-     - -7.14 dBm
-     - -3.03 dBm
-     - -6.50 dBm
+     - -7.61 dBm
+     - -9.13 dBm
+     - -6.86 dBm
+     - -8.55 dBm
 
-The transistors' own two-tone (``make two-tone``) was last run on the first signed-off circuit
-(commit f6a2c5f, HL, tt), where it gave +3.39 dBm against the model's +5.69 dBm, so the model was
-about 2 dB more linear than the transistors there. It has not been run on this circuit, whose
-gain is about 2 dB higher, and the model's large-signal terms have not yet been reworked to
-follow the transistors (signoff/pending, model_large_signal). The figure below is of that
-earlier run.
+The transistors' own sweeps set the model's figures beside them. ``make two-tone`` runs the
+whole circuit with the same two tones from -30 to -8 dBm per tone in 2 dB steps, in both modes at
+tt, slow_hot and slow_cold, and fits each with the same code. ``make p1db`` runs one 28.0 GHz tone
+in HL at tt and slow_cold. The model is below the transistors at every point compared, by 0.10 to
+0.62 dB on IIP3 and by 0.08 and 0.26 dB on P1dB.
+
+.. list-table:: Model against the transistors (make two-tone and make p1db in the clean clone of commit 48efe9a, extracted core; model from the clean-clone .ci/run of that commit)
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Transistors, lower and upper side
+     - Transistors
+     - Model
+     - Model less transistors
+   * - IIP3, HL
+     - tt
+     - +2.96, +1.91 dBm
+     - +1.91 dBm
+     - +1.81 dBm
+     - -0.10 dB
+   * - IIP3, HL
+     - slow_hot
+     - +3.05, +2.03 dBm
+     - +2.03 dBm
+     - +1.41 dBm
+     - -0.62 dB
+   * - IIP3, HL
+     - slow_cold
+     - +2.86, +1.90 dBm
+     - +1.90 dBm
+     - +1.34 dBm
+     - -0.56 dB
+   * - IIP3, LP
+     - tt
+     - -1.63, -1.95 dBm
+     - -1.95 dBm
+     - -2.09 dBm
+     - -0.14 dB
+   * - IIP3, LP
+     - slow_hot
+     - -0.99, -1.40 dBm
+     - -1.40 dBm
+     - -1.52 dBm
+     - -0.12 dB
+   * - IIP3, LP
+     - slow_cold
+     - -2.40, -2.70 dBm
+     - -2.70 dBm
+     - -2.90 dBm
+     - -0.20 dB
+   * - Input P1dB, HL
+     - tt
+     -
+     - -7.53 dBm
+     - -7.61 dBm
+     - -0.08 dB
+   * - Input P1dB, HL
+     - slow_cold
+     -
+     - -8.87 dBm
+     - -9.13 dBm
+     - -0.26 dB
+
+The transistors' upper product stands about 1 dB above the lower one in HL, while the model's two
+sides lie within 0.3 dB of each other, so the model's IIP3 follows the transistors' worse side and
+is 1.2 to 1.6 dB pessimistic on the better one. The transistors' HL IIP3 moves by 0.13 dB over the
+three corners and the model's by 0.47 dB. In LP the transistors' products below -22 dBm per tone
+sit at the record's floor, so the LP fits use -22 to -18 dBm (-20 to -16 dBm at slow_hot).
 
 .. figure:: two_tone.png
    :width: 700
 
-   Two-tone fits of the first signed-off circuit: the extracted transistors (``make two-tone`` at
-   commit f6a2c5f, HL, tt) and the model (the clean-clone .ci/run of commit 30deebd, HL and LP,
-   tt). Filled points lie inside the fitted range, and the lines have slopes 1 and 3.
+   Two-tone fits at tt: the extracted transistors (``make two-tone``) and the model, HL and LP.
+   Filled points lie inside the fitted range, and the lines have slopes 1 and 3.
 
 Model
 -----
@@ -434,7 +495,7 @@ The mixer core is drawn from the kit's PCells and measures 16,162 um² (bounding
 core, mixer_core.area_um2), most of it in the eight MIM capacitors. The layout script takes every
 device size from the core's schematic, and outp and outn are routed as mirror images on the same
 metals with equal lengths. The area and a clean DRC (the kit's KLayout deck) and LVS come from
-``signoff run signoff/mixer_core.toml`` in the clean-clone .ci/run of commit d81a682. The extracted core alone gives S11 of
+``signoff run signoff/mixer_core.toml`` in the clean-clone .ci/run of commit 48efe9a. The extracted core alone gives S11 of
 -9.60 dB at worst (core_s11). The LO balun, IF buffer and bias cell are not drawn yet, and
 there is no top-level layout.
 
@@ -455,8 +516,10 @@ What was not simulated
 - Mismatch is run at tt only, by the offsets bench on the schematic (Design notes, Mismatch) and by
   the leakage bench on the extracted core. The mismatch enters the LO leakage through the model.
   Only seeds 1 and 4 are also run as a transistor transient with their mismatch.
-- Linearity at every corner comes from the model. The transistors' two-tone IIP3 was run at tt in
-  HL only, on the first signed-off circuit (``make two-tone``), and not on this one.
+- Linearity at every corner comes from the model. The transistors' own two-tone was run in both
+  modes at tt, slow_hot and slow_cold, and their P1dB in HL at tt and slow_cold, but not at
+  fast_hot and not at the crossings.
 - The model's buffer cubic keeps only its in-phase part, and its load and buffer are one pole
   each, so IF responses of another shape are not followed (the planted output DC block slip shows
-  this through model_gain).
+  this through model_gain). The load is linear in the model, and its compression is carried by
+  the buffer's fifth-order term, which is fitted at one -8 dBm tone only.

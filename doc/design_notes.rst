@@ -9,7 +9,7 @@ quad, tails and loads), the CE/CB LO balun, the CE/CC IF buffer and the bias cel
 drawn and extracted. The other three blocks are schematics, and the routes between the blocks
 are estimated wire loads. Every figure in this part comes from ``signoff run
 signoff/canalmixer.toml`` and ``signoff run signoff/mixer_core.toml`` on the extracted core
-(the clean-clone .ci/run of commit d81a682), or from ``make crossings`` at the crossings of process, supply and temperature.
+(the clean-clone .ci/run of commit 48efe9a), from ``make two-tone`` and ``make p1db`` in that clone, or from ``make crossings`` at the crossings of process, supply and temperature.
 
 Input stage
    Q1 (diode) and Q3 (common base) sit in parallel at the input behind the 2 pF DC block, each
@@ -99,9 +99,16 @@ crossings.
      - 64.2 mW (ss_bcs)
 
 The vbuf loop has 86.4 to 92.9 deg at the four corners. The LP power at the ss_bcs crossing is
-1.14 times its tt figure, because every current follows rppd. Linearity, model agreement and
-leakage are judged on the model: iip3_hl +2.20 dBm and iip3_lp -1.39 dBm (slow_cold),
-model_gain 0.29 dB, and the LO at the IF port -39.2 dBm at worst over 30 samples at tt.
+1.14 times its tt figure, because every current follows rppd.
+
+Linearity, model agreement and leakage are judged on the model, whose cubics come from the whole
+circuit at the fit power and whose fifth-order terms come from one compressed tone. The model's
+IIP3 is +1.34 dBm in HL and -2.90 dBm in LP at worst (slow_cold), and its P1dB -9.13 dBm. At tt,
+slow_hot and slow_cold the model stays 0.10 to 0.62 dB below the transistors' own two-tone IIP3 in
+both modes, and 0.08 and 0.26 dB below their P1dB at tt and slow_cold, so it never flatters a row.
+model_gain is 0.26 dB. The LO at the IF port is -39.2 dBm at worst over 30 samples at tt, and on
+the two samples also run as transistor transients with their mismatch the model lies within 1.35
+dB of them.
 
 Failures and fixes
 ------------------
@@ -683,3 +690,69 @@ Operating points of the mismatch samples
    so that deck sets gmin=3e-10, at which tt, slow_cold and slow_hot give the same figures as at
    1e-10.
 
+
+Linearity sweeps without the quad's tails
+   The model bench ran its linearity sweeps with both tails at zero, together with the LO
+   leakage terms that belong to the leakage bench. A pair could then not cut off once an RF
+   peak passed its 1.1 mA tail, and the model's P1dB stood about 2 dB above the transistors' on
+   the first signed-off circuit. The quad now carries its tails in every run (the mean pair
+   emitter current of the quad run), and each pair's emitter current stops at zero.
+
+Cubics fitted on their own benches
+   On this circuit the model gave an IIP3 of +4.22 dBm in HL and -0.44 dBm in LP at tt (the
+   clean-clone .ci/run of commit d81a682), where the transistors' two-tone gives +1.91 and -1.95
+   dBm (make two-tone, extracted core). The quad run's nodes show where the IM3 arises (HL, tt,
+   -20 dBm per tone, upper product): -65.1 dBc in the Q3 and Q4 collector current, -49.8 dBc in
+   the current into the quad emitters, -47.6 dBc at the quad collectors and -44.1 dBc at the IF
+   port. The division between Rc and the quad emitters, whose resistance follows the pair
+   current, sets most of it, and the model held the division linear. The buffer was fitted on
+   two IF tones into the load nodes, where it adds less than in the whole circuit, which also
+   carries the sum products of the quad at 54 GHz (LP, tt: the buffer lifts the IM3 from -49.5
+   dBc at the load nodes to -40.0 dBc at the IF port, where its own two-tone run implies about
+   -47 dBc). Every cubic now comes from the quad run, as what a node holds beyond the product
+   carried from its input, and the division has its own cubic in phase and in quadrature.
+
+The two sides of the two-tone
+   The transistors' upper product (29.0 GHz) stands about 1 dB above the lower one in HL (IIP3
+   +1.91 against +2.96 dBm at tt), and the model's sides differ by under 0.3 dB. Fitted on the
+   lower product, the model gave +2.73 dBm in HL at tt, 0.8 dB above the transistors' worse
+   side. The cubics are now fitted on the side that is worse at the IF port, which gives +1.85
+   dBm. The model's quadrature terms are derivatives scaled at 28 GHz, so a product at 29.0 GHz
+   is turned by 29/28 more than the fit assumes, and the fitted quadrature is scaled back by
+   that ratio.
+
+A buffer quadrature from a derivative
+   A quadrature term in the buffer, taken like the RF stage's from a derivative scaled at 2
+   GHz, multiplies whatever the load nodes carry at 54 GHz by 27 and mixes it down beside the
+   IF products. In the model test with a linear chain and no load pole, a quadrature of 2.0
+   read back as -34 on the upper product. The buffer keeps only its in-phase cubic, whose fitted
+   quadrature was 5 to 7 % of it (HL and LP, tt).
+
+Compression beyond the cubics
+   With the tails and the cubics from the quad run, the model's P1dB was -7.45 dBm at tt and
+   -7.92 dBm at slow_cold, where make p1db gives -7.53 and -8.87 dBm on the transistors, so the
+   model compressed 0.95 dB later at the worst corner. A run of the quad deck with one -8 dBm
+   tone shows the division and the buffer compressing beyond their cubics (slow_cold, HL: 0.45
+   dB at the quad emitters and 1.16 dB at the IF port, against 0.07 dB in the Q3 and Q4
+   collector current). Three ways of using it were tried (signoff sim model, extracted core):
+
+   - A fifth-order term in the division and in the buffer, the buffer's taken against the load
+     voltage: P1dB -7.50 dBm at tt and -8.85 dBm at slow_cold, 0.03 and 0.02 dB above the
+     transistors.
+   - The buffer's term taken against the quad collector current, so that it also carries the
+     load nodes' 0.15 dB: -7.61 and -9.13 dBm, 0.08 and 0.26 dB below the transistors, with the
+     IIP3 0.10 to 0.62 dB below theirs in both modes at tt, slow_hot and slow_cold.
+   - The cubic's in-phase part fitted together with the fifth-order term, so that the two-tone
+     product holds at the fit power: the IIP3 in HL then stood 0.54 dB above the transistors'
+     at slow_cold, because the transistors' IM3 keeps a slope of 3 between -26 and -20 dBm.
+
+   The second is kept, so the model is the less linear side at every corner that was compared.
+
+Drift under the low-power products of the transistor two-tone
+   After the 12 ns settle the IF port still drifts (0.66 to 0.55 mV over the 4 ns record, HL,
+   tt, a time constant of about 10 ns), which put every IM3 product below -18 dBm per tone at
+   the record's floor, and the gain compresses from -14 dBm, so no three usable powers were left
+   for the fit in HL. Every tone and product repeats within half the record, so the fit now
+   takes off a cubic drift fitted to the difference of the two halves, in which the signal
+   cancels. HL is then fitted from -26 or -28 dBm. In LP the products below -22 dBm still sit at
+   the floor, set by content that neither repeats in 2 ns nor drifts slowly.

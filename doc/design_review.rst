@@ -155,13 +155,13 @@ run that covers it.
        shunt conductance, and 103 ohm in series with the Q3 and Q4 bases makes the Q3 emitter
        inductive, which cancels about 8 fF. The 2 pF DC block stays (its bottom plate is 18 fF of
        the capacitance). Design target -8.5 dB at every corner and crossing.
-     - s11_hl and s11_lp at four corners (the clean-clone .ci/run of commit d81a682, extracted core): -9.08 dB (HL, fast_hot) and -9.09 dB (LP, slow_hot); core_match -9.60 dB; -9.01 dB at worst over the crossings (make crossings), with g_in_ms and c_in_ff printed
+     - s11_hl and s11_lp at four corners (the clean-clone .ci/run of commit 48efe9a, extracted core): -9.08 dB (HL, fast_hot) and -9.09 dB (LP, slow_hot); core_match -9.60 dB; -9.01 dB at worst over the crossings (make crossings), with g_in_ms and c_in_ff printed
    * - 16
      - LP gain at 29.5 GHz is 4.48 dB at slow and hot at 3.0 V.
      - blocks gain_lp_29g5 at slow_hot
      - The lower input resistance and RL of 425 ohm raise every gain. Design target 5.5 dB for
        every gain at every corner and crossing.
-     - conversion_lp at slow_hot: 5.96 dB at 29.5 GHz (the clean-clone .ci/run of commit d81a682); 6.17 dB at worst over the crossings
+     - conversion_lp at slow_hot: 5.96 dB at 29.5 GHz (the clean-clone .ci/run of commit 48efe9a); 6.17 dB at worst over the crossings
    * - 17
      - The 1.4 V rule held only up to -10 dBm: at -6 dBm the LP IF follower reached 1.46 V and an
        HL quad device 1.445 V (slow_cold, 3.6 V).
@@ -169,13 +169,19 @@ run that covers it.
      - The datasheet states a largest RF input of -5 dBm and the stress bench drives it in both
        modes. The LP follower keeps its HL headroom through a switched collector resistance, and
        vlo gives the quad its room.
-     - stress at four corners at 3.6 V and -5 dBm: 1.354 V at worst (slow_cold, IF follower, the clean-clone .ci/run of commit d81a682); 1.365 V over the crossings
+     - stress at four corners at 3.6 V and -5 dBm: 1.354 V at worst (slow_cold, IF follower, the clean-clone .ci/run of commit 48efe9a); 1.365 V over the crossings
    * - 18
      - The model's linearity is optimistic and follows the corners wrongly, and its quad carries no
        tail current in the linearity sweeps.
      - serious for iip3 and p1db credibility
-     - Not built yet. The model's large-signal terms are the next piece of work.
-     - not built yet
+     - The quad carries its tails in every run and each pair stops at zero emitter current. Every
+       cubic comes from the whole circuit at the fit power with the LO on, on the side worse at the
+       IF port, and the division has its own cubic. A compressed tone sets a fifth-order term in
+       the division and the buffer. make two-tone runs both modes at tt, slow_hot and slow_cold,
+       and make p1db HL at tt and slow_cold.
+     - make two-tone and make p1db in the clean clone of commit 48efe9a beside the model bench of
+       its .ci/run: the model lies 0.10 to 0.62 dB below the transistors' IIP3 and 0.08 and 0.26 dB
+       below their P1dB
    * - 19
      - The leakage bench's 1 dB check of the model against its own LO-only transient cannot fail.
      - serious, a check that cannot fail
@@ -183,20 +189,20 @@ run that covers it.
        leakage bench runs the LO-only transient with the sample's mismatch and fails when the
        model is more than 3 dB away. The deck's DC operating point must first repeat the tail
        currents and output offset of the sample's mismatch deck, so both carry the same draw.
-     - the leakage bench at tt (signoff sim leakage of commit e4fda0c): seed 1 -1.35 dB, seed 4 +0.31 dB
+     - the leakage bench at tt (the clean-clone .ci/run of commit 48efe9a): seed 1 -1.35 dB, seed 4 +0.31 dB
    * - 20
      - The buffer's vbuf reference loop is never opened by the stability bench.
      - gap in a row that the specification names
      - The vbuf loop comes out as a port pair of canalmixer_open and the stability bench opens it
        in both modes. Design target 55 deg.
-     - stability at four corners: vbuf loop 86.4 to 92.9 deg, pm_deg 68.7 deg at worst (the clean-clone .ci/run of commit d81a682)
+     - stability at four corners: vbuf loop 86.4 to 92.9 deg, pm_deg 68.7 deg at worst (the clean-clone .ci/run of commit 48efe9a)
    * - 21
      - The drawn quad's outputs ran on different metals, and the LO at the IF port rose from -69 to
        -55 dBm on extraction.
      - minor
      - outp and outn are routed as mirror images on the same metals with equal lengths, and the
        layout script reads every size from the schematic.
-     - drc and lvs of signoff/mixer_core.toml (the clean-clone .ci/run of commit d81a682); LO at the IF port -42.1 dBm at tt in HL, set by the base resistors (finding 15), not by the routing
+     - drc and lvs of signoff/mixer_core.toml (the clean-clone .ci/run of commit 48efe9a); LO at the IF port -42.1 dBm at tt in HL, set by the base resistors (finding 15), not by the routing
    * - 22
      - The conversion record started after 4 ns while the IF output still drifted. vlo's drop
        carries the vcas pull-down current. Q1 and Q2 comments called them below the knee.
@@ -207,7 +213,7 @@ run that covers it.
      - An LP power of 62 mW at tt becomes about 70.5 mW at the ss_bcs crossing.
      - margin target wrong
      - The LP buffer stack runs at 4.5 mA, which puts LP at about 56.5 mW at tt.
-     - conversion_lp: 56.5 mW at tt (the clean-clone .ci/run of commit d81a682); 64.2 mW at the ss_bcs crossing (make crossings)
+     - conversion_lp: 56.5 mW at tt (the clean-clone .ci/run of commit 48efe9a); 64.2 mW at the ss_bcs crossing (make crossings)
    * - 24
      - The input budget left out the DC block's series reactance, and the block's plates and route
        use most of 30 fF.

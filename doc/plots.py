@@ -217,7 +217,7 @@ def two_tone_panel(axes, label, folder):
 
     bottom = min(value for row in rows for value in (row["im3_low_dbm"], row["im3_high_dbm"]) if math.isfinite(value))
     axes.set_ylim(bottom - 10, oip3 + 10)
-    axes.set_title(textwrap.fill(label, 26), fontsize=9)
+    axes.set_title(textwrap.fill(label, 22), fontsize=8)
     axes.grid(alpha=0.3)
 
 

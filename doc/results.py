@@ -25,6 +25,7 @@ PARAMETERS = (
     ("share", "current division into the quad", 1, "quad, two tones, LO on"),
     ("division_d3", "division cubic, in phase (1/A^2)", 1, "quad, two tones, LO on"),
     ("division_d3q", "division cubic, quadrature (1/A^2)", 1, "quad, two tones, LO on"),
+    ("division_d5", "division fifth order (1/A^4)", 1, "compression, one -8 dBm tone"),
     ("balun_gain", "LO swing at the quad bases over the LO emf", 1, "quad, two tones, LO on"),
     ("tail_a", "quad pair tail (mA)", 1e3, "quad, mean pair emitter current"),
     ("quad_efficiency", "quad conversion over an ideal tanh pair", 1, "quad, two tones, LO on"),
@@ -35,6 +36,7 @@ PARAMETERS = (
     ("buffer_gain", "buffer gain into 50 ohm", 1, "load, ac into the load nodes"),
     ("buffer_pole_hz", "buffer pole (GHz)", 1e-9, "load, ac into the load nodes"),
     ("buffer_g3", "buffer cubic (1/V^2)", 1, "quad, two tones, LO on"),
+    ("buffer_g5", "buffer fifth order (1/V^4)", 1, "compression, one -8 dBm tone"),
     ("buffer_oip3_dbm", "buffer's own output IP3 (dBm)", 1, "buffer, -5 dBm per tone at the IF port"),
     ("fit_side_high", "cubics fitted on the upper product (1) or the lower (0)", 1, "quad, the side worse at the IF port"),
 )

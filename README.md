@@ -11,7 +11,7 @@ Canalmixer is a 28 GHz active downconversion mixer on IHP SG13G2 npn13G2 HBTs fo
 
 ## Results
 
-The tables come from `.ci/run` on a clean clone of commit d81a682 on 2026-12-23, with an empty HOME, which runs `signoff run` on signoff/canalmixer.toml and signoff/mixer_core.toml. Both end in SIGNOFF PASS. Every row is judged at four corners: tt, slow_cold, fast_hot and slow_hot (ss MOS with wcs passives and HBTs at 3.0 V and 85 C). The mixer core is the extracted layout (Magic, capacitance only). The LO balun, IF buffer and bias cell are schematics, and the routes between the blocks are estimated wire loads. The linearity, model gain and leakage rows come from the real-number model, fitted at each corner to block runs on that circuit. The margin is taken from the worst corner. signoff/pending lists what is still unmet or not built, and the design notes give the causes.
+The tables come from `.ci/run` on a clean clone of commit 48efe9a on 2026-12-23, with an empty HOME, which runs `signoff run` on signoff/canalmixer.toml and signoff/mixer_core.toml. Both end in SIGNOFF PASS. Every row is judged at four corners: tt, slow_cold, fast_hot and slow_hot (ss MOS with wcs passives and HBTs at 3.0 V and 85 C). The mixer core is the extracted layout (Magic, capacitance only). The LO balun, IF buffer and bias cell are schematics, and the routes between the blocks are estimated wire loads. The linearity, model gain and leakage rows come from the real-number model, fitted at each corner to block runs on that circuit. The margin is taken from the worst corner. signoff/pending lists what is still unmet or not built, and the design notes give the causes.
 
 | Row | Limit | Worst | Corner | Margin | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -25,16 +25,16 @@ The tables come from `.ci/run` on a clean clone of commit d81a682 on 2026-12-23,
 | gain_lp_29g5 | at least 4 dB | 5.96 dB | slow_hot | 1.96 dB | met |
 | s11_hl | at most -8 dB | -9.08 dB | fast_hot | 1.08 dB | met |
 | s11_lp | at most -8 dB | -9.09 dB | slow_hot | 1.09 dB | met |
-| iip3_hl (model) | at least -2 dBm | +2.20 dBm | slow_cold | 4.20 dB | met |
-| iip3_lp (model) | at least -10 dBm | -1.39 dBm | slow_cold | 8.61 dB | met |
-| model_gain (model against transistors) | at most 1 dB | 0.29 dB | slow_cold | 0.71 dB | met |
+| iip3_hl (model) | at least -2 dBm | +1.34 dBm | slow_cold | 3.34 dB | met |
+| iip3_lp (model) | at least -10 dBm | -2.90 dBm | slow_cold | 7.10 dB | met |
+| model_gain (model against transistors) | at most 1 dB | 0.26 dB | slow_cold | 0.74 dB | met |
 | lo_leakage (model, 30 samples) | at most -30 dBm | -39.2 dBm | tt, sample 1 | 9.19 dB | met |
 | power_hl | at most 110 mW | 86.3 mW | tt | 23.66 mW | met |
 | power_lp | at most 65 mW | 56.5 mW | tt | 8.48 mW | met |
 | vce_max | at most 1.4 V | 1.354 V | slow_cold, 3.6 V | 0.05 V | met |
 | bias_startup | at most 10 us | 1.14 us | slow_hot, 1 us ramp | 8.86 us | met |
 | bias_stability | at least 45 deg | 68.7 deg | fast_hot | 23.70 deg | met |
-| p1db_hl (stretch, model) | at least -10 dBm | -7.14 dBm | slow_cold | 2.86 dB | met |
+| p1db_hl (stretch, model) | at least -10 dBm | -9.13 dBm | slow_cold | 0.87 dB | met |
 | nf_ssb (stretch, estimate) | at most 15 dB | 18.0 dB | slow_hot | -3.01 dB | missed |
 
 | Drawn core (signoff/mixer_core.toml) | Limit | Worst | Corner | Margin | Status |
@@ -45,9 +45,9 @@ The tables come from `.ci/run` on a clean clone of commit d81a682 on 2026-12-23,
 
 The design margins over the whole operating range (every gain at least 5.5 dB, S11 at most -8.5 dB, the largest collector-emitter voltage at most 1.37 V at the -5 dBm largest RF input, every phase margin at least 55 deg) hold at the four corners and at the seven crossings of `make crossings` (Crossing runs document, `make crossings` at commit fe017c2, whose cells are those of d81a682; only core_match's gmin changed after it). The tightest are LP gain at 29.5 GHz (5.96 dB at slow_hot), S11 (-9.01 dB at the ss_bcs crossing) and the largest collector-emitter voltage (1.365 V at the ff_wcs crossing). LP power is 56.5 mW at tt and 64.2 mW at the ss_bcs crossing.
 
-The transistors' two-tone (`make two-tone`) was last run on the first signed-off circuit (commit f6a2c5f), and the model's large-signal terms and the leakage bench's transistor check are the next piece of work (signoff/pending). The only unmet row is the stretch row nf_ssb.
+The model's linearity follows the transistors' own sweeps on the same circuit (`make two-tone` and `make p1db` in the same clean clone): its IIP3 lies 0.10 to 0.62 dB below the transistors' in both modes at tt, slow_hot and slow_cold, and its P1dB 0.08 and 0.26 dB below theirs at tt and slow_cold, so no linearity row is flattered at the corners compared (fast_hot has no transistor sweep). The leakage bench compares the model with transistor LO-only runs of seeds 1 and 4 carrying their own mismatch: the model reads 1.35 dB low and 0.31 dB high, inside the bench's 3 dB bound. The only unmet row is the stretch row nf_ssb.
 
-Three planted faults are caught: a load resistor width slip in the core's schematic, which the layout script draws too, fails function_tt; an output DC block slip in the IF buffer fails model_gain; and a tail emitter via drawn on the collector fails lvs. `.ci/run` took 10 min 27 s on 8 cores, of which `make check` took 627 s. No bench of that run fell back to a transient operating point. One leakage sample found its DC solution only at another gmin, accepted through its tail-current check. The datasheet (doc/datasheet.rst) has the model's parameters at every corner, the plots and what was not simulated, and the drawn core is pictured below.
+Three planted faults are caught: a load resistor width slip in the core's schematic, which the layout script draws too, fails function_tt; an output DC block slip in the IF buffer fails model_gain; and a tail emitter via drawn on the collector fails lvs. `.ci/run` took 11 min 37 s on 8 cores, of which `make check` took 697 s. No bench of that run fell back to a transient operating point. One leakage sample found its DC solution only at another gmin, accepted through its tail-current check. The datasheet (doc/datasheet.rst) has the model's parameters at every corner, the plots and what was not simulated, and the drawn core is pictured below.
 
 ![mixer core layout](doc/mixer_core_layout.png)
 
@@ -72,8 +72,9 @@ From a fresh clone:
 | --- | --- |
 | `make conversion` | the core layout, then the whole-circuit conversion bench in HL mode at the typical corner |
 | `make model` | the real-number model in model/, built by Verilator into build/model/Vtestbench |
-| `make two-tone` | the extracted two-tone run (HL, tt, 28.0 and 28.5 GHz, -30 to -6 dBm per tone) and its IP3 fit, into build/two_tone/ |
-| `make check` | the model build, the tests of the spectrum, IP3, model-fit and crossing-report code, then the core layout, then `signoff run` on every configuration in signoff/ |
+| `make two-tone` | the whole circuit's two-tone runs on the extracted core (28.0 and 28.5 GHz, -30 to -8 dBm per tone, HL and LP at tt, slow_hot and slow_cold) and the IP3 fit of each, into build/two_tone/CORNER_MODE/ |
+| `make p1db` | one 28.0 GHz tone through the whole circuit on the extracted core (HL, tt and slow_cold, -30 to 0 dBm) and the input P1dB of each, into build/p1db/CORNER/ |
+| `make check` | the model build, the tests of the spectrum, IP3, compression, model-fit and crossing-report code and of the built model, then the core layout, then `signoff run` on every configuration in signoff/ |
 | `make layout` | the drawn core, build/layout/mixer_core.gds, from layout/mixer_core.py |
 | `make layout-plot` | the core layout picture in doc/ |
 | `make crossings` | the core layout, then the conversion, S11, core_match, start-up, stability and stress benches once at each crossing of process, supply and temperature, then the crossing runs document from their output |
@@ -82,6 +83,6 @@ From a fresh clone:
 
 `.ci/run` installs the packages it needs and then runs `make check`.
 
-The datasheet is a reference manual in doc/. Its tables and plots are not part of `make check`. After `signoff run signoff/canalmixer.toml`, `make plots RUN="signoff run of commit abc1234"` rebuilds them, where RUN names the run in every table and plot title (by default the checked-out commit). The plots need matplotlib (`apt-get install -y python3-matplotlib`). The two-tone plot reads build/two_tone/ from `make two-tone` and the model's ip3_hl and ip3_lp folders, and `make plots` fails until those runs exist. `PLOTS="gain s11"` limits it to the plots whose runs are there.
+The datasheet is a reference manual in doc/. Its tables and plots are not part of `make check`. After `signoff run signoff/canalmixer.toml`, `make plots RUN="signoff run of commit abc1234"` rebuilds them, where RUN names the run in every table and plot title (by default the checked-out commit). The plots need matplotlib (`apt-get install -y python3-matplotlib`). The two-tone plot reads build/two_tone/tt_hl and tt_lp from `make two-tone` and the model's ip3_hl and ip3_lp folders at tt, and `make plots` fails until those runs exist. `PLOTS="gain s11"` limits it to the plots whose runs are there.
 
 The IP has no clocked logic. The lp pin is static and is decoded by HV CMOS inverters in the bias cell, which every bench simulates as transistors, so no logic testbench, Icarus reset test, OpenROAD flow or logic fault applies.
