@@ -39,10 +39,14 @@ signoff: all layout
 
 check: test signoff
 
-layout: build/layout/mixer_core.gds
+# one drawing script a block, named as its cell
+BLOCKS := $(notdir $(basename $(filter-out layout/plot_%,$(wildcard layout/*.py))))
 
-build/layout/mixer_core.gds: layout/mixer_core.py cells/mixer_core.sp
-	$(KLAYOUT_PYTHON) layout/mixer_core.py $@
+layout: $(BLOCKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py cells/%.sp
+	mkdir -p $(dir $@)
+	$(KLAYOUT_PYTHON) layout/$*.py $@
 
 layout-plot: build/layout/mixer_core.gds
 	$(KLAYOUT_PYTHON) layout/plot_core.py $< doc/mixer_core_layout.png
