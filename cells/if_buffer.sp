@@ -26,7 +26,7 @@ xrbias vbuf ce_base gnd rppd w=1u l=11.3u $ 3 kohm, keeps the load on outn above
 * the base current drop of rbias cancels over beta. vbuf needs its own capacitor to keep the loop stable.
 xrcomp vbuf_fb ref_base gnd rppd w=1u l=230u $ 60 kohm, 20 times rbias
 xqref vbuf ref_base ref_emitter gnd npn13G2 Nx=1
-xrref ref_emitter gnd gnd rppd w=2u l=2.741u $ 390 ohm, sets 10 ma at 0.5 ma in vbuf
+xrref ref_emitter gnd gnd rppd w=2u l=2.74u $ 390 ohm, sets 10 ma at 0.5 ma in vbuf
 xcvbuf vbuf gnd cap_cmim w=80u l=80u $ 10 pf, loop crossover well below the rcomp pole
 
 * cascode base
