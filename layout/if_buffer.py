@@ -438,13 +438,14 @@ rbias = stripe_at_head("rbias", CE_BASE_X - stripe_width("rbias") / 2, BIAS_TOP 
 head(rbias, rbias[3], 2)
 head(rbias, rbias[2], 2)
 vwire(2, CE_BASE_X, qce.by, rbias[3])
-VBUF_X = 30.0
+VBUF_X = 26.0
 hwire(2, qref.cy, qref.collector.left + 0.1, CE_BASE_X, BASE_WIRE)
 vwire(2, CE_BASE_X, qref.cy, rbias[2])
 stack(VBUF_X, qref.cy, 2, 4)
 
-# mim arrays: the bypass and the small bias capacitors on the left share one ground plate, the
-# dc block on the right has its lower plates on ifout. units keep 2 um apart, because the kit's
+# mim arrays: the bypass on the left with the cascode base capacitor under it, the dc block on the
+# right with its lower plates on ifout, and the vbuf capacitor between them under the reference.
+# units keep 2 um apart, because the kit's
 # top plates reach up to the mim edge on some sizes (TM1.b)
 MIM_GAP = 2.0
 
@@ -479,27 +480,16 @@ LEFT_EDGE = -16.6
 MIM_TOP = vcc_high - 0.6
 bypass_lower, bypass_upper = mim_array("cbypass", LEFT_EDGE, MIM_TOP, 2, -1)
 hwire(6, bypass_y, bypass_upper[0, 0].right - 1.0, bypass_x, 2.0)
-bypass_bottom = extent(bypass_lower).bottom + 0.6
-ccascode_width, ccascode_length = mim_size("ccascode")
-ccascode_plate, ccascode_top = cmim("ccascode", LEFT_EDGE - ccascode_width, bypass_bottom - MIM_GAP - ccascode_length)
-cvbuf_lower, cvbuf_upper = mim_array("cvbuf", ccascode_plate.left + 0.6 - MIM_GAP, bypass_bottom - MIM_GAP, 2, -1)
-ground_strap = min(ccascode_width, ccascode_length) / 3
-vwire(5, ccascode_plate.center().x, ccascode_plate.center().y, bypass_lower[0, 1].bottom + 1.0, ground_strap)
-hwire(5, ccascode_plate.top - ground_strap, ccascode_plate.center().x, cvbuf_lower[0, 0].right - 1.0, ground_strap)
 for x in range(-30, int(GROUND_LEFT) + 10, -30):
     stack(x, tap_y, 3, 5, width=2.0, height=1.5)
+ccascode_width, ccascode_length = mim_size("ccascode")
+ccascode_plate, ccascode_top = cmim("ccascode", LEFT_EDGE - ccascode_width, extent(bypass_lower).bottom + 0.6 - MIM_GAP - ccascode_length)
+ground_strap = min(ccascode_width, ccascode_length) / 3
+vwire(5, ccascode_plate.center().x, ccascode_plate.center().y, bypass_lower[0, 1].bottom + 1.0, ground_strap)
 
 # cascode base to its capacitor
 vwire(6, RTOP_X, divider_y, ccascode_top.top - 4.0, 2.0)
 hwire(6, ccascode_top.top - 4.0, ccascode_top.right - 1.0, RTOP_X, 2.0)
-
-# vbuf to its capacitor, on Metal4 under the plates
-cvbuf_entry = cvbuf_upper[0, 1]
-vbuf_low = extent(cvbuf_lower).bottom - 4.0
-vwire(4, VBUF_X, qref.cy, vbuf_low, 1.0)
-hwire(4, vbuf_low, cvbuf_entry.center().x, VBUF_X, 1.0)
-stack(cvbuf_entry.center().x, vbuf_low, 4, 6)
-vwire(6, cvbuf_entry.center().x, vbuf_low, cvbuf_entry.bottom + 1.0, 2.0)
 
 # dc block array and its output
 RIGHT_EDGE = 77.0
@@ -508,9 +498,9 @@ drive_y = (qcascode.cy + remitter[2]) / 2
 drive_x = CE_X
 stack(drive_x, drive_y, 3, 6, width=1.5, height=1.5)
 hwire(6, drive_y, drive_x, block_upper[0, 0].left + 1.0, 4.0)
-ifout_right = extent(block_lower).right
-ifout_y = extent(block_lower).center().y
-metal(5, ifout_right - 1.0, ifout_y - 5.0, ifout_right + 10.0, ifout_y + 5.0)
+ifout_x = extent(block_lower).center().x
+ifout_y = extent(block_lower).bottom - 5.0
+metal(5, ifout_x - 5.0, ifout_y - 5.0, ifout_x + 5.0, extent(block_lower).bottom + 1.0)
 
 # output filter under the drive wire, grounded on the rail
 cfilter_width, cfilter_length = mim_size("cfilter")
@@ -530,10 +520,18 @@ hwire(2, rbias[3], CE_BASE_X, couple_x, 0.4)
 vwire(2, couple_x, rbias[3], couple_y, 0.4)
 stack(couple_x, couple_y, 2, 5)
 
+# vbuf capacitor, its ground plate tied to the one under the bypass
+cvbuf_lower, cvbuf_upper = mim_array("cvbuf", RTOP_X + 4.0, ccouple_plate.bottom - MIM_GAP - 0.6, 2, 1)
+vbuf_entry = cvbuf_upper[0, 0].top + 3.0
+vwire(4, VBUF_X, qref.cy, vbuf_entry, 1.0)
+stack(VBUF_X, vbuf_entry, 4, 6)
+vwire(6, VBUF_X, vbuf_entry, cvbuf_upper[0, 0].top - 1.0, 2.0)
+hwire(5, cvbuf_lower[0, 1].center().y, ccascode_plate.center().x, cvbuf_lower[0, 1].center().x, ground_strap)
+
 # ports
 label(2, "outp", OUTP_X, qfollow.by)
 label(6, "outn", ccouple_top.center().x, ccouple_top.center().y)
-label(5, "ifout", ifout_right + 5.0, ifout_y)
+label(5, "ifout", ifout_x, ifout_y)
 label(2, "vbuf", VBUF_X, qref.cy)
 label(2, "vbuf_fb", middle(rcomp[0]), rcomp[0][3])
 label(4, "hl_n", hl_x, -0.75)
