@@ -12,7 +12,6 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/if_buffer.gds"
 SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "if_buffer.sp")
 
-FINGERS = {}
 # series stripes a long resistor is folded into, which LVS merges
 SEGMENTS = {"rcomp": 10}
 
@@ -26,7 +25,7 @@ LEAST_AREA = 0.15
 # base and collector bars keep 0.24 um from the emitter's Metal2
 BASE_WIRE = 0.23
 METAL1_PIN, ACTIV, GATPOLY, CONT, NWELL, THICK_OXIDE = (8, 2), (1, 0), (5, 0), (6, 0), (31, 0), (44, 0)
-POLY_RESISTOR, MIM, TOP_PLATE = (128, 0), (36, 0), (126, 0)
+POLY_RESISTOR, TOP_PLATE = (128, 0), (126, 0)
 
 # spacings (um)
 RAIL = 3.3
@@ -212,7 +211,7 @@ class Hbt:
 
 
 def stripe_width(name):
-    return SIZES[name]["w"] / FINGERS.get(name, 1)
+    return SIZES[name]["w"]
 
 
 def rppd(name):
@@ -413,7 +412,7 @@ stack(CE_BASE_X, qce.by, 1, 2)
 
 # output stack reference: the folded rcomp, qref over rref, and rbias
 BIAS_TOP = ground_low - 2.0
-rcomp = [stripe("rcomp", -10.0 + 2.0 * k, BIAS_TOP - body_length("rcomp")) for k in range(SEGMENTS["rcomp"])]
+rcomp = [stripe("rcomp", -10.0 + k * (stripe_width("rcomp") + STRIPE_GAP), BIAS_TOP - body_length("rcomp")) for k in range(SEGMENTS["rcomp"])]
 for k in range(SEGMENTS["rcomp"] - 1):
     y = rcomp[k][2] if k % 2 == 0 else rcomp[k][3]
     metal(1, rcomp[k][0] + 0.02, y - 0.15, rcomp[k + 1][1] - 0.02, y + 0.15)
