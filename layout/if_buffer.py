@@ -28,13 +28,14 @@ METAL1_PIN, ACTIV, GATPOLY, CONT, NWELL, THICK_OXIDE = (8, 2), (1, 0), (5, 0), (
 POLY_RESISTOR, TOP_PLATE = (128, 0), (126, 0)
 
 # spacings (um)
-RAIL = 3.3
+RAIL = 6.0
 STRIPE_GAP = 1.0
 ROW_GAP = 1.1
 DEVICE_GAP = 1.5
-# the stack carries 10 mA in hl. the kit's technology LEF rates Metal1 at 1 mA/um, Metal2 to Metal5
-# at 2 mA/um and Via1 to Via4 at 0.4 mA a cut (DCCURRENTDENSITY), so the stack runs on Metal3 sheets
-# of 9.5 um and on cut rows of 31 or more. the sheets stay under 10 um to keep the narrow spacing (M3.f)
+# the stack carries 10 mA in hl, 10.7 mA at fast_hot. the kit's technology LEF rates Metal1 at 1 mA/um,
+# Metal2 to Metal5 at 2 mA/um and Via1 to Via4 at 0.4 mA a cut (DCCURRENTDENSITY), so the stack runs
+# on Metal3 sheets of 9.5 um, a drive band and rails of 6 um or more, and cut rows of 31 or more. the
+# sheets stay under 10 um to keep the narrow spacing (M3.f)
 SHEET = 9.5
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
@@ -364,7 +365,7 @@ stack(OUTP_X, qfollow.by, 1, 2)
 
 # cascode and ce, the drive band joining the follower's emitter resistor to the cascode collector
 CE_X = 24.0
-cascode_collector = remitter[2] - 5.0
+cascode_collector = remitter[2] - 8.0
 qcascode = Hbt("qcascode", CE_X, cascode_collector - (qfollow.cy - qfollow.ey), bars="c")
 qce = Hbt("qce", CE_X, qcascode.ey - (qcascode.box.height()) - ROW_GAP, bars="c")
 for device in (qcascode, qce):
