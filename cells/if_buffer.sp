@@ -9,17 +9,13 @@ xrcollector collector_lp follower_collector gnd rppd w=20u l=3.12u $ 44 ohm, 0.5
 xcbypass follower_collector gnd cap_cmim w=115u l=115u $ 20 pf, bypass corner 0.16 ghz in hl
 xqfollow follower_collector outp follower_emitter gnd npn13G2 Nx=8 $ 10 ma at 1.25 ma per stripe, below the knee
 * most of the gain is the ce current developed across this resistor, which lets the ce run with
-* 11.4 ohm of degeneration in hl. a smaller value costs im3 and adds capacitance on outn.
+* 13 ohm of degeneration. a smaller value costs im3 and adds capacitance on outn.
 xremitter follower_emitter drive gnd rppd w=20u l=2.56u $ 37 ohm, follower output resistance
 
 * cascoded common emitter
 xqcascode drive cascode_base cascode_emitter gnd npn13G2 Nx=8 $ takes the output swing
 xqce cascode_emitter ce_base ce_emitter gnd npn13G2 Nx=8 $ 20:1 mirror of vbuf
-* lp shorts most of the degeneration, which gives back the gain of the half current. lp has the
-* im3 to spare, and hl keeps its full degeneration
-xrdegen ce_emitter degen_mid gnd rppd w=40u l=0.42u $ 4.5 ohm
-xrdegenlp degen_mid gnd gnd rppd w=40u l=0.79u $ 6.9 ohm, 11.4 in all in hl
-xmdegen degen_mid hl_n gnd gnd sg13_hv_nmos w=480u l=0.45u ng=48 as=94.2p ad=91.2p ps=518.8u pd=498.2u $ 3 ohm on in lp
+xrdegen ce_emitter gnd gnd rppd w=40u l=1.71u $ 13 ohm, rppd so that the mirror ratio tracks rref
 
 * input coupling
 xccouple outn ce_base cap_cmim w=37u l=37u $ 2 pf against 3 kohm, corner 27 mhz
@@ -30,11 +26,7 @@ xrbias vbuf ce_base gnd rppd w=1u l=11.3u $ 3 kohm, keeps the load on outn above
 * the base current drop of rbias cancels over beta. vbuf needs its own capacitor to keep the loop stable.
 xrcomp vbuf_fb ref_base gnd rppd w=1u l=230u $ 60 kohm, 20 times rbias
 xqref vbuf ref_base ref_emitter gnd npn13G2 Nx=1
-* the lp switch is narrower than 1/30 of xmdegen, since the vbe difference of the pair weighs
-* more against the smaller lp degeneration and would take the lp stack under 4 ma
-xrref ref_emitter ref_mid gnd rppd w=2u l=0.83u $ 142 ohm, 349 in all, sets 10 ma at 0.5 ma in vbuf
-xrreflp ref_mid gnd gnd rppd w=2u l=1.33u $ 207 ohm
-xmref ref_mid hl_n gnd gnd sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xrref ref_emitter gnd gnd rppd w=2u l=2.74u $ 390 ohm, sets 10 ma at 0.5 ma in vbuf
 xcvbuf vbuf gnd cap_cmim w=80u l=80u $ 10 pf, loop crossover well below the rcomp pole
 
 * cascode base
