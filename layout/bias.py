@@ -1,0 +1,517 @@
+import os
+import re
+import sys
+
+import klayout.db as db
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+# the kit pcells, registered as library SG13_dev
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/bias.gds"
+SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "bias.sp")
+
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+# cut size, cut space, enclosure by the metal below, enclosure by the metal above
+CUT = {1: (0.19, 0.29, 0.05, 0.05), 2: (0.19, 0.29, 0.05, 0.05), 3: (0.19, 0.29, 0.05, 0.05),
+       4: (0.19, 0.29, 0.05, 0.05), 5: (0.42, 0.42, 0.1, 0.42)}
+WIDEST_MIN = {6: 1.64}
+LEAST_AREA = 0.15
+METAL1_PIN, ACTIV, GATPOLY, CONT, NWELL, THICK_OXIDE = (8, 2), (1, 0), (5, 0), (6, 0), (31, 0), (44, 0)
+TOP_PLATE = (126, 0)
+
+# long rppd bodies are drawn as equal stripes in series, which LVS merges
+SEGMENTS = {"rlp": 10, "r2": 8, "rs": 4, "rkick": 4}
+
+# spacings (um)
+ESCAPE = 0.3
+TRACK = 0.4
+RAIL_TRACK = 0.8
+PITCH = 0.75
+MOS_GAP = 1.0
+KIND_GAP = 3.0
+STRIPE_GAP = 1.0
+SPACE = 0.21
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?[a-z]*", text.lower())
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+# instance name without its x, device, nodes, and w and l in um with nx and ng, from the subcircuit
+def read_sizes(path, cell):
+    lines = []
+    for raw in open(path):
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    sizes, inside = {}, False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1] == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            plain = [word for word in words[1:] if "=" not in word]
+            size = {"device": plain[-1], "nodes": plain[:-1]}
+            for key in ("w", "l"):
+                if key in params:
+                    size[key] = round(number(params[key]) * 1e6, 4)
+            for key in ("nx", "ng"):
+                if key in params:
+                    size[key] = int(number(params[key]))
+            sizes[keyword[1:]] = size
+    if not sizes:
+        sys.exit(f"{path}: no subcircuit {cell}")
+    return sizes
+
+
+SIZES = read_sizes(SCHEMATIC, "bias")
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("bias")
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*layer)).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+
+def metal(n, x1, y1, x2, y2):
+    box(METAL[n], x1, y1, x2, y2)
+
+
+def pad(n, x1, y1, x2, y2):
+    least = WIDEST_MIN.get(n, 0)
+    if x2 - x1 < least:
+        x1, x2 = (x1 + x2 - least) / 2, (x1 + x2 + least) / 2
+    if y2 - y1 < least:
+        y1, y2 = (y1 + y2 - least) / 2, (y1 + y2 + least) / 2
+    # a lone pad on a via stack must still meet the minimum metal area
+    if (x2 - x1) * (y2 - y1) < LEAST_AREA:
+        if x2 - x1 > y2 - y1:
+            grow = (LEAST_AREA / (y2 - y1) - (x2 - x1)) / 2
+            x1, x2 = x1 - grow, x2 + grow
+        else:
+            grow = (LEAST_AREA / (x2 - x1) - (y2 - y1)) / 2
+            y1, y2 = y1 - grow, y2 + grow
+    metal(n, x1, y1, x2, y2)
+
+
+def cuts(n, x1, y1, x2, y2):
+    size, space, below, above = CUT[n]
+    counts = [max(1, int((high - low + space) / (size + space) + 1e-6)) for low, high in ((x1, x2), (y1, y2))]
+    spans = [count * size + (count - 1) * space for count in counts]
+    left, bottom = snap((x1 + x2 - spans[0]) / 2), snap((y1 + y2 - spans[1]) / 2)
+    for i in range(counts[0]):
+        for j in range(counts[1]):
+            x, y = left + i * (size + space), bottom + j * (size + space)
+            box(VIA[n], x, y, x + size, y + size)
+    right, upper = left + spans[0], bottom + spans[1]
+    pad(n, left - below, bottom - below, right + below, upper + below)
+    pad(n + 1, left - above, bottom - above, right + above, upper + above)
+
+
+def stack(x, y, lowest, highest):
+    for n in range(lowest, highest):
+        cuts(n, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+# a via onto a track, which needs no Metal3 pad of its own
+def track_via(n, x, y):
+    box(VIA[n], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    escape = n if n == 2 else n + 1
+    pad(escape, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def label(n, text, x, y):
+    top.shapes(layout.layer(METAL[n][0], 25)).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+VARIANTS = {}
+
+
+def variant(kind, params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in VARIANTS:
+        VARIANTS[key] = layout.create_cell(kind, "SG13_dev", params)
+    return VARIANTS[key]
+
+
+def shapes(cell, layer):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda b: (b.bottom, b.left))
+
+
+def instance(cell, trans):
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+
+def microns(value):
+    return f"{value:g}u"
+
+
+# every pin reaches its net's track in the channel on one vertical wire: Metal2 from the pmos
+# row above it, Metal4 from everything below it
+PINS = []
+
+
+class Part:
+    """A placed device: its x extent, its height above the row line and its pins as (net, x, y, metal)."""
+
+    def __init__(self, width, height, draw):
+        self.width, self.height, self.draw = width, height, draw
+
+
+def mos_cell(name, width, fingers):
+    size = SIZES[name]
+    kind = "pmosHV" if "pmos" in size["device"] else "nmosHV"
+    return variant(kind, {"w": microns(width), "l": microns(size["l"]), "ng": str(fingers)})
+
+
+# an HV MOS with its fingers upright: gates meet in a poly bar below the active, sources in a
+# Metal1 bar above it and drains in a Metal2 bar above that. facing -1 mirrors it about the row
+# line, so that its bars face down. nets are (drain, gate, source)
+def mos(name, width, fingers, nets, facing=1):
+    cell = mos_cell(name, width, fingers)
+    gates = shapes(cell, GATPOLY)
+    strips = sorted(shapes(cell, METAL[1]), key=lambda b: b.left)
+    active = shapes(cell, ACTIV)[0].right
+    finger = strips[0].height()
+
+    def draw(x, y):
+        trans = db.DTrans(db.DTrans.R0 if facing > 0 else db.DTrans.M0, db.DVector(x + 0.8, y))
+
+        def local(layer, x1, y1, x2, y2):
+            shape = trans * db.DBox(x1, y1, x2, y2)
+            box(layer, shape.left, shape.bottom, shape.right, shape.top)
+
+        def point(px, py):
+            return trans * db.DPoint(px, py)
+
+        instance(cell, trans)
+
+        # gates
+        for gate in gates:
+            local(GATPOLY, gate.left, -0.6, gate.right, gate.bottom)
+            centre = gate.center().x
+            local(CONT, centre - 0.08, -0.83, centre + 0.08, -0.67)
+        local(GATPOLY, gates[0].left, -0.9, gates[-1].right, -0.6)
+        local(METAL[1], gates[0].left, -0.88, active + 0.745, -0.62)
+        local(THICK_OXIDE, -0.62, -1.2, active + 0.62, finger + 0.52)
+
+        # sources
+        sources = strips[::2]
+        for strip in sources:
+            local(METAL[1], strip.left, finger, strip.right, finger + 0.6)
+        local(METAL[1], -0.8, finger + 0.6, sources[-1].right, finger + 1.0)
+
+        # drains
+        drains = [strip.center().x for strip in strips[1::2]]
+        for centre in drains:
+            via = trans * db.DBox(centre - 0.095, min(0.4, finger / 2 - 0.095), centre + 0.095, max(finger - 0.4, finger / 2 + 0.095))
+            cuts(1, via.left, via.bottom, via.right, via.top)
+            local(METAL[2], centre - 0.145, min(0.35, finger / 2), centre + 0.145, finger + 1.7)
+        local(METAL[2], drains[0] - 0.145, finger + 1.2, drains[-1] + 0.145, finger + 1.7)
+
+        drain, gate, source = nets
+        places = ((source, -0.55, finger + 0.8, 1), (drain, (drains[0] + drains[-1]) / 2, finger + 1.45, 2), (gate, active + 0.6, -0.75, 1))
+        return [(net, point(px, py).x, point(px, py).y, n) for net, px, py, n in places]
+
+    part = Part(active + 1.55, finger + 1.7, draw)
+    drains = [strip.center().x for strip in strips[1::2]]
+    part.offsets = [0.25, 0.8 + (drains[0] + drains[-1]) / 2, active + 1.4]
+    return part, finger
+
+
+def device_mos(name, facing=1, width=None, fingers=None, nets=None):
+    size = SIZES[name]
+    part, _ = mos(name, width or size["w"], fingers or size.get("ng", 1), nets or size["nodes"][:3], facing)
+    return part
+
+
+# the two mirror copies of one output, as two-finger units side by side in turn, with a shorted
+# one-finger dummy at each end
+def mirror_pair(first, second):
+    units = {}
+    for name in (first, second):
+        size = SIZES[name]
+        count = size["ng"] // 2
+        units[name] = [(name, size["w"] * 2 / size["ng"], 2, size["nodes"][:3])] * count
+    order, taken = [], {first: 0, second: 0}
+    while len(order) < len(units[first]) + len(units[second]):
+        pick = min((first, second), key=lambda name: (taken[name] + 0.5) / len(units[name]) if taken[name] < len(units[name]) else 2)
+        order.append(units[pick][taken[pick]])
+        taken[pick] += 1
+    dummies = [(order[0][0], order[0][1] / 2, 1, ("vcc", "vcc", "vcc")), (order[-1][0], order[-1][1] / 2, 1, ("vcc", "vcc", "vcc"))]
+    return [dummies[0], *order, dummies[1]]
+
+
+def rppd(width, length):
+    return variant("rppd", {"w": microns(width), "l": microns(length), "b": "0"})
+
+
+# an rppd as equal stripes in series, joined head to head. an even count brings both ends
+# to the upper heads, and a single stripe takes its lower end out to its left
+def resistor(name):
+    size = SIZES[name]
+    count = SEGMENTS.get(name, 1)
+    width, length = size["w"], round(size["l"] / count, 4)
+    cell = rppd(width, length)
+    lower, upper = (head.center().y for head in shapes(cell, METAL[1]))
+    pitch = width + STRIPE_GAP
+    margin = 0.9 if count == 1 else 0.0
+
+    def draw(x, y):
+        left = x + margin
+        for index in range(count):
+            instance(cell, db.DTrans(db.DVector(snap(left + index * pitch), y)))
+        for index in range(count - 1):
+            height = lower if index % 2 == 0 else upper
+            metal(1, left + index * pitch + 0.02, y + height - 0.15, left + (index + 1) * pitch + width - 0.02, y + height + 0.15)
+        first, second = size["nodes"][:2]
+        pins = [(first, left + width / 2, y + upper, 1)]
+        if count == 1:
+            metal(1, left - 0.75, y + lower - 0.15, left + 0.02, y + lower + 0.15)
+            pins.append((second, left - 0.6, y + lower, 1))
+        else:
+            pins.append((second, left + (count - 1) * pitch + width / 2, y + upper, 1))
+        return pins
+
+    return Part(margin + count * pitch - STRIPE_GAP, length + 0.43, draw)
+
+
+def hbt_cell(name):
+    return variant("npn13G2", {"Nx": SIZES[name]["nx"]})
+
+
+# an npn13G2 with its collector bar above the emitter. base and collector leave sideways on Metal1
+# to keep their vias clear of the emitter's Metal2
+def hbt(name, emitter_pin=0):
+    cell = hbt_cell(name)
+    emitter = shapes(cell, METAL[2])[0]
+    base, collector = shapes(cell, METAL1_PIN)
+    outline = cell.dbbox()
+
+    def draw(x, y):
+        origin = db.DVector(x - outline.left, y - outline.bottom)
+        instance(cell, db.DTrans(origin))
+        collector_y, base_y = collector.center().y + origin.y, base.center().y + origin.y
+        metal(1, collector.right + origin.x - 0.05, collector_y - 0.12, collector.right + origin.x + 0.82, collector_y + 0.12)
+        metal(1, base.left + origin.x - 0.82, base_y - 0.12, base.left + origin.x + 0.05, base_y + 0.12)
+        first = emitter.left + 0.925 + origin.x
+        nodes = SIZES[name]["nodes"]
+        return [(nodes[0], collector.right + origin.x + 0.65, collector_y, 1),
+                (nodes[1], base.left + origin.x - 0.65, base_y, 1),
+                (nodes[2], first + emitter_pin * 1.85, emitter.center().y + origin.y, 2)]
+
+    return Part(outline.width(), outline.height(), draw), emitter, outline
+
+
+# a cap_cmim with tabs above it: the Metal5 plate on the left, the top plate on the right
+def capacitor(name):
+    size = SIZES[name]
+    width, length = size["w"], size["l"]
+    cell = variant("cmim", {"w": microns(width), "l": microns(length)})
+
+    def draw(x, y):
+        origin = db.DVector(x + 0.6, y + 0.6)
+        instance(cell, db.DTrans(origin))
+        metal(5, origin.x + 0.7, origin.y + length, origin.x + 1.3, origin.y + length + 2.0)
+        stack(origin.x + 1.0, origin.y + length + 1.7, 4, 5)
+        metal(6, origin.x + width - 2.82, origin.y + length - 2.0, origin.x + width - 1.18, origin.y + length + 3.72)
+        stack(origin.x + width - 2.0, origin.y + length + 2.9, 4, 6)
+        top_plate, plate = size["nodes"][:2]
+        return [(top_plate, origin.x + width - 2.0, origin.y + length + 2.9, 4),
+                (plate, origin.x + 1.0, origin.y + length + 1.7, 4)]
+
+    return Part(width + 1.2, length + 4.4, draw)
+
+
+# top row: every pmos, facing down onto the channel, in one well
+TOP_ROW = ["mi1p", "mi2p", "mkeep", "mrunp", "mpd", "mpa", "mvd", "mnfv", "mnfp", "mvbup",
+           ("mtailv", "mtailp"), ("mbalv", "mbalp"), ("mbufv", "mbufp"), "sbuf", "sbufhold", ("mbufhlv", "mbufhlp"),
+           ("mfeedv", "mfeedp"), ("mfeedhlv", "mfeedhlp"), "sfeedmode", "sfeedhold",
+           "mrcs", "mrcp", "msp", "msm", "mlowp", "mupp", "mhlp1", "mhlp2"]
+
+top_parts = []
+for entry in TOP_ROW:
+    if isinstance(entry, tuple):
+        for name, width, fingers, nets in mirror_pair(*entry):
+            top_parts.append((device_mos(name, -1, width, fingers, nets), MOS_GAP))
+    else:
+        top_parts.append((device_mos(entry, -1), MOS_GAP))
+
+# bottom row: nmos, hbts, resistors and capacitors, facing up onto the channel.
+# the delta-vbe pair is one column, the nx 1 device below the nx 8 and centred on it
+qb_part, qb_emitter, qb_outline = hbt("qb", emitter_pin=1)
+qa_part, qa_emitter, qa_outline = hbt("qa")
+pair_gap = 0.6
+
+
+def delta_vbe(x, y):
+    pins = qa_part.draw(x + qb_emitter.center().x - qb_outline.left - (qa_emitter.center().x - qa_outline.left), y)
+    return pins + qb_part.draw(x, y + qa_outline.height() + pair_gap)
+
+
+delta_part = Part(qb_outline.width(), qa_outline.height() + pair_gap + qb_outline.height(), delta_vbe)
+
+BOTTOM_ROW = ["rlp", "mi1n", "mi2n", "msense", "mkick", "rkick", "mrunn", "delta", "r1", "mca", "mcb", "mf", "r2",
+              "mnd", "msink", "rlo", "rcas", "q1r", "r1r", "q3r", "r3r", "qs", "rs", "mscas",
+              "msth", "mslp", "mlown", "mupn", "mhln", "mrcn", "cref", "cstop", "crc", "chl"]
+
+
+def part_of(name):
+    if name == "delta":
+        return delta_part, "hbt"
+    device = SIZES[name]["device"].lower()
+    if device.startswith("sg13_hv"):
+        return device_mos(name), "mos"
+    if device == "rppd":
+        return resistor(name), "res"
+    if device.startswith("npn"):
+        return hbt(name)[0], "hbt"
+    return capacitor(name), "cap"
+
+
+bottom_parts = []
+previous = None
+for name in BOTTOM_ROW:
+    part, kind = part_of(name)
+    gap = MOS_GAP if kind == previous == "mos" else STRIPE_GAP + 0.5 if kind == previous == "res" else KIND_GAP
+    bottom_parts.append((part, 0 if previous is None else gap, kind))
+    previous = kind
+
+# the long leakers lie along the foot of the cell, facing up
+LEAKERS = ["mslk", "mrck", "lkbuf", "lkfeed", "mhlk"]
+leaker_parts = [device_mos(name) for name in LEAKERS]
+
+# rows
+LEFT = 4.0
+pins_below, pins_above = [], []
+groups = []
+x = LEFT
+for part, gap, kind in bottom_parts:
+    x += gap
+    pins_below += part.draw(x, 0.0 if kind != "hbt" else 0.3)
+    groups.append((kind, x, x + part.width, part.height))
+    x += part.width
+bottom_right = x
+
+# leakers, each moved right until its pins keep off the lanes of the row above
+LEAKER_BASE = -8.0
+taken = [pin[1] for pin in pins_below]
+x = LEFT + 1.0
+leaker_extent = []
+for part in leaker_parts:
+    while any(abs(x + offset - other) < ESCAPE + SPACE + 0.1 for offset in part.offsets for other in taken):
+        x += 0.25
+    pins_below += part.draw(x, LEAKER_BASE)
+    leaker_extent.append((x, x + part.width))
+    x += part.width + 2.0
+
+# thick oxide over each run of hv mos
+runs = []
+for kind, left, right, height in groups:
+    if kind == "mos" and runs and runs[-1][2] == "open":
+        runs[-1][1] = right
+        runs[-1][3] = max(runs[-1][3], height)
+    else:
+        runs.append([left, right, "open" if kind == "mos" else "shut", height])
+for left, right, state, height in runs:
+    if state == "open":
+        box(THICK_OXIDE, left + 0.18, -1.2, right - 0.13, height - 1.18)
+box(THICK_OXIDE, leaker_extent[0][0] + 0.18, LEAKER_BASE - 1.2, leaker_extent[-1][1] - 0.13, LEAKER_BASE + 1.02)
+
+# channel: one Metal3 track a net, gnd lowest and vcc highest
+nets = set()
+for size in SIZES.values():
+    device = size["device"].lower()
+    nets.update(size["nodes"][:2 if device in ("rppd", "cap_cmim") else 3])
+nets = ["gnd"] + sorted(nets - {"gnd", "vcc"}) + ["vcc"]
+row_top = max(height for kind, left, right, height in groups)
+channel_bottom = row_top + 1.5
+track_y = {}
+y = channel_bottom
+for net in nets:
+    half = RAIL_TRACK / 2 if net in ("gnd", "vcc") else TRACK / 2
+    track_y[net] = y + half
+    y += 2 * half + PITCH - TRACK
+channel_top = y
+
+# top row
+tallest = max(part.height for part, gap in top_parts)
+row_line = channel_top + 1.0 + tallest
+x = LEFT
+pins_above = []
+for part, gap in top_parts:
+    pins_above += part.draw(x, row_line)
+    x += part.width + gap
+top_right = x - MOS_GAP
+box(THICK_OXIDE, LEFT + 0.18, row_line - tallest + 1.18, top_right - 0.13, row_line + 1.2)
+RIGHT = max(top_right, bottom_right, leaker_extent[-1][1]) + 1.0
+
+# substrate and well ties, each taken to its rail at the left edge
+TIE_X = LEFT - 2.0
+well_y = row_line + 2.0
+ntap = variant("ntap1", {"w": "1u", "l": microns(round(RIGHT - LEFT + 2.6, 2))})
+instance(ntap, db.DTrans(db.DTrans.R90, db.DVector(RIGHT, well_y)))
+box(NWELL, LEFT - 3.0, row_line - tallest + 1.7 - 0.7, RIGHT + 0.5, well_y + 1.3)
+pins_above.append(("vcc", TIE_X, well_y + 0.5, 1))
+for tie_y in (-2.9, LEAKER_BASE - 2.9):
+    instance(variant("ptap1", {"w": microns(round(RIGHT - LEFT + 2.6, 2)), "l": "1u"}), db.DTrans(db.DVector(LEFT - 2.6, tie_y)))
+    pins_below.append(("gnd", TIE_X, tie_y + 0.5, 1))
+
+# escapes
+lanes = []
+for net, px, py, n in pins_below:
+    stack(px, py, n, 4)
+    ty = track_y[net]
+    metal(4, px - ESCAPE / 2, py - 0.15, px + ESCAPE / 2, ty + 0.15)
+    track_via(3, px, ty)
+    lanes.append((4, net, px, py, ty))
+for net, px, py, n in pins_above:
+    stack(px, py, n, 2)
+    ty = track_y[net]
+    metal(2, px - ESCAPE / 2, ty - 0.15, px + ESCAPE / 2, py + 0.15)
+    track_via(2, px, ty)
+    lanes.append((2, net, px, ty, py))
+
+clashes = []
+for index, (layer, net, px, low, high) in enumerate(lanes):
+    low, high = min(low, high) - 0.3, max(low, high) + 0.3
+    for other_layer, other_net, ox, other_low, other_high in lanes[index + 1:]:
+        other_low, other_high = min(other_low, other_high) - 0.3, max(other_low, other_high) + 0.3
+        if layer == other_layer and net != other_net and abs(px - ox) < ESCAPE + SPACE + 0.05 and low < other_high and other_low < high:
+            clashes.append(f"Metal{layer} {net} at x {px:.2f} meets {other_net} at x {ox:.2f}")
+if clashes:
+    sys.exit("\n".join(clashes))
+
+for net in nets:
+    xs = [px for layer, other, px, low, high in lanes if other == net]
+    half = RAIL_TRACK / 2 if net in ("gnd", "vcc") else TRACK / 2
+    metal(3, min(xs) - 0.3, track_y[net] - half, max(xs) + 0.3, track_y[net] + half)
+
+# ports
+for port in ("lp", "vb_cb", "vb_fb", "ref_o", "ref_i", "vlo", "vcas", "vtail", "vbal", "vbuf", "hl_n", "vcc", "gnd"):
+    xs = [px for layer, other, px, low, high in lanes if other == port]
+    label(3, port, min(xs), track_y[port])
+
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+options = db.SaveLayoutOptions()
+options.write_context_info = False
+layout.write(OUTPUT, options)
