@@ -20,7 +20,6 @@ CUT = {1: (0.19, 0.29, 0.05, 0.05), 2: (0.19, 0.29, 0.05, 0.05), 3: (0.19, 0.29,
 WIDEST_MIN = {6: 1.64}
 LEAST_AREA = 0.15
 METAL1_PIN, ACTIV, GATPOLY, CONT, NWELL, THICK_OXIDE = (8, 2), (1, 0), (5, 0), (6, 0), (31, 0), (44, 0)
-TOP_PLATE = (126, 0)
 
 # long rppd bodies are drawn as equal stripes in series, which LVS merges
 SEGMENTS = {"rlp": 10, "r2": 8, "rs": 4, "rkick": 4}
@@ -103,7 +102,7 @@ def pad(n, x1, y1, x2, y2):
         y1, y2 = (y1 + y2 - least) / 2, (y1 + y2 + least) / 2
     # a lone pad on a via stack must still meet the minimum metal area
     if (x2 - x1) * (y2 - y1) < LEAST_AREA:
-        if x2 - x1 > y2 - y1:
+        if x2 - x1 > y2 - y1 + 0.001:
             grow = (LEAST_AREA / (y2 - y1) - (x2 - x1)) / 2
             x1, x2 = x1 - grow, x2 + grow
         else:
@@ -131,11 +130,9 @@ def stack(x, y, lowest, highest):
         cuts(n, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
-# a via onto a track, which needs no Metal3 pad of its own
+# a via where a lane meets its track, enclosed by the two wires alone
 def track_via(n, x, y):
     box(VIA[n], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    escape = n if n == 2 else n + 1
-    pad(escape, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
 
 def label(n, text, x, y):
@@ -163,11 +160,6 @@ def instance(cell, trans):
 
 def microns(value):
     return f"{value:g}u"
-
-
-# every pin reaches its net's track in the channel on one vertical wire: Metal2 from the pmos
-# row above it, Metal4 from everything below it
-PINS = []
 
 
 class Part:
@@ -235,13 +227,13 @@ def mos(name, width, fingers, nets, facing=1):
     part = Part(active + 1.55, finger + 1.7, draw)
     drains = [strip.center().x for strip in strips[1::2]]
     part.offsets = [0.25, 0.8 + (drains[0] + drains[-1]) / 2, active + 1.4]
-    return part, finger
+    part.nets = [nets[2], nets[0], nets[1]]
+    return part
 
 
 def device_mos(name, facing=1, width=None, fingers=None, nets=None):
     size = SIZES[name]
-    part, _ = mos(name, width or size["w"], fingers or size.get("ng", 1), nets or size["nodes"][:3], facing)
-    return part
+    return mos(name, width or size["w"], fingers or size.get("ng", 1), nets or size["nodes"][:3], facing)
 
 
 # the two mirror copies of one output, as two-finger units side by side in turn, with a shorted
@@ -322,57 +314,70 @@ def hbt(name, emitter_pin=0):
     return Part(outline.width(), outline.height(), draw), emitter, outline
 
 
-# a cap_cmim with tabs above it: the Metal5 plate on the left, the top plate on the right
+# a cap_cmim with tabs below it, the Metal5 plate on the left and the top plate on the right.
+# it lies over the pmos rows, which use nothing above Metal4
 def capacitor(name):
     size = SIZES[name]
     width, length = size["w"], size["l"]
     cell = variant("cmim", {"w": microns(width), "l": microns(length)})
 
     def draw(x, y):
-        origin = db.DVector(x + 0.6, y + 0.6)
+        origin = db.DVector(x + 0.6, y)
         instance(cell, db.DTrans(origin))
-        metal(5, origin.x + 0.7, origin.y + length, origin.x + 1.3, origin.y + length + 2.0)
-        stack(origin.x + 1.0, origin.y + length + 1.7, 4, 5)
-        metal(6, origin.x + width - 2.82, origin.y + length - 2.0, origin.x + width - 1.18, origin.y + length + 3.72)
-        stack(origin.x + width - 2.0, origin.y + length + 2.9, 4, 6)
+        metal(5, origin.x + 0.7, origin.y - 2.0, origin.x + 1.3, origin.y)
+        stack(origin.x + 1.0, origin.y - 1.7, 4, 5)
+        metal(6, origin.x + width - 2.82, origin.y - 3.72, origin.x + width - 1.18, origin.y + 2.0)
+        stack(origin.x + width - 2.0, origin.y - 2.9, 4, 6)
         top_plate, plate = size["nodes"][:2]
-        return [(top_plate, origin.x + width - 2.0, origin.y + length + 2.9, 4),
-                (plate, origin.x + 1.0, origin.y + length + 1.7, 4)]
+        return [(top_plate, origin.x + width - 2.0, origin.y - 2.9, 4), (plate, origin.x + 1.0, origin.y - 1.7, 4)]
 
-    return Part(width + 1.2, length + 4.4, draw)
+    part = Part(width + 1.2, length + 0.6, draw)
+    part.offsets = [width - 1.4, 1.6]
+    part.nets = size["nodes"][:2]
+    return part
 
 
-# top row: every pmos, facing down onto the channel, in one well
-TOP_ROW = ["mi1p", "mi2p", "mkeep", "mrunp", "mpd", "mpa", "mvd", "mnfv", "mnfp", "mvbup",
-           ("mtailv", "mtailp"), ("mbalv", "mbalp"), ("mbufv", "mbufp"), "sbuf", "sbufhold", ("mbufhlv", "mbufhlp"),
-           ("mfeedv", "mfeedp"), ("mfeedhlv", "mfeedhlp"), "sfeedmode", "sfeedhold",
+# every pin reaches its net's track in the channel on one straight lane. the pmos rows face down
+# onto the channel in one well: the near row's lanes are Metal2, the far row's Metal4 through the
+# near row. everything below the channel faces up and uses Metal4
+NEAR_ROW = ["mi1p", "mi2p", "mkeep", "mrunp", "mpd", "mpa", "mvd", "mnfv", "mnfp", "mvbup",
+            ("mtailv", "mtailp"), ("mbalv", "mbalp"), ("mbufv", "mbufp"), "sbuf", "sbufhold"]
+FAR_ROW = [("mbufhlv", "mbufhlp"), ("mfeedv", "mfeedp"), ("mfeedhlv", "mfeedhlp"), "sfeedmode", "sfeedhold",
            "mrcs", "mrcp", "msp", "msm", "mlowp", "mupp", "mhlp1", "mhlp2"]
 
-top_parts = []
-for entry in TOP_ROW:
-    if isinstance(entry, tuple):
-        for name, width, fingers, nets in mirror_pair(*entry):
-            top_parts.append((device_mos(name, -1, width, fingers, nets), MOS_GAP))
-    else:
-        top_parts.append((device_mos(entry, -1), MOS_GAP))
 
-# bottom row: nmos, hbts, resistors and capacitors, facing up onto the channel.
+def pmos_parts(entries):
+    parts = []
+    for entry in entries:
+        if isinstance(entry, tuple):
+            parts += [device_mos(name, -1, width, fingers, nets) for name, width, fingers, nets in mirror_pair(*entry)]
+        else:
+            parts.append(device_mos(entry, -1))
+    return parts
+
+
+near_parts, far_parts = pmos_parts(NEAR_ROW), pmos_parts(FAR_ROW)
+
+# bottom row: nmos, hbts and resistors, facing up onto the channel.
 # the delta-vbe pair is one column, the nx 1 device below the nx 8 and centred on it
 qb_part, qb_emitter, qb_outline = hbt("qb", emitter_pin=1)
 qa_part, qa_emitter, qa_outline = hbt("qa")
-pair_gap = 0.6
+PAIR_GAP = 0.6
 
 
 def delta_vbe(x, y):
     pins = qa_part.draw(x + qb_emitter.center().x - qb_outline.left - (qa_emitter.center().x - qa_outline.left), y)
-    return pins + qb_part.draw(x, y + qa_outline.height() + pair_gap)
+    return pins + qb_part.draw(x, y + qa_outline.height() + PAIR_GAP)
 
 
-delta_part = Part(qb_outline.width(), qa_outline.height() + pair_gap + qb_outline.height(), delta_vbe)
+delta_part = Part(qb_outline.width(), qa_outline.height() + PAIR_GAP + qb_outline.height(), delta_vbe)
 
+# the rf stack replica stands beside the rf current sense
 BOTTOM_ROW = ["rlp", "mi1n", "mi2n", "msense", "mkick", "rkick", "mrunn", "delta", "r1", "mca", "mcb", "mf", "r2",
               "mnd", "msink", "rlo", "rcas", "q1r", "r1r", "q3r", "r3r", "qs", "rs", "mscas",
-              "msth", "mslp", "mlown", "mupn", "mhln", "mrcn", "cref", "cstop", "crc", "chl"]
+              "msth", "mslp", "mlown", "mupn", "mhln", "mrcn"]
+LEAKER_ROWS = [["mslk", "mrck"], ["lkbuf", "lkfeed", "mhlk"]]
+CAPACITORS = ["cref", "cstop", "crc", "chl"]
 
 
 def part_of(name):
@@ -383,9 +388,7 @@ def part_of(name):
         return device_mos(name), "mos"
     if device == "rppd":
         return resistor(name), "res"
-    if device.startswith("npn"):
-        return hbt(name)[0], "hbt"
-    return capacitor(name), "cap"
+    return hbt(name)[0], "hbt"
 
 
 bottom_parts = []
@@ -396,33 +399,99 @@ for name in BOTTOM_ROW:
     bottom_parts.append((part, 0 if previous is None else gap, kind))
     previous = kind
 
-# the long leakers lie along the foot of the cell, facing up
-LEAKERS = ["mslk", "mrck", "lkbuf", "lkfeed", "mhlk"]
-leaker_parts = [device_mos(name) for name in LEAKERS]
+# channel: one Metal3 track a net, gnd lowest and vcc highest
+nets = set()
+for size in SIZES.values():
+    device = size["device"].lower()
+    nets.update(size["nodes"][:2 if device in ("rppd", "cap_cmim") else 3])
+nets = ["gnd"] + sorted(nets - {"gnd", "vcc"}) + ["vcc"]
+row_top = max(part.height for part, gap, kind in bottom_parts)
+channel_bottom = row_top + 1.5
+track_y = {}
+y = channel_bottom
+for net in nets:
+    half = RAIL_TRACK / 2 if net in ("gnd", "vcc") else TRACK / 2
+    track_y[net] = y + half
+    y += 2 * half + PITCH - TRACK
+channel_top = y
 
-# rows
+# every pin as (net, x, y, metal, lane metal)
+pins = []
+
+
+def add(found, lane):
+    pins.extend((net, px, py, n, lane) for net, px, py, n in found)
+
+
+def span(net, py):
+    return min(py, track_y[net]), max(py, track_y[net])
+
+
+# a part whose lanes run on Metal4 moves right until each of its pins keeps off the Metal4 lanes
+# already taken where the two lanes would overlap
+def clear(part, x, reach):
+    while True:
+        blocked = False
+        for offset, net in zip(part.offsets, part.nets):
+            low, high = span(net, reach)
+            for other, px, py, n, lane in pins:
+                other_low, other_high = span(other, py)
+                if lane == 4 and other != net and abs(px - x - offset) < ESCAPE + SPACE + 0.1 \
+                        and low < other_high + 0.3 and other_low < high + 0.3:
+                    blocked = True
+        if not blocked:
+            return x
+        x += 0.25
+
+
 LEFT = 4.0
-pins_below, pins_above = [], []
-groups = []
 x = LEFT
+groups = []
 for part, gap, kind in bottom_parts:
     x += gap
-    pins_below += part.draw(x, 0.0 if kind != "hbt" else 0.3)
+    add(part.draw(x, 0.0 if kind != "hbt" else 0.3), 4)
     groups.append((kind, x, x + part.width, part.height))
     x += part.width
-bottom_right = x
 
-# leakers, each moved right until its pins keep off the lanes of the row above
-LEAKER_BASE = -8.0
-taken = [pin[1] for pin in pins_below]
-x = LEFT + 1.0
-leaker_extent = []
-for part in leaker_parts:
-    while any(abs(x + offset - other) < ESCAPE + SPACE + 0.1 for offset in part.offsets for other in taken):
-        x += 0.25
-    pins_below += part.draw(x, LEAKER_BASE)
-    leaker_extent.append((x, x + part.width))
+# leakers along the foot of the cell, facing up, each with a substrate tie below its row
+LEAKER_PITCH = 8.0
+leaker_runs = []
+for index, row in enumerate(LEAKER_ROWS):
+    base = -8.0 - index * LEAKER_PITCH
+    x = LEFT + 1.0
+    for name in row:
+        part = device_mos(name)
+        x = clear(part, x, base)
+        add(part.draw(x, base), 4)
+        x += part.width + 2.0
+    leaker_runs.append((base, x - 2.0))
+
+# pmos rows
+near_line = channel_top + 1.0 + max(part.height for part in near_parts)
+x = LEFT
+for part in near_parts:
+    add(part.draw(x, near_line), 2)
+    x += part.width + MOS_GAP
+near_right = x - MOS_GAP
+well_y = near_line + 2.0
+far_line = well_y + 2.0 + max(part.height for part in far_parts)
+
+# capacitors over the pmos rows, at the right end of the near row
+x = near_right - sum(capacitor(name).width + 2.0 for name in CAPACITORS)
+capacitor_bottom = channel_top + 4.5
+for name in CAPACITORS:
+    part = capacitor(name)
+    x = clear(part, x, far_line)
+    add(part.draw(x, capacitor_bottom), 4)
     x += part.width + 2.0
+
+x = LEFT
+for part in far_parts:
+    x = clear(part, x, far_line)
+    add(part.draw(x, far_line), 4)
+    x += part.width + MOS_GAP
+far_right = x - MOS_GAP
+RIGHT = max(near_right, far_right, x, groups[-1][2], *(end for base, end in leaker_runs)) + 1.0
 
 # thick oxide over each run of hv mos
 runs = []
@@ -435,68 +504,35 @@ for kind, left, right, height in groups:
 for left, right, state, height in runs:
     if state == "open":
         box(THICK_OXIDE, left + 0.18, -1.2, right - 0.13, height - 1.18)
-box(THICK_OXIDE, leaker_extent[0][0] + 0.18, LEAKER_BASE - 1.2, leaker_extent[-1][1] - 0.13, LEAKER_BASE + 1.02)
-
-# channel: one Metal3 track a net, gnd lowest and vcc highest
-nets = set()
-for size in SIZES.values():
-    device = size["device"].lower()
-    nets.update(size["nodes"][:2 if device in ("rppd", "cap_cmim") else 3])
-nets = ["gnd"] + sorted(nets - {"gnd", "vcc"}) + ["vcc"]
-row_top = max(height for kind, left, right, height in groups)
-channel_bottom = row_top + 1.5
-track_y = {}
-y = channel_bottom
-for net in nets:
-    half = RAIL_TRACK / 2 if net in ("gnd", "vcc") else TRACK / 2
-    track_y[net] = y + half
-    y += 2 * half + PITCH - TRACK
-channel_top = y
-
-# top row
-tallest = max(part.height for part, gap in top_parts)
-row_line = channel_top + 1.0 + tallest
-x = LEFT
-pins_above = []
-for part, gap in top_parts:
-    pins_above += part.draw(x, row_line)
-    x += part.width + gap
-top_right = x - MOS_GAP
-box(THICK_OXIDE, LEFT + 0.18, row_line - tallest + 1.18, top_right - 0.13, row_line + 1.2)
-RIGHT = max(top_right, bottom_right, leaker_extent[-1][1]) + 1.0
+for base, end in leaker_runs:
+    box(THICK_OXIDE, LEFT + 1.18, base - 1.2, end - 0.13, base + 1.02)
+for line, parts, right in ((near_line, near_parts, near_right), (far_line, far_parts, far_right)):
+    box(THICK_OXIDE, LEFT + 0.18, line - max(part.height for part in parts) + 1.18, right - 0.13, line + 1.2)
 
 # substrate and well ties, each taken to its rail at the left edge
 TIE_X = LEFT - 2.0
-well_y = row_line + 2.0
 ntap = variant("ntap1", {"w": "1u", "l": microns(round(RIGHT - LEFT + 2.6, 2))})
 instance(ntap, db.DTrans(db.DTrans.R90, db.DVector(RIGHT, well_y)))
-box(NWELL, LEFT - 3.0, row_line - tallest + 1.7 - 0.7, RIGHT + 0.5, well_y + 1.3)
-pins_above.append(("vcc", TIE_X, well_y + 0.5, 1))
-for tie_y in (-2.9, LEAKER_BASE - 2.9):
+box(NWELL, LEFT - 3.0, near_line - max(part.height for part in near_parts) + 1.0, RIGHT + 0.5, far_line + 1.3)
+pins.append(("vcc", TIE_X, well_y + 0.5, 1, 2))
+for tie_y in [-2.9] + [base - 2.9 for base, end in leaker_runs]:
     instance(variant("ptap1", {"w": microns(round(RIGHT - LEFT + 2.6, 2)), "l": "1u"}), db.DTrans(db.DVector(LEFT - 2.6, tie_y)))
-    pins_below.append(("gnd", TIE_X, tie_y + 0.5, 1))
+    pins.append(("gnd", TIE_X, tie_y + 0.5, 1, 4))
 
-# escapes
+# lanes
 lanes = []
-for net, px, py, n in pins_below:
-    stack(px, py, n, 4)
+for net, px, py, n, lane in pins:
+    stack(px, py, n, lane)
     ty = track_y[net]
-    metal(4, px - ESCAPE / 2, py - 0.15, px + ESCAPE / 2, ty + 0.15)
-    track_via(3, px, ty)
-    lanes.append((4, net, px, py, ty))
-for net, px, py, n in pins_above:
-    stack(px, py, n, 2)
-    ty = track_y[net]
-    metal(2, px - ESCAPE / 2, ty - 0.15, px + ESCAPE / 2, py + 0.15)
-    track_via(2, px, ty)
-    lanes.append((2, net, px, ty, py))
+    metal(lane, px - ESCAPE / 2, min(py, ty) - 0.15, px + ESCAPE / 2, max(py, ty) + 0.15)
+    track_via(lane if lane == 2 else 3, px, ty)
+    lanes.append((lane, net, px, min(py, ty), max(py, ty)))
 
 clashes = []
 for index, (layer, net, px, low, high) in enumerate(lanes):
-    low, high = min(low, high) - 0.3, max(low, high) + 0.3
     for other_layer, other_net, ox, other_low, other_high in lanes[index + 1:]:
-        other_low, other_high = min(other_low, other_high) - 0.3, max(other_low, other_high) + 0.3
-        if layer == other_layer and net != other_net and abs(px - ox) < ESCAPE + SPACE + 0.05 and low < other_high and other_low < high:
+        if layer == other_layer and net != other_net and abs(px - ox) < ESCAPE + SPACE + 0.05 \
+                and low < other_high + 0.3 and other_low < high + 0.3:
             clashes.append(f"Metal{layer} {net} at x {px:.2f} meets {other_net} at x {ox:.2f}")
 if clashes:
     sys.exit("\n".join(clashes))
