@@ -1,14 +1,11 @@
 Canalmixer bias cell alone, start-up from a supply ramp into its loads, both modes
 .include ../cells/bias.sp
-* the bias and its loads need none of the raised gmin of the whole circuit, and at 1e-10 the
-* operating point failed at fast_hot, so this deck solves at ngspice's default
-.option gmin=1e-12
 .param vdd=3.3
 .param vcc_ramp_us=1
 
-* what each output drives in the circuit, copied from the other blocks' schematics. the rf stage
-* collector node and its two feeds come out as vcc3, rc3_top and rs3_top, so that its branch current and the share that hl_n
-* leaves in the lp resistor can be read on ammeters outside
+* what each output drives in the circuit, copied from the other blocks' schematics. the rf stage's
+* collector node and its two feeds come out as vcc3, rc3_top and rs3_top, so that its branch
+* current and the share of it that hl_n leaves in the lp resistor can be read on ammeters outside
 .subckt bias_loads vb_cb vlo vcas vtail vbal vbuf hl_n vcc3 rc3_top rs3_top vcc gnd
 
 * mixer_core: cb bases on vb_cb, their emitters through the micromixer input, and the pull-down
