@@ -25,10 +25,10 @@ METAL1_PIN, ACTIV, GATPOLY, CONT, NWELL, THICK_OXIDE = (8, 2), (1, 0), (5, 0), (
 SEGMENTS = {"rlp": 10, "r2": 8, "rs": 4, "rkick": 4}
 
 # spacings (um)
-ESCAPE = 0.3
+LANE = 0.3
 TRACK = 0.4
 RAIL_TRACK = 0.8
-PITCH = 0.75
+PITCH = 0.65
 MOS_GAP = 1.0
 KIND_GAP = 3.0
 STRIPE_GAP = 1.0
@@ -436,7 +436,7 @@ def clear(part, x, reach):
             low, high = span(net, reach)
             for other, px, py, n, lane in pins:
                 other_low, other_high = span(other, py)
-                if lane == 4 and other != net and abs(px - x - offset) < ESCAPE + SPACE + 0.1 \
+                if lane == 4 and other != net and abs(px - x - offset) < LANE + SPACE + 0.1 \
                         and low < other_high + 0.3 and other_low < high + 0.3:
                     blocked = True
         if not blocked:
@@ -524,14 +524,14 @@ lanes = []
 for net, px, py, n, lane in pins:
     stack(px, py, n, lane)
     ty = track_y[net]
-    metal(lane, px - ESCAPE / 2, min(py, ty) - 0.15, px + ESCAPE / 2, max(py, ty) + 0.15)
+    metal(lane, px - LANE / 2, min(py, ty) - 0.15, px + LANE / 2, max(py, ty) + 0.15)
     track_via(lane if lane == 2 else 3, px, ty)
     lanes.append((lane, net, px, min(py, ty), max(py, ty)))
 
 clashes = []
 for index, (layer, net, px, low, high) in enumerate(lanes):
     for other_layer, other_net, ox, other_low, other_high in lanes[index + 1:]:
-        if layer == other_layer and net != other_net and abs(px - ox) < ESCAPE + SPACE + 0.05 \
+        if layer == other_layer and net != other_net and abs(px - ox) < LANE + SPACE + 0.05 \
                 and low < other_high + 0.3 and other_low < high + 0.3:
             clashes.append(f"Metal{layer} {net} at x {px:.2f} meets {other_net} at x {ox:.2f}")
 if clashes:
