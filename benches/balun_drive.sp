@@ -45,8 +45,9 @@ cquad quad_collector 0 100p
 
 .save v(vcc) v(lop) v(lon) v(vlo) v(quad_collector)
 .save @q.xdut.xq1.qnpn13g2[ic] @q.xdut.xq5.qnpn13g2[ic]
-* the output coupling capacitors settle through the 2 kohm base resistors in about 2 ns
-.tran 0.5p 9n 7n 0.5p
+* the output coupling capacitors settle through the 2 kohm base resistors in about 2 ns. the saved
+* part starts half a nanosecond before the first window, which keeps its first step out of the integrals
+.tran 0.5p 9n 6.5n 0.5p
 
 .control
 * no transient operating point: a failed dc solution ends the run
