@@ -400,7 +400,7 @@ hwire(5, INPUT_Y, cbase_plate.right - 0.3, BASE_X, 1.0)
 hwire(2, q1.by, BASE_X, q1.x, BASE_WIRE)
 stack(BASE_X, q1.by, 2, 3, width=0.67)
 vwire(3, BASE_X, q1.by, INPUT_Y)
-cshunt_width, cshunt_length = mim_size("cshunt")
+cshunt_width, _ = mim_size("cshunt")
 cshunt_plate, cshunt_top = cmim("cshunt", BASE_X - cshunt_width / 2, cbase_plate.top + 0.6)
 vwire(6, BASE_X, INPUT_Y, cshunt_top.center().y, 1.64)
 
@@ -500,7 +500,7 @@ hwire(4, vbal_y, gate_x, VBAL_X)
 
 # cascode base decoupling beside each branch, its top plate reached from the base bar
 CASCODE_GAP = 2.0
-ccas_width, ccas_length = mim_size("ccas1")
+ccas_width, _ = mim_size("ccas1")
 ccas_bottom = max(drain_y, qdiv.box.top) + 1.5
 ccas1_plate, ccas1_top = cmim("ccas1", -CAP_LINK_X - CASCODE_GAP - ccas_width, ccas_bottom)
 ccas2_plate, ccas2_top = cmim("ccas2", CAP_LINK_X + CASCODE_GAP, ccas_bottom)
@@ -531,7 +531,7 @@ metal(3, -supply_half, vcc_y - 1.0, supply_half, vcc_y + 1.0)
 
 # output capacitors above the loads, with the supply bypass outside them
 top_row = vcc_y + 3.0
-cout_width, cout_length = mim_size("cout1")
+cout_width, _ = mim_size("cout1")
 cout2_plate, cout2_top = cmim("cout2", -COLUMN - cout_width / 2, top_row)
 cout1_plate, cout1_top = cmim("cout1", COLUMN - cout_width / 2, top_row)
 cdrop_width, _ = mim_size("cdrop1")
