@@ -5,7 +5,7 @@ xrshunt lo gnd gnd rppd w=4u l=1.5u $ 115 ohm, sets the input near 70 ohm
 xcin lo lo_ac cap_cmim w=26u l=26u $ 1 pf dc block
 xrseries lo_ac cb_emitter gnd rppd w=2u l=0.81u $ 140 ohm, sets the cb gain equal to the ce side
 xcbase lo_ac ce_base cap_cmim w=5.5u l=5.5u $ 45 ff with cshunt and the base divides the ce drive to about 0.6
-xcshunt ce_base gnd cap_cmim w=3.3u l=3.3u $ 16 ff
+xcshunt ce_base gnd cap_cmim w=2.9u l=2.9u $ 13 ff, with the drawn base wiring
 
 * reference and mirror
 xqref vbal vbal ref_emitter gnd npn13G2 Nx=1 $ 0.3 mA reference diode
