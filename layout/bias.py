@@ -404,7 +404,15 @@ nets = set()
 for size in SIZES.values():
     device = size["device"].lower()
     nets.update(size["nodes"][:2 if device in ("rppd", "cap_cmim") else 3])
-nets = ["gnd"] + sorted(nets - {"gnd", "vcc"}) + ["vcc"]
+# the mode and start-up logic swings rail to rail, so its tracks keep to the gnd side, away from the
+# mirror gates beside vcc: 40 fF from lp_buf to ptat_gate kicked every output at each mode change
+LOGIC = ["lp", "hl", "lp_buf", "rc_on", "rc_off", "hl_sink", "rf_low", "rf_up", "sensed", "kick", "running", "stopped"]
+GATES = ["sink_gate", "vbe_gate", "ref_gate", "ptat_gate"]
+# low-impedance emitter nets sit next to the logic, between it and the outputs
+BOUNDARY = ["hl_n", "rep_e1", "rep_e3", "sense_e"]
+logic = [net for net in LOGIC + BOUNDARY if net in nets]
+gates = [net for net in GATES if net in nets]
+nets = ["gnd"] + logic + sorted(nets - {"gnd", "vcc", *logic, *gates}) + gates + ["vcc"]
 row_top = max(part.height for part, gap, kind in bottom_parts)
 channel_bottom = row_top + 1.5
 track_y = {}
@@ -520,12 +528,16 @@ for tie_y in [-2.9] + [base - 2.9 for base, end in leaker_runs]:
     pins.append(("gnd", TIE_X, tie_y + 0.5, 1, 4))
 
 # lanes
+# two lanes of one net that overlap share the first one's track via, since two cuts would merge
 lanes = []
+track_vias = []
 for net, px, py, n, lane in pins:
     stack(px, py, n, lane)
     ty = track_y[net]
     metal(lane, px - LANE / 2, min(py, ty) - 0.15, px + LANE / 2, max(py, ty) + 0.15)
-    track_via(lane if lane == 2 else 3, px, ty)
+    if not any(other == (lane, net) and abs(px - ox) < 0.45 for other, ox in track_vias):
+        track_via(lane if lane == 2 else 3, px, ty)
+        track_vias.append(((lane, net), px))
     lanes.append((lane, net, px, min(py, ty), max(py, ty)))
 
 clashes = []
