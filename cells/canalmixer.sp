@@ -16,49 +16,36 @@ xbalun lo lop lon vbal vcc gnd lo_balun
 xbuffer outp outn ifout vbuf vbuf_fb hl_n vcc gnd if_buffer
 xbias lp vb_cb vb_fb ref_o ref_i vlo vcas vtail vbal vbuf hl_n vcc gnd bias
 
-xwcore rf lop lon outp outn vb_cb vlo vtail vcas hl_n gnd routes_mixer_core
-xwbalun lo lop lon vbal gnd wires_lo_balun
-xwbuffer ifout vbuf hl_n gnd wires_if_buffer
-xwbias lp vb_cb vlo vcas vtail vbal vbuf hl_n gnd wires_bias
+xroutes rf lo lop lon outp outn vb_cb vlo vtail vcas vbal vbuf hl_n lp ifout gnd routes
+xwbias lp vb_cb vlo vcas hl_n gnd wires_bias
 .ends canalmixer_open
 
-* estimated wire loads, one subcircuit a block, dropped once the block is drawn
-
-* routes from the other blocks to the core's ports. the core's own wiring comes from its
-* extraction, but these stay until the top level is drawn
-.subckt routes_mixer_core rf lop lon outp outn vb_cb vlo vtail vcas hl_n gnd
+* routes between the blocks
+* every block's own wiring comes from its extraction. these routes stay as estimates, sized from the
+* floor plan, until the top level is drawn
+.subckt routes rf lo lop lon outp outn vb_cb vlo vtail vcas vbal vbuf hl_n lp ifout gnd
 cwrf rf gnd 8f $ pad to the dc block
+cwlo lo gnd 8f $ pad to the balun
 cwlop lop gnd 10f $ balun to the quad bases
 cwlon lon gnd 10f
 cwoutp outp gnd 15f $ loads to the buffer inputs
 cwoutn outn gnd 15f
+cwif ifout gnd 15f $ buffer to the if pad
 cwvb vb_cb gnd 10f
 cwvlo vlo gnd 5f
-cwtail vtail gnd 5f
 cwcas vcas gnd 5f
-cwhl hl_n gnd 10f
-.ends routes_mixer_core
+cwtail vtail gnd 20f $ long runs from the bias cell
+cwbal vbal gnd 20f
+cwbuf vbuf gnd 20f
+cwhl hl_n gnd 20f $ to the core and the buffer
+cwlp lp gnd 5f
+.ends routes
 
-.subckt wires_lo_balun lo lop lon vbal gnd
-cwlo lo gnd 8f
-cwlop lop gnd 5f
-cwlon lon gnd 5f
-cwbal vbal gnd 5f
-.ends wires_lo_balun
-
-.subckt wires_if_buffer ifout vbuf hl_n gnd
-cwif ifout gnd 15f
-cwbuf vbuf gnd 5f
-cwhl hl_n gnd 10f $ from the bias cell
-.ends wires_if_buffer
-
-.subckt wires_bias lp vb_cb vlo vcas vtail vbal vbuf hl_n gnd
+* the bias cell's own wiring, until its extraction runs in the whole circuit
+.subckt wires_bias lp vb_cb vlo vcas hl_n gnd
 cwlp lp gnd 5f
 cwvb vb_cb gnd 5f
 cwvlo vlo gnd 5f
 cwcas vcas gnd 5f
-cwtail vtail gnd 20f $ long runs to the other blocks
-cwbal vbal gnd 20f
-cwbuf vbuf gnd 20f
 cwhl hl_n gnd 5f
 .ends wires_bias
