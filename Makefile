@@ -48,8 +48,10 @@ build/layout/%.gds: layout/%.py cells/%.sp
 	mkdir -p $(dir $@)
 	$(KLAYOUT_PYTHON) layout/$*.py $@
 
-layout-plot: build/layout/mixer_core.gds
-	$(KLAYOUT_PYTHON) layout/plot_core.py $< doc/mixer_core_layout.png
+# the core alone, and the four blocks side by side (core, balun, buffer, bias)
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot_blocks.py doc/mixer_core_layout.png build/layout/mixer_core.gds
+	$(KLAYOUT_PYTHON) layout/plot_blocks.py doc/blocks_layout.png $(addprefix build/layout/,mixer_core.gds lo_balun.gds if_buffer.gds bias.gds)
 
 # datasheet plots and tables from the last runs, outside check
 RUN ?= signoff run of commit $(shell git describe --always --dirty)

@@ -8,7 +8,8 @@ import tomllib
 
 SPEC = "build/signoff/canalmixer/spec"
 LIMITS = "signoff/canalmixer.limits.toml"
-CORE_NETLIST = "build/signoff/canalmixer/netlists/mixer_core.spice"
+NETLISTS = "build/signoff/canalmixer/netlists"
+BLOCKS = ("mixer_core", "lo_balun", "if_buffer", "bias")
 MODEL_BENCHES = ("model", "leakage")
 DECIMALS = {"dB": 2, "dBm": 1, "mW": 1, "V": 3, "us": 2, "deg": 1}
 CONDITION_WORDS = {"vdd": "{} V", "temp": "{} C", "vcc_ramp_us": "{} us ramp"}
@@ -86,14 +87,33 @@ def read_values(path):
     return values
 
 
-def check_extracted(path):
-    try:
+NAMES = {"mixer_core": "mixer core", "lo_balun": "LO balun", "if_buffer": "IF buffer", "bias": "bias cell"}
+
+
+def check_extracted(folder):
+    """The blocks that the run simulated as extracted; the core must be one of them."""
+    drawn = []
+    for block in BLOCKS:
+        path = os.path.join(folder, f"{block}.spice")
+        # a block simulated from its schematic may have no netlist of its own in the run
+        if not os.path.exists(path):
+            continue
         with open(path) as handle:
             first = handle.readline()
-    except OSError as error:
-        raise InputError(f"{path}: cannot read the core netlist of the run ({error})") from None
-    if "extracted" not in first:
-        raise InputError(f"{path}: the run did not simulate the extracted core (first line {first.strip()!r})")
+        if "extracted" in first:
+            drawn.append(block)
+    if "mixer_core" not in drawn:
+        raise InputError(f"{folder}: the run did not simulate the extracted mixer core")
+    return drawn
+
+
+def netlist_sentence(drawn):
+    extracted = [NAMES[block] for block in BLOCKS if block in drawn]
+    plain = [NAMES[block] for block in BLOCKS if block not in drawn]
+    text = f"The {', '.join(extracted)} are simulated as extracted from their layouts (Magic, capacitance only) in every whole-circuit bench"
+    if plain:
+        text += f", the {', '.join(plain)} as {'a schematic' if len(plain) == 1 else 'schematics'}"
+    return text + ", joined by estimated wire loads for the routes between the blocks."
 
 
 def conditions(row, corners):
@@ -143,7 +163,7 @@ def margin(row, value):
 def source(row):
     if row["figure"].split(".")[0] in MODEL_BENCHES:
         return "model"
-    return "transistors, extracted core"
+    return "transistors, extracted blocks"
 
 
 def cell(text):
@@ -176,7 +196,7 @@ def sampled(row, where, first, values, used):
             "met" if slack >= 0 else "missed", source(row)]
 
 
-def results(corners, rows, values, run):
+def results(corners, rows, values, run, drawn):
     described = []
     judged = []
     used = set()
@@ -208,10 +228,8 @@ def results(corners, rows, values, run):
                          + ", ".join(f"{name} at {where}" for name, where in stray))
 
     text = [
-        f"The figures come from the {run}. The mixer core is simulated as extracted from its layout",
-        "(Magic, capacitance only) in every whole-circuit bench, and the LO balun, IF buffer and bias cell",
-        "are schematics joined by estimated wire loads. Every row must hold at each corner listed, and the",
-        "margin is positive when the limit is met. Stretch rows are printed and gate nothing.",
+        f"The figures come from the {run}. {netlist_sentence(drawn)} Every row must hold at each corner",
+        "listed, and the margin is positive when the limit is met. Stretch rows are printed and gate nothing.",
     ]
     if any(line[2] == "not measured" for line in judged):
         text.append("A row with no figure in this run is marked not measured.")
@@ -250,7 +268,7 @@ def spurs(spec_folder, run):
         for corner in CORNERS:
             printed = read_printed(os.path.join(spec_folder, f"conversion_{mode}", corner, "post.log"), SPURS)
             lines.append([mode.upper(), corner] + [number(printed[name], "dBm").removesuffix(" dBm") for name in SPURS])
-    return list_table(f"LO products at the IF port ({run}, extracted core)",
+    return list_table(f"LO products at the IF port ({run}, extracted blocks)",
                       ["Mode", "Corner", "LO, 26 GHz (dBm)", "2 LO, 52 GHz (dBm)"], lines, (15, 25, 30, 30))
 
 
@@ -287,7 +305,7 @@ def model(spec_folder, run):
     lines.append(["IM3 at the IF port, model (dBc)"]
                  + [f"{printed[corner][f'{mode}_model_im3_{fitted_side(corner, mode)}_dbc']:.1f}" for mode in MODES for corner in CORNERS]
                  + ["model, the quad run's tones"])
-    return list_table(f"Model parameters and gains by mode and corner ({run}, extracted core)", header, lines,
+    return list_table(f"Model parameters and gains by mode and corner ({run}, extracted blocks)", header, lines,
                       (22,) + (7,) * (len(MODES) * len(CORNERS)) + (18,))
 
 
@@ -305,7 +323,7 @@ def leakage(spec_folder, run):
     for name in LEAKAGE:
         column = sorted(entry[name] for entry in figures)
         lines.append([labels[name], f"{column[0]:.1f}", f"{column[len(column) // 2]:.1f}", f"{column[-1]:.1f}", f"{worst[name]:.1f}"])
-    return list_table(f"LO at the IF port over {len(samples)} mismatch samples, tt, dBm ({run}, model with extracted-core terms)",
+    return list_table(f"LO at the IF port over {len(samples)} mismatch samples, tt, dBm ({run}, model with extracted-block terms)",
                       ["Term", "Lowest", "Median", "Highest", "Worst sample"], lines, (40, 15, 15, 15, 15))
 
 
@@ -320,7 +338,7 @@ def main():
     parser.add_argument("--run", required=True, help="the run named in the tables, such as 'signoff run of commit abc1234'")
     parser.add_argument("--spec", default=SPEC)
     parser.add_argument("--limits", default=LIMITS)
-    parser.add_argument("--core", default=CORE_NETLIST, help="the core netlist that the run simulated")
+    parser.add_argument("--netlists", default=NETLISTS, help="the folder of block netlists that the run simulated")
     parser.add_argument("--out", default="doc/results.rst")
     parser.add_argument("--spurs", default="doc/spurs.rst")
     parser.add_argument("--model", default="doc/model.rst")
@@ -329,10 +347,10 @@ def main():
 
     command = f"python3 doc/results.py --run '{arguments.run}'"
     try:
-        check_extracted(arguments.core)
+        drawn = check_extracted(arguments.netlists)
         corners, rows = read_limits(arguments.limits)
         values = read_values(os.path.join(arguments.spec, "values.csv"))
-        table = results(corners, rows, values, arguments.run)
+        table = results(corners, rows, values, arguments.run, drawn)
         spur_table = spurs(arguments.spec, arguments.run)
         model_table = model(arguments.spec, arguments.run)
         leakage_table = leakage(arguments.spec, arguments.run)

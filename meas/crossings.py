@@ -207,13 +207,13 @@ def judge(run, limits):
 
 
 def read_schematic_cells(path):
-    """The blocks that signoff sim simulated from their schematics, or None if it did not say."""
+    """The blocks that signoff sim simulated from their schematics (none once all are extracted), or None if it did not say."""
     if not path.exists():
         return None
     for line in path.read_text(errors="replace").splitlines():
-        found = re.match(r"Not a sign-off\. Schematic of (.*?); runs in ", line)
+        found = re.match(r"Not a sign-off\. (?:Schematic of (.*?)|Configured netlists|Extracted netlists); runs in ", line)
         if found:
-            return [cell.strip() for cell in found.group(1).split(",")]
+            return [cell.strip() for cell in found.group(1).split(",")] if found.group(1) else []
     return None
 
 
@@ -297,23 +297,33 @@ def conditions_text(run):
             f"{float(found['vdd']):.1f} V" if "vdd" in found else "?", f"{float(found['temp']):g} C" if "temp" in found else "?"]
 
 
+BLOCK_NAMES = {"mixer_core": "mixer core", "lo_balun": "LO balun", "if_buffer": "IF buffer", "bias": "bias cell"}
+
+
+def describe_netlist(schematic):
+    drawn = [name for block, name in BLOCK_NAMES.items() if block not in schematic]
+    plain = [name for block, name in BLOCK_NAMES.items() if block in schematic]
+    if not drawn:
+        return "on the schematics with estimated wire loads"
+    if not plain:
+        return "on the four extracted blocks with estimated routes between the blocks"
+    return (f"on the extracted {', '.join(drawn)} with the {', '.join(plain)} as schematics and estimated wire loads "
+            "between the blocks")
+
+
 def netlist_text(runs):
     """What was simulated, as signoff sim reported it for each run."""
     known = [run for run in runs if run.schematic is not None]
-    drawn = sorted({run.crossing for run in known if "mixer_core" not in run.schematic})
-    schematic = sorted({run.crossing for run in known if "mixer_core" in run.schematic})
-    unknown = len(known) < len(runs)
-    if drawn and not schematic and not unknown:
-        return ("on the extracted mixer core with the other blocks as schematics and estimated wire loads between "
-                "the blocks")
-    if schematic and not drawn and not unknown:
-        return "on the schematics with estimated wire loads"
+    groups = {}
+    for run in known:
+        groups.setdefault(tuple(sorted(set(run.schematic))), set()).add(run.crossing)
     parts = []
-    if drawn:
-        parts.append("on the extracted mixer core at " + ", ".join(drawn))
-    if schematic:
-        parts.append("on the schematic core at " + ", ".join(schematic))
-    if unknown:
+    if len(groups) == 1:
+        parts.append(describe_netlist(next(iter(groups))))
+    else:
+        for schematic, crossings in sorted(groups.items()):
+            parts.append(describe_netlist(schematic) + " at " + ", ".join(sorted(crossings)))
+    if len(known) < len(runs):
         parts.append("with no netlist reported for some runs")
     return "; ".join(parts)
 

@@ -148,3 +148,14 @@ def test_netlist_is_read_from_what_signoff_reported(tmp_path):
     assert crossings.netlist_text([run]) == "on the schematics with estimated wire loads"
     run.schematic = None
     assert "no netlist reported" in crossings.netlist_text([run])
+
+
+def test_four_drawn_blocks_are_read_as_extracted(tmp_path):
+    place(tmp_path, FIGURES)
+    log = tmp_path / "slow_cold" / "conversion_hl.log"
+    log.write_text(log.read_text() + "Not a sign-off. Configured netlists; runs in x/spec\n")
+    run = run_of(tmp_path)
+    assert run.schematic == []
+    assert crossings.netlist_text([run]) == "on the four extracted blocks with estimated routes between the blocks"
+    other = crossings.Run("ff_wcs", "stress", schematic=["bias"])
+    assert crossings.netlist_text([run, other]).count(" at ") == 2
