@@ -44,13 +44,14 @@ BLOCKS := $(notdir $(basename $(filter-out layout/plot_%,$(wildcard layout/*.py)
 
 layout: $(BLOCKS:%=build/layout/%.gds)
 
+# the kit's PCell library writes its preprocessed modules under TMPDIR and deletes them, so each
+# build gets its own folder: two fault builds at once otherwise removed each other's files
 build/layout/%.gds: layout/%.py cells/%.sp
-	mkdir -p $(dir $@)
-	$(KLAYOUT_PYTHON) layout/$*.py $@
+	mkdir -p $(dir $@) build/layout/tmp_$*
+	TMPDIR=$(CURDIR)/build/layout/tmp_$* $(KLAYOUT_PYTHON) layout/$*.py $@
 
-# the core alone, and the four blocks side by side (core, balun, buffer, bias)
+# the four blocks side by side (core, balun, buffer, bias)
 layout-plot: layout
-	$(KLAYOUT_PYTHON) layout/plot_blocks.py doc/mixer_core_layout.png build/layout/mixer_core.gds
 	$(KLAYOUT_PYTHON) layout/plot_blocks.py doc/blocks_layout.png $(addprefix build/layout/,mixer_core.gds lo_balun.gds if_buffer.gds bias.gds)
 
 # datasheet plots and tables from the last runs, outside check

@@ -31,7 +31,7 @@ xqbal vbal vbal bal_emitter 0 npn13G2 Nx=1
 xrbal bal_emitter 0 0 rppd w=1u l=3.85u
 xrbuf vbuf buf_base 0 rppd w=1u l=230u
 xqbuf vbuf buf_base buf_emitter 0 npn13G2 Nx=1
-xrbufe buf_emitter 0 0 rppd w=2u l=2.74u
+xrbufe buf_emitter 0 0 rppd w=2u l=2.741u
 
 .ac lin 31 26.5g 29.5g
 
