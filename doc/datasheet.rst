@@ -491,26 +491,61 @@ conversion with three -30 dBm tones and compares the model with it at each tone 
 Layout
 ------
 
-The mixer core is drawn from the kit's PCells and measures 16,162 um² (bounding box of the drawn
-core, mixer_core.area_um2), most of it in the eight MIM capacitors. The layout script takes every
-device size from the core's schematic, and outp and outn are routed as mirror images on the same
-metals with equal lengths. The area and a clean DRC (the kit's KLayout deck) and LVS come from
-``signoff run signoff/mixer_core.toml`` in the clean-clone .ci/run of commit 48efe9a. The extracted core alone gives S11 of
--9.60 dB at worst (core_s11). The LO balun, IF buffer and bias cell are not drawn yet, and
-there is no top-level layout.
+Every block is drawn from the kit's PCells by its own script, which takes each device size from
+the block's schematic. The areas are the bounding boxes of the drawn blocks (BLOCK.area_um2), and
+each block passes the kit's KLayout DRC deck and LVS in its own configuration.
 
-.. figure:: mixer_core_layout.png
-   :width: 500
+.. list-table:: Drawn blocks (signoff run of each block's configuration at commit e784641; mixer core from the clean-clone .ci/run of commit 48efe9a)
+   :header-rows: 1
 
-   The drawn mixer core (``make layout-plot``).
+   * - Block
+     - Area
+     - Row on the block alone
+     - Worst figure
+     - In the whole circuit
+   * - mixer core
+     - 16,162 um²
+     - core_s11, at most -8 dB
+     - -9.60 dB (fast_hot)
+     - extracted
+   * - LO balun
+     - 13,802 um²
+     - balun_swing, at least 150 mV
+     - 238.6 mV (slow_hot)
+     - extracted
+   * - IF buffer
+     - 67,375 um²
+     - buffer_gain, at least -3.5 dB
+     - -4.19 dB (slow_hot, LP, 3.5 GHz) (missed, pending)
+     - extracted
+   * - bias cell
+     - 26,469 um²
+     - bias_start, at most 10 us
+     - 5.41 us (1 us ramp)
+     - schematic (pending)
+
+The mixer core's quad is a common centroid, its RF stage and tails are mirrored, and outp and outn
+are mirror images on the same metals with equal lengths. The balun's CE and CB branches are
+mirrored about the LO input, with equal output capacitors and the outputs leaving on the side
+facing the quad. The buffer's Nx 8 follower and CE stack stand side by side with the MIM arrays
+beside them and the output on a wide strap. The bias cell has its Nx 1 reference device centred on
+the Nx 8 one and each output's mirror pair interdigitated with a dummy at each end. There is no
+top-level layout, so the routes between the blocks are estimated wire loads, and the bias cell is
+simulated as a schematic in the whole circuit (Design notes, Drawn blocks).
+
+.. figure:: blocks_layout.png
+   :width: 700
+
+   The four drawn blocks, left to right: mixer core, LO balun, IF buffer and bias cell
+   (``make layout-plot``).
 
 What was not simulated
 ----------------------
 
 - No periodic steady-state or periodic noise analysis. The noise figure is the estimate above.
-- No top-level layout. The routes between the blocks are estimated wire loads, and the LO balun, IF
-  buffer and bias cell are simulated as schematics.
-- The core's extraction holds capacitance only, with no wiring resistance and no inductance.
+- No top-level layout. The routes between the blocks are estimated wire loads, and the bias cell is
+  simulated as a schematic in the whole circuit.
+- The extractions hold capacitance only, with no wiring resistance and no inductance.
 - No ESD protection, pads, package or bond wires. The cells contain none, and the testbenches add
   only the pad capacitance.
 - Mismatch is run at tt only, by the offsets bench on the schematic (Design notes, Mismatch) and by

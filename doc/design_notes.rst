@@ -601,6 +601,73 @@ Input match on the extracted core
    The input now measures 17.6 mS and 47 fF (LP, slow_cold), and S11 is -8.01 dB there, the
    worst of both modes and three corners (signoff run, extracted core).
 
+Drawn blocks
+~~~~~~~~~~~~
+
+The LO balun, IF buffer and bias cell are drawn by their own layout scripts in the same way as the
+core, and each is judged alone by its configuration (signoff/lo_balun.toml,
+signoff/if_buffer.toml, signoff/bias.toml). The figures below come from ``signoff run`` and
+``signoff sim`` of those configurations and of signoff/canalmixer.toml while the blocks were being
+drawn, on the extracted blocks unless an entry names the schematic.
+
+Balun sides unbalanced by the extraction
+   The first drawn balun gave 275.0 mV on lop and 259.5 mV on lon at tt, against 413 mV on both
+   sides for the schematic. Each output carries about 7.9 fF of coupling-capacitor bottom plate,
+   and ce_base gains 3.5 fF of wiring, which lowers the CE drive by 0.5 dB. The CE base shunt went
+   from 16 to 13 fF (2.9 um square), which gives 274.6 and 274.6 mV at tt and 238.6 mV at worst
+   (slow_hot), with the phase error under 2.7 deg.
+
+IF buffer gain
+   The first drawn buffer gave -4.49 dB at slow_hot (LP, 3.5 GHz) against the -3.5 dB of
+   buffer_gain, where the schematic gives -3.95 dB. The LP stack runs at half current and, at 3.0 V,
+   with its CE and cascode near 0.5 V. The drawing adds 164 fF of DC-block bottom plate on ifout
+   and about 36 fF on outn and ce_base, where the CE input already makes outn capacitive (330 - j135
+   ohm at 3.5 GHz). The attempts were:
+
+   1. The output filter capacitor went from 0.4 to 0.24 pF, so that with the DC block's bottom
+      plate the node keeps the capacitance that sets the second LO harmonic. Kept. The worst figure
+      is now -4.19 dB (slow_hot), with -3.62, -3.38 and -3.14 dB at slow_cold, tt and fast_hot.
+   2. An HV NMOS (480 um) shorted 6.9 of the CE's 11.4 ohm of degeneration in LP, with a matching
+      switch in the reference. The drawn buffer met the row with -2.98 dB at worst, but in
+      conversion_lp at slow_hot the second-order product at 4.0 GHz rose to -27.5 dBc of the 3.5 GHz
+      tone, and the conversion bench rejects a record whose bin beside a tone lies within 30 dB of
+      it. Taken out again.
+   3. Smaller switches of 160 and 100 um gave -2.81 and -2.98 dB on the schematic, with the 4.0 GHz
+      product at -28.6 and -29.2 dBc. Not kept.
+   4. 11.4 ohm of degeneration in both modes with no switch gave -3.47 dB on the schematic (about
+      -4.0 dB drawn), with the 4.0 GHz product at -30.6 dBc. Not kept.
+
+   The row stays pending. The undrawn design's 4.0 GHz product was already -31.8 dBc at slow_hot,
+   so the LP second-order products leave little room for more LP gain at this current.
+
+Mode changes coupled into the bias mirrors
+   With the drawn bias cell in the whole circuit the IF follower reached 1.423 V in the stress
+   bench's mode toggle at slow_cold and 3.6 V, against 1.356 V with the bias schematic. The
+   channel track of lp_buf ran beside that of ptat_gate with 40.6 fF between them, so every mode
+   edge kicked all the output currents at once. The logic tracks now keep to the gnd side of the
+   channel, with low-impedance emitter nets between them and the outputs, and the mirror gates sit
+   beside vcc. No logic net couples more than 6 fF to an output or 3.4 fF to a mirror gate, and
+   vce_max then held at all four corners. Two overlapping lanes of one net placed two merged
+   Via3 cuts (V3.a), so overlapping lanes now share one track via.
+
+Drawn bias cell in the whole circuit
+   The extraction leaves the body of each rppd stripe as a net held only by capacitance, 31 of
+   them in the bias cell. A 1 Tohm shunt on every node took a 1 ns conversion run from 25 to 9.9 s
+   with the same time points. With it the whole circuit on four drawn blocks still ran 9.5 s
+   against 5.4 s with the bias as a schematic, because the bias extracts as 140 MOS fingers, and the
+   model bench took 12.5 minutes a corner. The whole-circuit signoff run took 1377 s, and the
+   start-up deck found no DC operating point at tt. The bias cell therefore stays a schematic in
+   the whole circuit (with its own wiring estimate) and is signed off alone. Merging its fingers and
+   dropping its 12 dummies brought the run to 6.2 s, so fewer, wider fingers are the way back.
+   With the bias as a schematic the same 1 Tohm shunt made the fast_hot operating points of
+   conversion_hl, stress and the model's RF run fail (a self-heating NaN at the first iteration),
+   while each converged without it, so the shunt was not kept.
+
+Operating point of core_match at fast_hot
+   When the deck's stand-in for the buffer reference resistor followed the drawn buffer's 2.74 um
+   (from 2.741 um), the fast_hot operating point of core_match failed. The stand-in keeps 2.741 um.
+   The DC solutions of these decks are this sensitive, so each change is run at every corner.
+
 Model
 ~~~~~
 

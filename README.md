@@ -49,7 +49,9 @@ The model's linearity follows the transistors' own sweeps on the same circuit (`
 
 Three planted faults are caught: a load resistor width slip in the core's schematic, which the layout script draws too, fails function_tt; an output DC block slip in the IF buffer fails model_gain; and a tail emitter via drawn on the collector fails lvs. `.ci/run` took 11 min 37 s on 8 cores, of which `make check` took 697 s. No bench of that run fell back to a transient operating point. One leakage sample found its DC solution only at another gmin, accepted through its tail-current check. The datasheet (doc/datasheet.rst) has the model's parameters at every corner, the plots and what was not simulated, and the drawn core is pictured below.
 
-![mixer core layout](doc/mixer_core_layout.png)
+![the four drawn blocks](doc/blocks_layout.png)
+
+The LO balun, IF buffer and bias cell are now drawn too (`make layout`, pictured below) and each is judged alone by its own configuration: at commit e784641 signoff/lo_balun.toml ends in SIGNOFF PASS (balun_swing 238.6 mV at worst, 13,802 um²), signoff/bias.toml in SIGNOFF PASS (bias_start 5.41 us at worst, 26,469 um²) and signoff/if_buffer.toml in SIGNOFF OPEN (buffer_gain -4.19 dB at slow_hot against -3.5 dB, pending, 67,375 um²). The whole circuit runs on the extracted core, LO balun and IF buffer, with the bias cell as a schematic and the routes between the blocks as estimates (signoff/pending, bias_in_circuit and top_level_drawn). The clean-clone `.ci/run` of commit e784641 did not end green: the stress bench found no DC operating point at slow_cold (a self-heating NaN at the first iteration), and the tables above are still those of commit 48efe9a.
 
 ## Tools
 
@@ -75,11 +77,11 @@ From a fresh clone:
 | `make two-tone` | the whole circuit's two-tone runs on the extracted core (28.0 and 28.5 GHz, -30 to -8 dBm per tone, HL and LP at tt, slow_hot and slow_cold) and the IP3 fit of each, into build/two_tone/CORNER_MODE/ |
 | `make p1db` | one 28.0 GHz tone through the whole circuit on the extracted core (HL, tt and slow_cold, -30 to 0 dBm) and the input P1dB of each, into build/p1db/CORNER/ |
 | `make check` | the model build, the tests of the spectrum, IP3, compression, model-fit and crossing-report code and of the built model, then the core layout, then `signoff run` on every configuration in signoff/ |
-| `make layout` | the drawn core, build/layout/mixer_core.gds, from layout/mixer_core.py |
-| `make layout-plot` | the core layout picture in doc/ |
+| `make layout` | the four drawn blocks, build/layout/BLOCK.gds, each from its script layout/BLOCK.py (mixer_core, lo_balun, if_buffer, bias) |
+| `make layout-plot` | the picture of the four drawn blocks in doc/ |
 | `make crossings` | the core layout, then the conversion, S11, core_match, start-up, stability and stress benches once at each crossing of process, supply and temperature, then the crossing runs document from their output |
 | `make results` | the datasheet's results and LO product tables in doc/ from the last `signoff run signoff/canalmixer.toml` |
-| `make plots` | the results tables, the core layout picture and the datasheet plots in doc/ (gain, S11, two-tone fits) from the runs' own output |
+| `make plots` | the results tables, the layout pictures and the datasheet plots in doc/ (gain, S11, two-tone fits) from the runs' own output |
 
 `.ci/run` installs the packages it needs and then runs `make check`.
 
