@@ -5,9 +5,10 @@ The design
 ----------
 
 Canalmixer is built from four blocks: the mixer core (micromixer RF stage, coupling capacitors,
-quad, tails and loads), the CE/CB LO balun, the CE/CC IF buffer and the bias cell. The core is
-drawn and extracted. The other three blocks are schematics, and the routes between the blocks
-are estimated wire loads. Every figure in this part comes from ``signoff run
+quad, tails and loads), the CE/CB LO balun, the CE/CC IF buffer and the bias cell. All four are
+drawn. The whole circuit runs on the extracted core, LO balun and IF buffer with the bias cell as
+a schematic, and the routes between the blocks are estimated wire loads. The whole-circuit figures
+below are still those of the core-only extraction. Every figure in this part comes from ``signoff run
 signoff/canalmixer.toml`` and ``signoff run signoff/mixer_core.toml`` on the extracted core
 (the clean-clone .ci/run of commit 48efe9a), from ``make two-tone`` and ``make p1db`` in that clone, or from ``make crossings`` at the crossings of process, supply and temperature.
 
