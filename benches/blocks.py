@@ -1,6 +1,8 @@
 """Block runs for the command benches: each deck runs in its own folder through the corner's
 header and netlist, and a log that shows a failed or doubtful solution ends the bench."""
 
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -50,10 +52,10 @@ class Corner:
         path.write_text(nominal)
         return path
 
-    def simulate(self, name, deck_text, params, csparams=None, header=None, checks_state=False, options=None):
+    def simulate(self, name, deck_text, params, csparams=None, header=None, checks_state=False, options=None, folder=None):
         """Runs one deck in its own folder. checks_state is for a deck that tests its own operating
         point, which may then come from source stepping after gmin stepping failed."""
-        folder = self.folder / name
+        folder = folder or self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         lines = [f".include {header or self.header}", f".include {self.netlist}", f".include {self.top}"]
         if options:
@@ -73,6 +75,44 @@ class Corner:
         if status != 0:
             raise BenchError(f"{name}: ngspice exited {status} (see {folder / 'run.log'})")
         return folder, text
+
+    def shared(self, name, deck_text, params, csparams=None, checks_state=False, options=None):
+        """A run on the nominal header that every mismatch sample of this corner makes unchanged.
+        Its folder sits beside the samples' own and is named by a digest of every line the run reads
+        (header, netlist, top level, deck and parameters), so only identical runs share it. The first
+        sample to need it runs it under the folder's lock; the others wait for the lock and read its
+        result, or meet the same failure. The seed option and the header's title line, the only lines
+        in which the samples' nominal headers differ, are left out: a nominal run draws nothing."""
+        header = "\n".join(line for line in self.nominal_header().read_text().splitlines()
+                           if not line.startswith("*"))
+        header = re.sub(r"\bseed=\d+\s*", "", header)
+        inputs = [header, self.netlist.read_text(), self.top.read_text(), deck_text,
+                  repr(sorted(params.items())), repr(sorted((csparams or {}).items())), repr(options)]
+        digest = hashlib.sha256("\0".join(inputs).encode()).hexdigest()[:16]
+        folder = self.folder.parent / f"shared_{self.folder.name.split('_sample_')[0]}_{name}_{digest}"
+        folder.mkdir(parents=True, exist_ok=True)
+        with open(folder / "lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            failed = folder / "failed"
+            if failed.exists():
+                raise BenchError(failed.read_text())
+            if not (folder / "done").exists():
+                (folder / "header.spice").write_text(header + "\n")
+                (folder / "cells.spice").write_text(inputs[1])
+                (folder / "canalmixer_top.sp").write_text(inputs[2])
+                shared = Corner.__new__(Corner)
+                shared.__dict__.update(self.__dict__, header=folder / "header.spice", netlist=folder / "cells.spice",
+                                       top=folder / "canalmixer_top.sp")
+                try:
+                    shared.simulate(name, deck_text, params, csparams, checks_state=checks_state, options=options, folder=folder)
+                except BenchError as error:
+                    logs = "".join((folder / log).read_text(errors="replace") for log in ("run.log", "run.err") if (folder / log).exists())
+                    # the samples' gmin retries look for ngspice's own words in the message
+                    unsolved = "operating point could not be simulated"
+                    failed.write_text(f"{error}" + (f" (ngspice: the {unsolved})" if unsolved in logs.lower() else ""))
+                    raise BenchError(failed.read_text()) from None
+                (folder / "done").write_text("")
+        return folder, (folder / "run.log").read_text(errors="replace")
 
 
 def body(path):

@@ -15,7 +15,7 @@ cpadlo lo 0 40f
 cpadif ifout 0 40f
 rif ifout 0 50
 
-xdut rf lo ifout lp vcc 0 canalmixer
+xdut rf lo ifout lp vcc 0 canalmixer lp_start={lp_level}
 
 * 8 ns settle, then one 2 ns period that every tone and the lo fill exactly.
 * the if side still drifts after 4 ns as the lo shifts the bias, which moved the 26.5 ghz gain by 0.07 db

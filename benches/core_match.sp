@@ -16,6 +16,10 @@ cpadrf rf 0 40f
 
 xcore rf lop lon outp outn vb_cb vlo vtail vcas hl_n vcc 0 mixer_core
 xbias lp vb_cb vb_cb ref ref vlo vcas vtail vbal vbuf hl_n vcc 0 bias
+* dc start of the bias cell's logic at the levels of lp_level, as cells/canalmixer.sp explains
+.nodeset v(xbias.hl)={vdd*(1-lp_level)} v(xbias.lp_buf)={vdd*lp_level} v(xbias.stopped)=0 v(xbias.running)={vdd}
+.nodeset v(xbias.sensed)={vdd*(1-lp_level)} v(xbias.rf_low)={vdd*lp_level} v(xbias.rf_up)={vdd*(1-lp_level)}
+.nodeset v(hl_n)={vdd*lp_level} v(xbias.rc_on)={vdd*(1-lp_level)} v(xbias.rc_off)={vdd*lp_level}
 
 * lo off, so the quad sits at balance with lop and lon at vlo through the core's bias resistors.
 * each base sees roughly what the balun presents: 1 pF into its 300 ohm load and a cascode collector

@@ -50,26 +50,33 @@ def run_lo_only(corner, parameters, name):
 GMIN_RETRIES = ("1e-12", "1e-9", "1e-11", "3e-10")
 
 
-def solved(corner, name, deck_text, params, csparams=None, header=None):
+def solved(corner, name, deck_text, params, csparams=None, nominal=False):
     """A deck that checks that the tails carry current. A sample whose operating point fails at the
     configured gmin is run again at each gmin of GMIN_RETRIES until one converges, and the deck's
-    own tail check still has to pass. The second figure counts the retries."""
+    own tail check still has to pass. The second figure counts the retries. A nominal run is the
+    corner's shared one (Corner.shared), which the samples make once between them."""
     attempt = name
     for retry, gmin in enumerate((None,) + GMIN_RETRIES):
         if retry:
             attempt = f"{name}_gmin_{gmin}"
+        options = gmin and f"gmin={gmin}"
         try:
-            return corner.simulate(attempt, deck_text, params, csparams, header, checks_state=True,
-                                   options=gmin and f"gmin={gmin}"), retry
-        except BenchError:
-            log = "".join((corner.folder / attempt / log_name).read_text(errors="replace") for log_name in ("run.log", "run.err"))
-            if "operating point could not be simulated" not in log:
+            if nominal:
+                return corner.shared(attempt, deck_text, params, csparams, checks_state=True, options=options), retry
+            return corner.simulate(attempt, deck_text, params, csparams, checks_state=True, options=options), retry
+        except BenchError as error:
+            if "operating point could not be simulated" not in str(error) + run_logs(corner, attempt):
                 raise
     raise BenchError(f"{name}: no operating point at any gmin of {', '.join(GMIN_RETRIES)} (see {corner.folder / attempt / 'run.log'})")
 
 
-def offsets_run(corner, name, header=None):
-    (_, text), retry = solved(corner, name, deck("benches/offsets.sp"), {}, None, header)
+def run_logs(corner, attempt):
+    folder = corner.folder / attempt
+    return "".join((folder / log_name).read_text(errors="replace") for log_name in ("run.log", "run.err") if (folder / log_name).exists())
+
+
+def offsets_run(corner, name, nominal=False):
+    (_, text), retry = solved(corner, name, deck("benches/offsets.sp"), {}, None, nominal)
     return text, retry
 
 
@@ -103,16 +110,16 @@ def main():
         return 1
     try:
         corner = Corner()
-        nominal = corner.nominal_header()
         seed = sample_seed(corner)
         checked = seed in CHECKED_SEEDS
+        # the sample's own runs first, then the corner's nominal runs, which all samples share
         with ThreadPoolExecutor(2) as pool:
             offsets_job = pool.submit(offsets_run, corner, "offsets")
-            matched_job = pool.submit(offsets_run, corner, "offsets_matched", nominal)
-            lo_job = pool.submit(corner.simulate, "lo_only", block_deck("lo_only"), LO_ONLY, LO_ONLY_TIMES, nominal, checks_state=True)
-            load_job = pool.submit(corner.simulate, "load", block_deck("load"), {"lp_level": 0}, None, nominal)
             if checked:
                 mismatch_job = pool.submit(solved, corner, "lo_only_mismatch", block_deck("lo_only"), LO_ONLY, LO_ONLY_TIMES)
+            matched_job = pool.submit(offsets_run, corner, "offsets_matched", True)
+            lo_job = pool.submit(corner.shared, "lo_only", block_deck("lo_only"), LO_ONLY, LO_ONLY_TIMES, checks_state=True)
+            load_job = pool.submit(corner.shared, "load", block_deck("load"), {"lp_level": 0})
             (offsets, retried), (matched_offsets, matched_retried) = offsets_job.result(), matched_job.result()
             (lo_folder, lo_text), (load_folder, _) = lo_job.result(), load_job.result()
             if checked:

@@ -26,7 +26,8 @@ FIT_PIN_DBM = {"hl": -20.0, "lp": -22.0}
 # one tone near the input p1db, where each fifth-order term is fitted
 COMPRESSION_PIN_DBM = -8.0
 MODEL_STEP_S = 0.5e-12
-WORKERS = 2
+# four corners at once on eight cores, with the leakage samples and the decks beside them
+WORKERS = 3
 # a matched quad in a balanced drive, which keeps its tails: the lo leakage terms belong to the
 # leakage bench
 MATCHED = {"balun_cm_re": 0, "balun_cm_im": 0, "feed_cm_re": 0, "feed_cm_im": 0, "feed_fixed_re": 0, "feed_fixed_im": 0,
@@ -50,13 +51,29 @@ def fit_load(folder):
     return fitted
 
 
-def fit_mode(corner, mode, pool):
+def buffer_drive(folder):
+    """The load's impedance and transfer at the 2 GHz if, from the load run's ac sweep."""
+    band = numpy.loadtxt(folder / "if_band.dat", ndmin=2)
+    impedance_if = abs(numpy.interp(2e9, band[:, 0], band[:, 1] + 1j * band[:, 3]))
+    transfer_if = abs(numpy.interp(2e9, band[:, 0], band[:, 5] + 1j * band[:, 7]))
+    # two if tones sized for -5 dBm each at the if port
+    return math.sqrt(2 * 50 * 1e-3 * 10 ** (-5 / 10)) / transfer_if / (2 * impedance_if)
+
+
+def load_and_buffer(corner, mode):
+    """The load run, then the buffer on its own, driven from what the load run gives."""
+    level = MODES[mode]
+    load = corner.simulate(f"{mode}_load", block_deck("load"), {"lp_level": level})
+    buffer = corner.simulate(f"{mode}_buffer", block_deck("buffer"), {"lp_level": level, "amplitude": buffer_drive(load[0])},
+                             {"settle": 8e-9, "stop_time": 12e-9})
+    return load, buffer
+
+
+def submit_mode(corner, mode, pool):
+    """Every run of one mode, longest first, so that both modes share the pool."""
     level = MODES[mode]
     pin = FIT_PIN_DBM[mode]
     jobs = {
-        "rf_small": pool.submit(corner.simulate, f"{mode}_rf_small", block_deck("rf_stage"),
-                                {"lp_level": level, "amplitude": emf(-30), "tone1": TONES_HZ[0], "tone2": TONES_HZ[1], "tone3": TONES_HZ[2]},
-                                {"settle": 4e-9, "stop_time": 6e-9}),
         # the quad's collector currents drift for several ns after the lo ramps in, which leaks
         # into the bins beside its weak im3, so this run settles for 12 ns
         "quad": pool.submit(corner.simulate, f"{mode}_quad", block_deck("quad"),
@@ -67,10 +84,19 @@ def fit_mode(corner, mode, pool):
                                    {"lp_level": level, "amplitude": emf(COMPRESSION_PIN_DBM) / 2, "lo_amplitude": LO_EMF,
                                     "tone1": TWO_TONES_HZ[0], "tone2": TWO_TONES_HZ[0]},
                                    {"settle": 8e-9, "stop_time": 10e-9}),
-        "load": pool.submit(corner.simulate, f"{mode}_load", block_deck("load"), {"lp_level": level}),
         "conversion": pool.submit(corner.simulate, f"{mode}_conversion", conversion_deck(mode), {"lp_level": level}),
+        "rf_small": pool.submit(corner.simulate, f"{mode}_rf_small", block_deck("rf_stage"),
+                                {"lp_level": level, "amplitude": emf(-30), "tone1": TONES_HZ[0], "tone2": TONES_HZ[1], "tone3": TONES_HZ[2]},
+                                {"settle": 4e-9, "stop_time": 6e-9}),
+        "load_and_buffer": pool.submit(load_and_buffer, corner, mode),
     }
+    return jobs
+
+
+def fit_mode(corner, mode, jobs):
+    pin = FIT_PIN_DBM[mode]
     runs = {name: job.result() for name, job in jobs.items()}
+    runs["load"], runs["buffer"] = runs.pop("load_and_buffer")
     parameters = {}
 
     # rf stage: one pole and gm from the small-signal tones, cubic from two tones
@@ -140,9 +166,6 @@ def fit_mode(corner, mode, pool):
     # load and buffer: one pole each over the if band and 26 GHz
     folder, _ = runs["load"]
     parameters.update(fit_load(folder))
-    band = numpy.loadtxt(folder / "if_band.dat", ndmin=2)
-    impedance_if = abs(numpy.interp(2e9, band[:, 0], band[:, 1] + 1j * band[:, 3]))
-    transfer_if = abs(numpy.interp(2e9, band[:, 0], band[:, 5] + 1j * band[:, 7]))
 
     # buffer, on the load voltage through the whole circuit. its product sits within a few degrees
     # of its cubic's phase, so it keeps the real part. a quadrature term taken from a derivative
@@ -173,10 +196,8 @@ def fit_mode(corner, mode, pool):
         first = low if node in ("i_rf", "i_quad") else if_sides["low"][0]
         report[f"compression_{node}_db"] = 20 * math.log10(abs(large[node][frequency]) / abs(quad[node][first])) - (COMPRESSION_PIN_DBM - pin)
 
-    # the buffer on its own: two if tones sized for -5 dBm each at the if port
-    drive = math.sqrt(2 * 50 * 1e-3 * 10 ** (-5 / 10)) / transfer_if / (2 * impedance_if)
-    folder, _ = corner.simulate(f"{mode}_buffer", block_deck("buffer"), {"lp_level": level, "amplitude": drive},
-                                {"settle": 8e-9, "stop_time": 12e-9})
+    # the buffer on its own: two if tones sized for -5 dBm each at the if port (buffer_drive)
+    folder, _ = runs["buffer"]
     time, values = read(folder, ["v_load", "v_if"])
     alone = model_fit.phasors(time, values, 4e-9, (2.0e9, 2.5e9, 1.5e9), coherent={"v_if": (2.0e9, 2.5e9)},
                               products={"v_if": (1.5e9,)})
@@ -246,7 +267,13 @@ def main():
         figures = {}
         errors = []
         with ThreadPoolExecutor(WORKERS) as pool:
-            fitted = {mode: fit_mode(corner, mode, pool) for mode in MODES}
+            jobs = {mode: submit_mode(corner, mode, pool) for mode in MODES}
+            try:
+                fitted = {mode: fit_mode(corner, mode, jobs[mode]) for mode in MODES}
+            except BaseException:
+                # a failed fit ends the bench: the runs not started yet are dropped
+                pool.shutdown(wait=False, cancel_futures=True)
+                raise
         for mode, (parameters, report, transistors) in fitted.items():
             matched = {**parameters, **MATCHED}
             time, values = run_model(corner, matched, f"{mode}_three_tone", TONES_HZ, -30.0, 2e-9)

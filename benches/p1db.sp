@@ -19,7 +19,7 @@ cpadlo lo 0 40f
 cpadif ifout 0 40f
 rif ifout 0 50
 
-xdut rf lo ifout lp vcc 0 canalmixer
+xdut rf lo ifout lp vcc 0 canalmixer lp_start={lp_level}
 
 * the conversion benches' 8 ns settle and one 2 ns period
 .save v(ifout) @q.xdut.xchip.xcore.xq3.qnpn13g2[ic]

@@ -19,6 +19,9 @@ rif ifout 0 50
 xcore rf lop lon outp outn vb_cb vlo vtail vcas hl_n vcc 0 mixer_core
 xbuffer outp outn ifout vbuf vbuf hl_n vcc 0 if_buffer
 xbias lp vb_cb vb_cb ref ref vlo vcas vtail vbal vbuf hl_n vcc 0 bias
+* dc start of the bias cell's logic at its hl levels, as cells/canalmixer.sp explains
+.nodeset v(xbias.hl)={vdd} v(xbias.lp_buf)=0 v(xbias.stopped)=0 v(xbias.running)={vdd} v(xbias.sensed)={vdd}
+.nodeset v(xbias.rf_low)=0 v(xbias.rf_up)={vdd} v(hl_n)=0 v(xbias.rc_on)={vdd} v(xbias.rc_off)=0
 rbal vbal 0 4k
 
 .save v(outp) v(outn) v(lop) v(lon) @q.xcore.xq5.qnpn13g2[ie] @q.xcore.xq6.qnpn13g2[ie] @q.xcore.xqca.qnpn13g2[ic]

@@ -16,7 +16,7 @@ rif_a ifout_a 0 50
 rif_b ifout_b 0 50
 
 xhl rf_a lo_a ifout_a lp_a vcc 0 canalmixer
-xlp rf_b lo_b ifout_b lp_b vcc 0 canalmixer
+xlp rf_b lo_b ifout_b lp_b vcc 0 canalmixer lp_start=1
 
 .save @q.xhl.xchip.xcore.xq3.qnpn13g2[ic] @q.xhl.xchip.xcore.xqca.qnpn13g2[ic] @q.xhl.xchip.xcore.xq5.qnpn13g2[ie] @q.xhl.xchip.xcore.xq6.qnpn13g2[ie]
 .save @q.xlp.xchip.xcore.xq3.qnpn13g2[ic] @q.xlp.xchip.xcore.xqca.qnpn13g2[ic] @q.xlp.xchip.xcore.xq5.qnpn13g2[ie] @q.xlp.xchip.xcore.xq6.qnpn13g2[ie]

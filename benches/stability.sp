@@ -14,7 +14,7 @@ rif_b ifout_b 0 50
 
 * each loop opened by a series voltage and a shunt current probe (Tian), driver side first
 xhl rf_a lo_a ifout_a lp_a vcc 0 vbo_a vbi_a refo_a refi_a vbufo_a vbufi_a canalmixer_open
-xlp rf_b lo_b ifout_b lp_b vcc 0 vbo_b vbi_b refo_b refi_b vbufo_b vbufi_b canalmixer_open
+xlp rf_b lo_b ifout_b lp_b vcc 0 vbo_b vbi_b refo_b refi_b vbufo_b vbufi_b canalmixer_open lp_start=1
 vvb_a vbi_a vbo_a dc 0 ac 0
 ivb_a 0 vbo_a dc 0 ac 0
 vref_a refi_a refo_a dc 0 ac 0

@@ -15,7 +15,7 @@ rif_a ifout_a 0 50
 rif_b ifout_b 0 50
 
 xhl rf_a lo_a ifout_a lp_a vcc 0 canalmixer
-xlp rf_b lo_b ifout_b lp_b vcc 0 canalmixer
+xlp rf_b lo_b ifout_b lp_b vcc 0 canalmixer lp_start=1
 
 .save v(vcc) @q.xhl.xchip.xcore.xq3.qnpn13g2[ic] @q.xhl.xchip.xcore.xqta.qnpn13g2[ic] @q.xlp.xchip.xcore.xq3.qnpn13g2[ic] @q.xlp.xchip.xcore.xqta.qnpn13g2[ic]
 .tran 10n {vcc_ramp_us*1e-6 + 20e-6} uic

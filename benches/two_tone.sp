@@ -19,7 +19,7 @@ cpadlo lo 0 40f
 cpadif ifout 0 40f
 rif ifout 0 50
 
-xdut rf lo ifout lp vcc 0 canalmixer
+xdut rf lo ifout lp vcc 0 canalmixer lp_start={lp_level}
 
 * 12 ns settle, then two 2 ns periods, so that the if tones and the im3 products fall on
 * 0.25 GHz bins with an empty bin between them. the if output drifts after the lo ramps in,

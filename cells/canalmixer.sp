@@ -5,12 +5,14 @@
 .include if_buffer.sp
 .include bias.sp
 
-.subckt canalmixer rf lo ifout lp vcc gnd
-xchip rf lo ifout lp vcc gnd vb_cb vb_cb ref ref vbuf vbuf canalmixer_open
+* lp_start names the mode that the bench drives on the lp pin (1 for lp). It sets nothing in the
+* circuit: it only picks the levels from which the dc solution starts (see canalmixer_open)
+.subckt canalmixer rf lo ifout lp vcc gnd params: lp_start=0
+xchip rf lo ifout lp vcc gnd vb_cb vb_cb ref ref vbuf vbuf canalmixer_open lp_start={lp_start}
 .ends canalmixer
 
 * the bias and buffer reference loops come out as port pairs so that a testbench can open them
-.subckt canalmixer_open rf lo ifout lp vcc gnd vb_cb vb_fb ref_o ref_i vbuf vbuf_fb
+.subckt canalmixer_open rf lo ifout lp vcc gnd vb_cb vb_fb ref_o ref_i vbuf vbuf_fb params: lp_start=0
 xcore rf lop lon outp outn vb_cb vlo vtail vcas hl_n vcc gnd mixer_core
 xbalun lo lop lon vbal vcc gnd lo_balun
 xbuffer outp outn ifout vbuf vbuf_fb hl_n vcc gnd if_buffer
@@ -18,6 +20,17 @@ xbias lp vb_cb vb_fb ref_o ref_i vlo vcas vtail vbal vbuf hl_n vcc gnd bias
 
 xroutes rf lo lop lon outp outn vb_cb vlo vtail vcas vbal vbuf hl_n lp ifout gnd routes
 xwbias lp vb_cb vlo vcas hl_n gnd wires_bias
+
+* dc start. the bias cell's mode decode, start-up and rf-current sense are chains of cmos inverters,
+* and from newton's first guess they settle in no consistent state: slow_cold at 3.6 v found no dc
+* solution at all, gmin and source stepping included. each logic node starts at its level in the mode
+* of lp_start, with the start-up done; the solver then releases them, so the operating point is still
+* the circuit's own. with these levels an op of the whole circuit solved (after dynamic gmin stepping)
+* at tt at 3.3 and 3.6 v, slow_cold and slow_hot at 3.0 and 3.6 v and fast_hot at 3.6 v, in both modes,
+* and, where a run without them had solved, with its supply current to 1e-8 relative
+.nodeset v(xbias.hl)={vdd*(1-lp_start)} v(xbias.lp_buf)={vdd*lp_start} v(xbias.stopped)=0 v(xbias.running)={vdd}
+.nodeset v(xbias.sensed)={vdd*(1-lp_start)} v(xbias.rf_low)={vdd*lp_start} v(xbias.rf_up)={vdd*(1-lp_start)}
+.nodeset v(hl_n)={vdd*lp_start} v(xbias.rc_on)={vdd*(1-lp_start)} v(xbias.rc_off)={vdd*lp_start}
 .ends canalmixer_open
 
 * routes between the blocks

@@ -14,7 +14,7 @@ cpadlo lo 0 40f
 cpadif ifout 0 40f
 rif ifout 0 50
 
-xdut rf lo ifout lp vcc 0 canalmixer
+xdut rf lo ifout lp vcc 0 canalmixer lp_start={lp_level}
 
 * the quad's if current stands in as a current source at the load nodes, two tones at 2.0 and 2.5 GHz
 bload xdut.xchip.outn xdut.xchip.outp i = min(time/0.5e-9, 1) * amplitude * (sin(2*pi*2.0e9*time) + sin(2*pi*2.5e9*time))

@@ -13,7 +13,7 @@ cpadlo lo 0 40f
 cpadif ifout 0 40f
 rif ifout 0 50
 
-xdut rf lo ifout lp vcc 0 canalmixer
+xdut rf lo ifout lp vcc 0 canalmixer lp_start={lp_level}
 
 * 1 A into outp and out of outn, as the quad would draw it from outn and return it to outp
 iload xdut.xchip.outn xdut.xchip.outp dc 0 ac 1

@@ -16,7 +16,7 @@ cpadlo lo 0 40f
 cpadif ifout 0 40f
 rif ifout 0 50
 
-xdut rf lo ifout lp vcc 0 canalmixer
+xdut rf lo ifout lp vcc 0 canalmixer lp_start={lp_level}
 
 .save v(xdut.xchip.lop) v(xdut.xchip.lon) v(xdut.xchip.outp) v(xdut.xchip.outn) v(ifout)
 .save @q.xdut.xchip.xcore.xq3.qnpn13g2[ic] @q.xdut.xchip.xcore.xq4.qnpn13g2[ic]
