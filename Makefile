@@ -40,13 +40,13 @@ signoff: all layout
 check: test signoff
 
 # one drawing script a block, named as its cell
-BLOCKS := $(notdir $(basename $(filter-out layout/plot_%,$(wildcard layout/*.py))))
+BLOCKS := $(notdir $(basename $(filter-out layout/plot_% layout/kit.py,$(wildcard layout/*.py))))
 
 layout: $(BLOCKS:%=build/layout/%.gds)
 
 # the kit's PCell library writes its preprocessed modules under TMPDIR and deletes them, so each
 # build gets its own folder: two fault builds at once otherwise removed each other's files
-build/layout/%.gds: layout/%.py cells/%.sp
+build/layout/%.gds: layout/%.py layout/kit.py cells/%.sp
 	mkdir -p $(dir $@) build/layout/tmp_$*
 	TMPDIR=$(CURDIR)/build/layout/tmp_$* $(KLAYOUT_PYTHON) layout/$*.py $@
 

@@ -1,28 +1,12 @@
 import os
-import re
 import sys
 
 import klayout.db as db
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
-# the kit pcells, registered as library SG13_dev
-import sg13g2_pycell_lib  # noqa: E402,F401
-
-OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/bias.gds"
-SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "bias.sp")
-
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-# cut size, cut space, enclosure by the metal below, enclosure by the metal above
-CUT = {1: (0.19, 0.29, 0.05, 0.05), 2: (0.19, 0.29, 0.05, 0.05), 3: (0.19, 0.29, 0.05, 0.05),
-       4: (0.19, 0.29, 0.05, 0.05), 5: (0.42, 0.42, 0.1, 0.42)}
-WIDEST_MIN = {6: 1.64}
-LEAST_AREA = 0.15
-METAL1_PIN, ACTIV, GATPOLY, CONT, NWELL, THICK_OXIDE = (8, 2), (1, 0), (5, 0), (6, 0), (31, 0), (44, 0)
-
-# long rppd bodies are drawn as equal stripes in series, which LVS merges
-SEGMENTS = {"rlp": 10, "r2": 8, "rs": 4, "rkick": 4}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import (  # noqa: E402
+    ACTIV, CONT, GATPOLY, METAL, NWELL, SEGMENTS, SIZES, THICK_OXIDE, VIA, begin, box, cuts,
+    instance, label, metal, microns, mos_cell, npn, save, shapes, snap, stack, variant)
 
 # spacings (um)
 LANE = 0.3
@@ -34,100 +18,8 @@ KIND_GAP = 3.0
 STRIPE_GAP = 1.0
 SPACE = 0.21
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?[a-z]*", text.lower())
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
-# instance name without its x, device, nodes, and w and l in um with nx and ng, from the subcircuit
-def read_sizes(path, cell):
-    lines = []
-    for raw in open(path):
-        line = raw.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line)
-    sizes, inside = {}, False
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = words[1] == cell
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x"):
-            params = dict(word.lower().split("=", 1) for word in words if "=" in word)
-            plain = [word for word in words[1:] if "=" not in word]
-            size = {"device": plain[-1], "nodes": plain[:-1]}
-            for key in ("w", "l"):
-                if key in params:
-                    size[key] = round(number(params[key]) * 1e6, 4)
-            for key in ("nx", "ng"):
-                if key in params:
-                    size[key] = int(number(params[key]))
-            sizes[keyword[1:]] = size
-    if not sizes:
-        sys.exit(f"{path}: no subcircuit {cell}")
-    return sizes
-
-
-SIZES = read_sizes(SCHEMATIC, "bias")
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("bias")
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layout.layer(*layer)).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
-
-
-def metal(n, x1, y1, x2, y2):
-    box(METAL[n], x1, y1, x2, y2)
-
-
-def pad(n, x1, y1, x2, y2):
-    least = WIDEST_MIN.get(n, 0)
-    if x2 - x1 < least:
-        x1, x2 = (x1 + x2 - least) / 2, (x1 + x2 + least) / 2
-    if y2 - y1 < least:
-        y1, y2 = (y1 + y2 - least) / 2, (y1 + y2 + least) / 2
-    # a lone pad on a via stack must still meet the minimum metal area
-    if (x2 - x1) * (y2 - y1) < LEAST_AREA:
-        if x2 - x1 > y2 - y1 + 0.001:
-            grow = (LEAST_AREA / (y2 - y1) - (x2 - x1)) / 2
-            x1, x2 = x1 - grow, x2 + grow
-        else:
-            grow = (LEAST_AREA / (x2 - x1) - (y2 - y1)) / 2
-            y1, y2 = y1 - grow, y2 + grow
-    metal(n, x1, y1, x2, y2)
-
-
-def cuts(n, x1, y1, x2, y2):
-    size, space, below, above = CUT[n]
-    counts = [max(1, int((high - low + space) / (size + space) + 1e-6)) for low, high in ((x1, x2), (y1, y2))]
-    spans = [count * size + (count - 1) * space for count in counts]
-    left, bottom = snap((x1 + x2 - spans[0]) / 2), snap((y1 + y2 - spans[1]) / 2)
-    for i in range(counts[0]):
-        for j in range(counts[1]):
-            x, y = left + i * (size + space), bottom + j * (size + space)
-            box(VIA[n], x, y, x + size, y + size)
-    right, upper = left + spans[0], bottom + spans[1]
-    pad(n, left - below, bottom - below, right + below, upper + below)
-    pad(n + 1, left - above, bottom - above, right + above, upper + above)
-
-
-def stack(x, y, lowest, highest):
-    for n in range(lowest, highest):
-        cuts(n, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+# long rppd bodies are drawn as equal stripes in series, which LVS merges
+begin("bias", segments={"rlp": 10, "r2": 8, "rs": 4, "rkick": 4}, upright_margin=0.001)
 
 
 # a via where a lane meets its track, enclosed by the two wires alone
@@ -135,44 +27,11 @@ def track_via(n, x, y):
     box(VIA[n], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
-def label(n, text, x, y):
-    top.shapes(layout.layer(METAL[n][0], 25)).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
-
-
-VARIANTS = {}
-
-
-def variant(kind, params):
-    key = (kind, tuple(sorted(params.items())))
-    if key not in VARIANTS:
-        VARIANTS[key] = layout.create_cell(kind, "SG13_dev", params)
-    return VARIANTS[key]
-
-
-def shapes(cell, layer):
-    region = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
-    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda b: (b.bottom, b.left))
-
-
-def instance(cell, trans):
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
-
-
-def microns(value):
-    return f"{value:g}u"
-
-
 class Part:
     """A placed device: its x extent, its height above the row line and its pins as (net, x, y, metal)."""
 
     def __init__(self, width, height, draw):
         self.width, self.height, self.draw = width, height, draw
-
-
-def mos_cell(name, width, fingers):
-    size = SIZES[name]
-    kind = "pmosHV" if "pmos" in size["device"] else "nmosHV"
-    return variant(kind, {"w": microns(width), "l": microns(size["l"]), "ng": str(fingers)})
 
 
 # an HV MOS with its fingers upright: gates meet in a poly bar below the active, sources in a
@@ -287,16 +146,10 @@ def resistor(name):
     return Part(margin + count * pitch - STRIPE_GAP, length + 0.43, draw)
 
 
-def hbt_cell(name):
-    return variant("npn13G2", {"Nx": SIZES[name]["nx"]})
-
-
 # an npn13G2 with its collector bar above the emitter. base and collector leave sideways on Metal1
 # to keep their vias clear of the emitter's Metal2
 def hbt(name, emitter_pin=0):
-    cell = hbt_cell(name)
-    emitter = shapes(cell, METAL[2])[0]
-    base, collector = shapes(cell, METAL1_PIN)
+    cell, emitter, base, collector = npn(name)
     outline = cell.dbbox()
 
     def draw(x, y):
@@ -559,7 +412,4 @@ for port in ("lp", "vb_cb", "vb_fb", "ref_o", "ref_i", "vlo", "vcas", "vtail", "
     xs = [px for layer, other, px, low, high in lanes if other == port]
     label(3, port, min(xs), track_y[port])
 
-os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-options = db.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(OUTPUT, options)
+save()

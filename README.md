@@ -77,7 +77,7 @@ From a fresh clone:
 | `make two-tone` | the whole circuit's two-tone runs on the extracted core (28.0 and 28.5 GHz, -30 to -8 dBm per tone, HL and LP at tt, slow_hot and slow_cold) and the IP3 fit of each, into build/two_tone/CORNER_MODE/ |
 | `make p1db` | one 28.0 GHz tone through the whole circuit on the extracted core (HL, tt and slow_cold, -30 to 0 dBm) and the input P1dB of each, into build/p1db/CORNER/ |
 | `make check` | the model build, the tests of the spectrum, IP3, compression, model-fit and crossing-report code and of the built model, then the core layout, then `signoff run` on every configuration in signoff/ |
-| `make layout` | the four drawn blocks, build/layout/BLOCK.gds, each from its script layout/BLOCK.py (mixer_core, lo_balun, if_buffer, bias) |
+| `make layout` | the four drawn blocks, build/layout/BLOCK.gds, each from its script layout/BLOCK.py (mixer_core, lo_balun, if_buffer, bias) on the shared drawing helpers in layout/kit.py |
 | `make layout-plot` | the picture of the four drawn blocks in doc/ |
 | `make crossings` | the core layout, then the conversion, S11, core_match, start-up, stability and stress benches once at each crossing of process, supply and temperature, then the crossing runs document from their output |
 | `make results` | the datasheet's results and LO product tables in doc/ from the last `signoff run signoff/canalmixer.toml` |
