@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,6 +44,16 @@ class Corner:
                if not line.lower().startswith(".include")]
         self.top = self.folder / "canalmixer_top.sp"
         self.top.write_text("\n".join(top) + "\n")
+        self.lock = threading.Lock()
+        self.running = set()
+        self.stopped = False
+
+    def stop(self):
+        """Ends every run in progress and refuses new ones, once the bench has failed."""
+        with self.lock:
+            self.stopped = True
+            for process in self.running:
+                process.kill()
 
     def nominal_header(self):
         """The corner's header with each mismatch library section replaced by its nominal one."""
@@ -66,7 +77,16 @@ class Corner:
         (folder / "deck.sp").write_text(deck_text)
         # ngspice's notes on stderr would otherwise land inside the printed figures of stdout
         with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
-            status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=notes).returncode
+            with self.lock:
+                if self.stopped:
+                    raise BenchError(f"{name}: not run, as another run of the bench failed")
+                process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=notes)
+                self.running.add(process)
+            status = process.wait()
+            with self.lock:
+                self.running.discard(process)
+            if self.stopped:
+                raise BenchError(f"{name}: stopped, as another run of the bench failed")
         text = (folder / "run.log").read_text(errors="replace")
         both = text + (folder / "run.err").read_text(errors="replace")
         for pattern in FAILURES + (() if checks_state else (STEPPING,)):

@@ -7,7 +7,7 @@ under $SIGNOFF_DIR. Any failed simulation or fit ends the bench with a non-zero 
 import math
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 
 import numpy
 
@@ -56,6 +56,8 @@ def buffer_drive(folder):
     band = numpy.loadtxt(folder / "if_band.dat", ndmin=2)
     impedance_if = abs(numpy.interp(2e9, band[:, 0], band[:, 1] + 1j * band[:, 3]))
     transfer_if = abs(numpy.interp(2e9, band[:, 0], band[:, 5] + 1j * band[:, 7]))
+    if not transfer_if > 0:
+        raise BenchError(f"the load run shows no transfer from the loads to ifout at 2 GHz (see {folder})")
     # two if tones sized for -5 dBm each at the if port
     return math.sqrt(2 * 50 * 1e-3 * 10 ** (-5 / 10)) / transfer_if / (2 * impedance_if)
 
@@ -70,10 +72,12 @@ def load_and_buffer(corner, mode):
 
 
 def submit_mode(corner, mode, pool):
-    """Every run of one mode, longest first, so that both modes share the pool."""
+    """Every run of one mode, the load first and then the longest, so that both modes share the pool."""
     level = MODES[mode]
     pin = FIT_PIN_DBM[mode]
     jobs = {
+        # short, and first, because the buffer's drive comes from it
+        "load_and_buffer": pool.submit(load_and_buffer, corner, mode),
         # the quad's collector currents drift for several ns after the lo ramps in, which leaks
         # into the bins beside its weak im3, so this run settles for 12 ns
         "quad": pool.submit(corner.simulate, f"{mode}_quad", block_deck("quad"),
@@ -88,7 +92,6 @@ def submit_mode(corner, mode, pool):
         "rf_small": pool.submit(corner.simulate, f"{mode}_rf_small", block_deck("rf_stage"),
                                 {"lp_level": level, "amplitude": emf(-30), "tone1": TONES_HZ[0], "tone2": TONES_HZ[1], "tone3": TONES_HZ[2]},
                                 {"settle": 4e-9, "stop_time": 6e-9}),
-        "load_and_buffer": pool.submit(load_and_buffer, corner, mode),
     }
     return jobs
 
@@ -269,10 +272,15 @@ def main():
         with ThreadPoolExecutor(WORKERS) as pool:
             jobs = {mode: submit_mode(corner, mode, pool) for mode in MODES}
             try:
+                # the first failed run ends the bench, and the others are stopped
+                every = [job for mode_jobs in jobs.values() for job in mode_jobs.values()]
+                done, _ = wait(every, return_when=FIRST_EXCEPTION)
+                for job in done:
+                    job.result()
                 fitted = {mode: fit_mode(corner, mode, jobs[mode]) for mode in MODES}
             except BaseException:
-                # a failed fit ends the bench: the runs not started yet are dropped
                 pool.shutdown(wait=False, cancel_futures=True)
+                corner.stop()
                 raise
         for mode, (parameters, report, transistors) in fitted.items():
             matched = {**parameters, **MATCHED}

@@ -10,9 +10,11 @@ a Gilbert quad with 425 ohm resistive loads, which is driven by a common-emitter
 A PTAT bias cell sets every current, and the static lp pin selects the high-linearity (HL) or the
 low-power (LP) mode.
 
-Figures in this manual name the run that produced them. Unless stated otherwise, the mixer core is
-simulated as extracted from its layout (Magic, capacitance only), and the LO balun, IF buffer and
-bias cell as schematics, with estimated wire loads for the routes between the blocks.
+Figures in this manual name the run that produced them. Unless stated otherwise, the mixer core,
+LO balun and IF buffer are simulated as extracted from their layouts (Magic, capacitance only), and
+the bias cell as a schematic, with estimated wire loads for the routes between the blocks. Figures
+named after commit 48efe9a come from the core-only extraction, with the balun and buffer as
+schematics.
 
 Block diagram
 -------------
@@ -136,7 +138,7 @@ the full collector resistor is used, so Q3 and Q4 keep about the collector-emitt
 in HL, and the output buffer stack runs at 4.5 mA instead of 10 mA. The currents follow the bias cell's +900 ppm/K
 law, which keeps every stack voltage a temperature-flat distance below VCC.
 
-.. list-table:: Modes (RF branch current from the conversion benches at tt, the clean-clone .ci/run of commit 48efe9a)
+.. list-table:: Modes (RF branch current from the conversion benches at tt, the clean-clone .ci/run of commit d1c30a3)
    :header-rows: 1
 
    * - Mode
@@ -165,10 +167,11 @@ The largest RF input is -5 dBm available from 50 ohm, within the spread of the H
 in either mode and with the LO at 0 dBm, every HBT stays within 1.4 V collector-emitter at 3.6 V.
 The stress bench drives a -5 dBm tone at 28 GHz through a 6 ns record in each mode, then ramps the
 supply in 1 us with lp low (toggled to LP and back) and with lp tied to VCC. The largest
-collector-emitter voltage is 1.354 V, on the IF follower at slow_cold in the power-up with lp toggled (stress, the clean-clone .ci/run of commit 48efe9a, extracted core), and the
-crossing runs stay at or under 1.365 V (Q4 in the HL record, ff MOS with wcs passives at 27 C).
+collector-emitter voltage is 1.355 V, on the IF follower at slow_cold in the power-up with lp toggled (stress, the clean-clone .ci/run of commit d1c30a3). On the
+core-only extraction the crossing runs stayed at or under 1.365 V (Q4 in the HL record, ff MOS with
+wcs passives at 27 C); they have not been rerun on the drawn balun and buffer.
 
-.. list-table:: Largest collector-emitter voltage by device class at 3.6 V and -5 dBm (stress, the clean-clone .ci/run of commit 48efe9a)
+.. list-table:: Largest collector-emitter voltage by device class at 3.6 V and -5 dBm (stress, the clean-clone .ci/run of commit d1c30a3)
    :header-rows: 1
 
    * - Class
@@ -177,40 +180,40 @@ crossing runs stay at or under 1.365 V (Q4 in the HL record, ff MOS with wcs pas
      - fast_hot
      - slow_hot
    * - RF stage
+     - 1.271 V
+     - 1.338 V
+     - 1.179 V
      - 1.282 V
-     - 1.347 V
-     - 1.191 V
-     - 1.293 V
    * - quad
-     - 1.248 V
-     - 1.322 V
-     - 1.169 V
-     - 1.217 V
+     - 1.261 V
+     - 1.332 V
+     - 1.186 V
+     - 1.223 V
    * - tail
      - 1.203 V
      - 1.215 V
      - 1.198 V
      - 1.166 V
    * - tail cascode
-     - 1.043 V
-     - 1.019 V
-     - 1.056 V
-     - 1.031 V
+     - 0.986 V
+     - 1.025 V
+     - 1.001 V
+     - 0.983 V
    * - LO balun
-     - 1.246 V
-     - 1.348 V
-     - 1.226 V
-     - 1.329 V
+     - 1.223 V
+     - 1.295 V
+     - 1.219 V
+     - 1.282 V
    * - IF buffer
-     - 1.315 V
-     - 1.354 V
-     - 1.340 V
-     - 1.289 V
+     - 1.313 V
+     - 1.355 V
+     - 1.321 V
+     - 1.267 V
    * - bias
-     - 0.937 V
-     - 1.055 V
-     - 0.803 V
-     - 0.774 V
+     - 0.929 V
+     - 1.044 V
+     - 0.784 V
+     - 0.768 V
 
 The IP has no clocked logic. The static mode pin is decoded by the HV CMOS inverters in the bias
 cell, which every bench simulates as transistors, so no Icarus reset test, OpenROAD flow or logic
@@ -225,14 +228,14 @@ Results
    :width: 700
 
    Conversion gain at the three RF tones, both modes and four corners (conversion_hl and
-   conversion_lp, the clean-clone .ci/run of commit 48efe9a, extracted core). The dotted line is
-   the 4 dB limit.
+   conversion_lp, the clean-clone .ci/run of commit d1c30a3, extracted core, balun and buffer). The dotted line
+   is the 4 dB limit.
 
 .. figure:: s11.png
    :width: 700
 
    Input match from 26.5 to 29.5 GHz with the LO off, both modes and four corners (s11_hl and s11_lp,
-   the clean-clone .ci/run of commit 48efe9a, extracted core). The dotted line is the -8 dB limit. HL at fast_hot (-9.08 dB) and LP at slow_hot (-9.09 dB) set the worst values, both at 29.5 GHz.
+   the clean-clone .ci/run of commit d1c30a3, extracted core, balun and buffer). The dotted line is the -8 dB limit. HL at fast_hot (-9.08 dB) and LP at slow_hot (-9.09 dB) set the worst values, both at 29.5 GHz.
 
 Noise figure
 ------------
@@ -241,8 +244,8 @@ ngspice has no periodic noise analysis, so the SSB noise figure is an estimate. 
 holds the quad at eight LO phases from 0 to 180 degrees with a source in place of the balun, runs a
 .noise analysis at the 2 GHz IF at each phase, and refers the mean output noise to the input through
 the conversion gain of a transient run of the same circuit. The RF source and the IF load are
-noiseless. The estimate is the stretch row nf_ssb, which gives 16.0 to 18.0 dB over the four
-corners in HL against its 15 dB aim (the clean-clone .ci/run of commit 48efe9a, extracted core). It
+noiseless. The estimate is the stretch row nf_ssb, which gives 15.96 to 17.97 dB over the four
+corners in HL against its 15 dB aim (the clean-clone .ci/run of commit d1c30a3, extracted core and buffer). It
 leaves out the noise that the LO balun adds and the frequency translation of noise by the switching
 quad, which a periodic noise analysis would give.
 
@@ -263,9 +266,10 @@ port. The fixed terms come from the bench's own runs without mismatch: an LO-onl
 a 26.5 GHz common-mode tone at the quad bases, which separates the common-mode path from the drawn
 quad's residue, and the AC run of the load and buffer.
 
-Over the 30 samples of the clean-clone .ci/run of commit 48efe9a the LO at the IF port is -39.2 dBm
-at worst, against the -30 dBm limit. Without mismatch the bench's own transient gives -42.0 dBm.
-The drawn quad's residue (-42.2 dBm) sets the floor and most of every sample. It rose from
+Over the 30 samples of the clean-clone .ci/run of commit d1c30a3 the LO at the IF port is -43.3 dBm
+at worst, against the -30 dBm limit. Without mismatch the bench's own transient gives -47.4 dBm.
+The drawn quad's residue (-47.2 dBm) sets the floor and most of every sample. On the core-only
+extraction of commit 48efe9a it was -42.2 dBm, and it had risen from
 -55.6 dBm on the first signed-off circuit because the base resistors on Q3 and Q4 let the quad
 emitters' swing at twice the LO unbalance the two RF branches (Design notes, Mixer core). The
 tail mismatch commutated by the LO sets the spread between samples. The balun's common mode comes
@@ -285,7 +289,7 @@ mismatch deck, and its two tail currents and its output offset must agree with t
 0.1 uA and 10 uV. Another draw moves them by microamps and millivolts. On both seeds the two decks
 agree to ten digits.
 
-.. list-table:: LO at the IF port with mismatch, model against transistors, tt (the clean-clone .ci/run of commit 48efe9a, extracted core)
+.. list-table:: LO at the IF port with mismatch, model against transistors, tt (the clean-clone .ci/run of commit d1c30a3)
    :header-rows: 1
 
    * - Seed
@@ -294,19 +298,21 @@ agree to ten digits.
      - Transistors (lo_if_transistor_dbm)
      - Difference (lo_if_model_error_db)
    * - 1
-     - 40.6 uA
-     - -39.2 dBm
-     - -37.8 dBm
-     - -1.35 dB
+     - 41.0 uA
+     - -43.3 dBm
+     - -41.4 dBm
+     - -1.95 dB
    * - 4
      - 6.0 uA
-     - -43.1 dBm
-     - -43.4 dBm
-     - +0.31 dB
+     - -46.3 dBm
+     - -47.4 dBm
+     - +1.19 dB
 
-Seed 1 carries the largest tail mismatch of the 30 samples. Its mismatch adds -41.3 dBm to the
-transistors' LO at the IF port and -45.2 dBm to the model's, both at nearly the phase of the
-model's tail term (-44.3 dBm alone), so the model reads 1.35 dB low. The model keeps the drawn
+Seed 1 carries the largest tail mismatch of the 30 samples. On the core-only extraction of commit
+48efe9a its mismatch added -41.3 dBm to the transistors' LO at the IF port and -45.2 dBm to the
+model's, both at nearly the phase of the model's tail term (-44.3 dBm alone), so the model read
+1.35 dB low. With the drawn balun and buffer the model reads 1.95 dB low on seed 1 and 1.19 dB high
+on seed 4, inside the bench's 3 dB bound. The model keeps the drawn
 quad's residue at its value without mismatch, so any change of that residue under mismatch is
 missing from it.
 
@@ -315,14 +321,14 @@ missing from it.
 Linearity
 ---------
 
-Linearity is judged on the model, whose parameters come from runs on the extracted core at the
+Linearity is judged on the model, whose parameters come from runs on the extracted blocks at the
 same corner (Model, below). The model bench sweeps two tones at 28.0 and 28.5 GHz from -40 to +4
 dBm per tone in 2 dB steps and fits lines of slope 1 and 3 over the powers whose measured slopes
 lie within 0.3 of them, and it sweeps one 28.0 GHz tone in 1 dB steps for the input P1dB. Both
 sides of the two-tone are fitted and the lower IIP3 is reported. The worst corners are in the
 results table, and the model tables below give every corner.
 
-.. list-table:: Linearity (the clean-clone .ci/run of commit 48efe9a, model)
+.. list-table:: Linearity (the clean-clone .ci/run of commit d1c30a3, model)
    :header-rows: 1
 
    * - Figure
@@ -333,28 +339,29 @@ results table, and the model tables below give every corner.
      - slow_hot
    * - IIP3 (iip3_hl, at least -2 dBm)
      - HL
-     - +1.81 dBm
-     - +1.34 dBm
-     - +2.19 dBm
-     - +1.41 dBm
+     - +1.64 dBm
+     - +0.89 dBm
+     - +2.23 dBm
+     - +1.37 dBm
    * - IIP3 (iip3_lp, at least -10 dBm)
      - LP
-     - -2.09 dBm
-     - -2.90 dBm
-     - -1.26 dBm
-     - -1.52 dBm
+     - -1.75 dBm
+     - -2.62 dBm
+     - -0.82 dBm
+     - -1.27 dBm
    * - Input P1dB (p1db_hl, stretch, at least -10 dBm)
      - HL
-     - -7.61 dBm
-     - -9.13 dBm
-     - -6.86 dBm
-     - -8.55 dBm
+     - -7.60 dBm
+     - -9.08 dBm
+     - -6.82 dBm
+     - -8.23 dBm
 
 The transistors' own sweeps set the model's figures beside them. ``make two-tone`` runs the
 whole circuit with the same two tones from -30 to -8 dBm per tone in 2 dB steps, in both modes at
 tt, slow_hot and slow_cold, and fits each with the same code. ``make p1db`` runs one 28.0 GHz tone
-in HL at tt and slow_cold. The model is below the transistors at every point compared, by 0.10 to
-0.62 dB on IIP3 and by 0.08 and 0.26 dB on P1dB.
+in HL at tt and slow_cold. These sweeps were last run on the core-only extraction (commit 48efe9a),
+where the model was below the transistors at every point compared, by 0.10 to 0.62 dB on IIP3 and
+by 0.08 and 0.26 dB on P1dB. They have not been rerun on the drawn balun and buffer.
 
 .. list-table:: Model against the transistors (make two-tone and make p1db in the clean clone of commit 48efe9a, extracted core; model from the clean-clone .ci/run of that commit)
    :header-rows: 1
@@ -495,7 +502,7 @@ Every block is drawn from the kit's PCells by its own script, which takes each d
 the block's schematic. The areas are the bounding boxes of the drawn blocks (BLOCK.area_um2), and
 each block passes the kit's KLayout DRC deck and LVS in its own configuration.
 
-.. list-table:: Drawn blocks (signoff run of each block's configuration at commit e784641; mixer core from the clean-clone .ci/run of commit 48efe9a)
+.. list-table:: Drawn blocks (each block's configuration in the clean-clone .ci/run of commit d1c30a3)
    :header-rows: 1
 
    * - Block
@@ -549,12 +556,12 @@ What was not simulated
 - No ESD protection, pads, package or bond wires. The cells contain none, and the testbenches add
   only the pad capacitance.
 - Mismatch is run at tt only, by the offsets bench on the schematic (Design notes, Mismatch) and by
-  the leakage bench on the extracted core. The mismatch enters the LO leakage through the model.
+  the leakage bench on the extracted core, balun and buffer. The mismatch enters the LO leakage through the model.
   Only seeds 1 and 4 are also run as a transistor transient with their mismatch.
 - Linearity at every corner comes from the model. The transistors' own two-tone was run in both
-  modes at tt, slow_hot and slow_cold, and their P1dB in HL at tt and slow_cold, but not at
-  fast_hot and not at the crossings.
+  modes at tt, slow_hot and slow_cold, and their P1dB in HL at tt and slow_cold, on the core-only
+  extraction, but not on the drawn balun and buffer, not at fast_hot and not at the crossings.
+- The crossings of ``make crossings`` were last run on the core-only extraction.
 - The model's buffer cubic keeps only its in-phase part, and its load and buffer are one pole
-  each, so IF responses of another shape are not followed (the planted output DC block slip shows
-  this through model_gain). The load is linear in the model, and its compression is carried by
+  each, so IF responses of another shape are not followed. The load is linear in the model, and its compression is carried by
   the buffer's fifth-order term, which is fitted at one -8 dBm tone only.

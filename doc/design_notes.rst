@@ -7,10 +7,11 @@ The design
 Canalmixer is built from four blocks: the mixer core (micromixer RF stage, coupling capacitors,
 quad, tails and loads), the CE/CB LO balun, the CE/CC IF buffer and the bias cell. All four are
 drawn. The whole circuit runs on the extracted core, LO balun and IF buffer with the bias cell as
-a schematic, and the routes between the blocks are estimated wire loads. The whole-circuit figures
-below are still those of the core-only extraction. Every figure in this part comes from ``signoff run
-signoff/canalmixer.toml`` and ``signoff run signoff/mixer_core.toml`` on the extracted core
-(the clean-clone .ci/run of commit 48efe9a), from ``make two-tone`` and ``make p1db`` in that clone, or from ``make crossings`` at the crossings of process, supply and temperature.
+a schematic, and the routes between the blocks are estimated wire loads. Every whole-circuit
+figure in this part comes from ``signoff run signoff/canalmixer.toml`` in the clean-clone .ci/run
+of commit d1c30a3, on that circuit. The crossings and the transistor two-tone and P1dB sweeps were
+last run on the core-only extraction (the clean clone of commit 48efe9a and ``make crossings`` at
+commit fe017c2), and are named as such where they appear.
 
 Input stage
    Q1 (diode) and Q3 (common base) sit in parallel at the input behind the 2 pF DC block, each
@@ -54,12 +55,13 @@ Bias cell
      - 86.3 mW
      - 56.5 mW
 
-The design margins hold over the whole range: every gain at least 5.5 dB, S11 at most -8.5 dB,
+The design margins over the whole range are every gain at least 5.5 dB, S11 at most -8.5 dB,
 the largest collector-emitter voltage at most 1.37 V at the -5 dBm largest input, and every phase
-margin at least 55 deg. The table gives the worst value over the four corners and over the seven
-crossings.
+margin at least 55 deg. At the four corners every one holds but the LP gain at 29.5 GHz, which
+the drawn balun and buffer took from 5.96 to 5.10 dB at slow_hot. The crossings column is that of
+the core-only extraction and has not been rerun on the drawn balun and buffer.
 
-.. list-table:: Design margins (worst of the four corners from the signoff runs, worst of the seven crossings from ``make crossings``)
+.. list-table:: Design margins (worst of the four corners on the extracted core, balun and buffer; worst of the seven crossings on the core-only extraction)
    :header-rows: 1
 
    * - Figure
@@ -68,11 +70,11 @@ crossings.
      - Crossings
    * - Every gain, HL
      - at least 5.5 dB
-     - 7.66 dB (29.5 GHz, slow_hot)
+     - 6.75 dB (29.5 GHz, slow_hot)
      - 8.00 dB (29.5 GHz, slow_hot_3v6)
    * - Every gain, LP
      - at least 5.5 dB
-     - 5.96 dB (29.5 GHz, slow_hot)
+     - 5.10 dB (29.5 GHz, slow_hot), missed
      - 6.17 dB (29.5 GHz, slow_hot_3v6)
    * - S11, HL
      - at most -8.5 dB
@@ -88,7 +90,7 @@ crossings.
      - -9.52 dB (ss_bcs)
    * - Largest Vce at 3.6 V and -5 dBm
      - at most 1.37 V
-     - 1.354 V (slow_cold, IF follower)
+     - 1.355 V (slow_cold, IF follower)
      - 1.365 V (ff_wcs, Q4)
    * - Phase margin (vb_cb, reference and vbuf loops)
      - at least 55 deg
@@ -96,20 +98,19 @@ crossings.
      - 68.9 deg (fast_hot_3v0)
    * - LP power at 3.3 V and 27 C
      - under 65 mW
-     - 56.5 mW (tt)
+     - 56.4 mW (tt)
      - 64.2 mW (ss_bcs)
 
-The vbuf loop has 86.4 to 92.9 deg at the four corners. The LP power at the ss_bcs crossing is
-1.14 times its tt figure, because every current follows rppd.
+The LP power at the ss_bcs crossing is 1.14 times its tt figure, because every current follows
+rppd.
 
 Linearity, model agreement and leakage are judged on the model, whose cubics come from the whole
 circuit at the fit power and whose fifth-order terms come from one compressed tone. The model's
-IIP3 is +1.34 dBm in HL and -2.90 dBm in LP at worst (slow_cold), and its P1dB -9.13 dBm. At tt,
-slow_hot and slow_cold the model stays 0.10 to 0.62 dB below the transistors' own two-tone IIP3 in
-both modes, and 0.08 and 0.26 dB below their P1dB at tt and slow_cold, so it never flatters a row.
-model_gain is 0.26 dB. The LO at the IF port is -39.2 dBm at worst over 30 samples at tt, and on
-the two samples also run as transistor transients with their mismatch the model lies within 1.35
-dB of them.
+IIP3 is +0.89 dBm in HL and -2.62 dBm in LP at worst (slow_cold), and its P1dB -9.08 dBm.
+model_gain is 0.35 dB. The LO at the IF port is -43.3 dBm at worst over 30 samples at tt. On the
+core-only extraction the model stayed 0.10 to 0.62 dB below the transistors' own two-tone IIP3 in
+both modes at tt, slow_hot and slow_cold, and 0.08 and 0.26 dB below their P1dB at tt and
+slow_cold. Those sweeps have not been rerun on the drawn balun and buffer.
 
 Failures and fixes
 ------------------
@@ -316,6 +317,21 @@ converged. Both KLU and a junction gmin of 1e-10 S (ten times the default) solve
 configuration now sets gmin=1e-10 for every simulation, because KLU breaks .noise. The leak is
 0.36 nA a junction at 3.6 V, against the 4 uA of the smallest start-up current. With it every
 bench of the signoff run reached a DC solution without a failed gmin step.
+
+With the drawn LO balun and IF buffer the DC solution failed again. At commit e784641 the stress
+deck found none at slow_cold and 3.6 V, where dynamic gmin, true gmin and source stepping all
+failed, and the noise deck none at fast_hot. Operating points of the stress deck's circuit showed
+the cause. The bias cell's mode decode, start-up and RF-current sense are chains of CMOS inverters,
+and from Newton's first guess they settle in no consistent state. Raising the iteration limit to
+500 or the gmin and source steps to 40 did not help. A nodeset of every node of a run solved at
+slow_cold and 3.0 V solved slow_cold at 3.6 V in plain Newton iterations, but it failed at
+fast_hot and at tt and 3.6 V, because it carries one corner's Vbe and supply. cells/canalmixer.sp
+now sets only the ten logic nodes, to 0 V or VCC as the bench's mode gives them (lp_start), with
+the start-up done. With those levels the op solved at tt at 3.3 and 3.6 V, at slow_cold and
+slow_hot at 3.0 and 3.6 V and at fast_hot, in both modes, after dynamic gmin stepping. The levels
+of the other mode also solved every case, and the start-up nodes alone left slow_cold at 3.6 V in
+HL unsolved. In the clean-clone run of commit d1c30a3 no bench needed a failed gmin step, a source
+step or another gmin.
 
 Device stress
 ~~~~~~~~~~~~~
@@ -824,3 +840,16 @@ Drift under the low-power products of the transistor two-tone
    takes off a cubic drift fitted to the difference of the two halves, in which the signal
    cancels. HL is then fitted from -26 or -28 dBm. In LP the products below -22 dBm still sit at
    the floor, set by content that neither repeats in 2 ns nor drifts slowly.
+
+Run time
+~~~~~~~~
+
+With the drawn balun and buffer the clean-clone .ci/run of commit e784641 took 1428 s on 8 cores,
+and its canalmixer configuration alone 1377 s in a later run of commit d37721c. The leakage bench
+ran the same three nominal decks (the matched offsets, the LO-only transient and the load) once
+for each of its 30 samples, which was about a third of the simulation time. They are now run once
+a corner in a folder named by a digest of all that the runs read, and the other samples wait for
+it (Corner.shared in benches/blocks.py). The model bench ran its HL runs before its LP runs on two
+workers; both modes now share one pool of three, longest run first, and a failed run stops the
+others. The clean-clone run of commit d1c30a3 took 1312 s with the same figures at tt, and the
+leakage bench then took about 90 s over its 30 samples alone (signoff sim, tt).

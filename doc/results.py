@@ -6,6 +6,9 @@ import os
 import sys
 import tomllib
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from meas.crossings import BLOCK_NAMES, listed  # noqa: E402
+
 SPEC = "build/signoff/canalmixer/spec"
 LIMITS = "signoff/canalmixer.limits.toml"
 NETLISTS = "build/signoff/canalmixer/netlists"
@@ -87,7 +90,6 @@ def read_values(path):
     return values
 
 
-NAMES = {"mixer_core": "mixer core", "lo_balun": "LO balun", "if_buffer": "IF buffer", "bias": "bias cell"}
 
 
 def check_extracted(folder):
@@ -108,11 +110,11 @@ def check_extracted(folder):
 
 
 def netlist_sentence(drawn):
-    extracted = [NAMES[block] for block in BLOCKS if block in drawn]
-    plain = [NAMES[block] for block in BLOCKS if block not in drawn]
-    text = f"The {', '.join(extracted)} are simulated as extracted from their layouts (Magic, capacitance only) in every whole-circuit bench"
+    extracted = [BLOCK_NAMES[block] for block in BLOCKS if block in drawn]
+    plain = [BLOCK_NAMES[block] for block in BLOCKS if block not in drawn]
+    text = f"The {listed(extracted)} {'is' if len(extracted) == 1 else 'are'} simulated as extracted from their layouts (Magic, capacitance only) in every whole-circuit bench"
     if plain:
-        text += f", the {', '.join(plain)} as {'a schematic' if len(plain) == 1 else 'schematics'}"
+        text += f", the {listed(plain)} as {'a schematic' if len(plain) == 1 else 'schematics'}"
     return text + ", joined by estimated wire loads for the routes between the blocks."
 
 

@@ -300,6 +300,10 @@ def conditions_text(run):
 BLOCK_NAMES = {"mixer_core": "mixer core", "lo_balun": "LO balun", "if_buffer": "IF buffer", "bias": "bias cell"}
 
 
+def listed(words):
+    return " and ".join(words) if len(words) < 3 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
 def describe_netlist(schematic):
     drawn = [name for block, name in BLOCK_NAMES.items() if block not in schematic]
     plain = [name for block, name in BLOCK_NAMES.items() if block in schematic]
@@ -307,7 +311,7 @@ def describe_netlist(schematic):
         return "on the schematics with estimated wire loads"
     if not plain:
         return "on the four extracted blocks with estimated routes between the blocks"
-    return (f"on the extracted {', '.join(drawn)} with the {', '.join(plain)} as schematics and estimated wire loads "
+    return (f"on the extracted {listed(drawn)} with the {listed(plain)} as {'a schematic' if len(plain) == 1 else 'schematics'} and estimated wire loads "
             "between the blocks")
 
 

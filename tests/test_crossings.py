@@ -159,3 +159,9 @@ def test_four_drawn_blocks_are_read_as_extracted(tmp_path):
     assert crossings.netlist_text([run]) == "on the four extracted blocks with estimated routes between the blocks"
     other = crossings.Run("ff_wcs", "stress", schematic=["bias"])
     assert crossings.netlist_text([run, other]).count(" at ") == 2
+
+
+def test_blocks_are_listed_in_a_sentence():
+    run = crossings.Run("slow_cold", "stress", schematic=["bias"])
+    assert crossings.netlist_text([run]) == ("on the extracted mixer core, LO balun and IF buffer with the bias cell as a schematic "
+                                             "and estimated wire loads between the blocks")

@@ -11,47 +11,48 @@ Canalmixer is a 28 GHz active downconversion mixer on IHP SG13G2 npn13G2 HBTs fo
 
 ## Results
 
-The tables come from `.ci/run` on a clean clone of commit 48efe9a on 2026-12-23, with an empty HOME, which runs `signoff run` on signoff/canalmixer.toml and signoff/mixer_core.toml. Both end in SIGNOFF PASS. Every row is judged at four corners: tt, slow_cold, fast_hot and slow_hot (ss MOS with wcs passives and HBTs at 3.0 V and 85 C). The mixer core is the extracted layout (Magic, capacitance only). The LO balun, IF buffer and bias cell are schematics, and the routes between the blocks are estimated wire loads. The linearity, model gain and leakage rows come from the real-number model, fitted at each corner to block runs on that circuit. The margin is taken from the worst corner. signoff/pending lists what is still unmet or not built, and the design notes give the causes.
+The tables come from `.ci/run` on a clean clone of commit d1c30a3 on 2026-12-23, with an empty HOME, which runs `signoff run` on every configuration in signoff/. Every row is judged at four corners: tt, slow_cold, fast_hot and slow_hot (ss MOS with wcs passives and HBTs at 3.0 V and 85 C). The whole circuit runs on the extracted mixer core, LO balun and IF buffer (Magic, capacitance only). The bias cell is drawn and signed off alone but still simulated as its schematic in the whole circuit, and the routes between the blocks are estimated wire loads. The linearity, model gain and leakage rows come from the real-number model, fitted at each corner to block runs on that circuit. The margin is taken from the worst corner. signoff/pending lists what is still unmet or not built, and the design notes give the causes.
 
 | Row | Limit | Worst | Corner | Margin | Status |
 | --- | --- | --- | --- | --- | --- |
-| function_tt, gain at 28.0 GHz, HL | at least 4 dB | 10.49 dB | tt | 6.49 dB | met |
-| function, gain at 28.0 GHz, HL | at least 4 dB | 9.01 dB | slow_hot | 5.01 dB | met |
-| gain_hl_26g5 | at least 4 dB | 9.80 dB | slow_hot | 5.80 dB | met |
-| gain_hl_28g0 | at least 4 dB | 9.01 dB | slow_hot | 5.01 dB | met |
-| gain_hl_29g5 | at least 4 dB | 7.66 dB | slow_hot | 3.66 dB | met |
-| gain_lp_26g5 | at least 4 dB | 8.10 dB | slow_hot | 4.10 dB | met |
-| gain_lp_28g0 | at least 4 dB | 7.30 dB | slow_hot | 3.30 dB | met |
-| gain_lp_29g5 | at least 4 dB | 5.96 dB | slow_hot | 1.96 dB | met |
+| function_tt, gain at 28.0 GHz, HL | at least 4 dB | 10.09 dB | tt | 6.09 dB | met |
+| function, gain at 28.0 GHz, HL | at least 4 dB | 8.47 dB | slow_hot | 4.47 dB | met |
+| gain_hl_26g5 | at least 4 dB | 9.54 dB | slow_hot | 5.54 dB | met |
+| gain_hl_28g0 | at least 4 dB | 8.47 dB | slow_hot | 4.47 dB | met |
+| gain_hl_29g5 | at least 4 dB | 6.75 dB | slow_hot | 2.75 dB | met |
+| gain_lp_26g5 | at least 4 dB | 7.89 dB | slow_hot | 3.89 dB | met |
+| gain_lp_28g0 | at least 4 dB | 6.81 dB | slow_hot | 2.81 dB | met |
+| gain_lp_29g5 | at least 4 dB | 5.10 dB | slow_hot | 1.10 dB | met, under the 5.5 dB design margin |
 | s11_hl | at most -8 dB | -9.08 dB | fast_hot | 1.08 dB | met |
 | s11_lp | at most -8 dB | -9.09 dB | slow_hot | 1.09 dB | met |
-| iip3_hl (model) | at least -2 dBm | +1.34 dBm | slow_cold | 3.34 dB | met |
-| iip3_lp (model) | at least -10 dBm | -2.90 dBm | slow_cold | 7.10 dB | met |
-| model_gain (model against transistors) | at most 1 dB | 0.26 dB | slow_cold | 0.74 dB | met |
-| lo_leakage (model, 30 samples) | at most -30 dBm | -39.2 dBm | tt, sample 1 | 9.19 dB | met |
-| power_hl | at most 110 mW | 86.3 mW | tt | 23.66 mW | met |
-| power_lp | at most 65 mW | 56.5 mW | tt | 8.48 mW | met |
-| vce_max | at most 1.4 V | 1.354 V | slow_cold, 3.6 V | 0.05 V | met |
-| bias_startup | at most 10 us | 1.14 us | slow_hot, 1 us ramp | 8.86 us | met |
-| bias_stability | at least 45 deg | 68.7 deg | fast_hot | 23.70 deg | met |
-| p1db_hl (stretch, model) | at least -10 dBm | -9.13 dBm | slow_cold | 0.87 dB | met |
-| nf_ssb (stretch, estimate) | at most 15 dB | 18.0 dB | slow_hot | -3.01 dB | missed |
+| iip3_hl (model) | at least -2 dBm | +0.89 dBm | slow_cold | 2.89 dB | met |
+| iip3_lp (model) | at least -10 dBm | -2.62 dBm | slow_cold | 7.38 dB | met |
+| model_gain (model against transistors) | at most 1 dB | 0.35 dB | slow_cold | 0.65 dB | met |
+| lo_leakage (model, 30 samples) | at most -30 dBm | -43.3 dBm | tt, sample 1 | 13.3 dB | met |
+| power_hl | at most 110 mW | 86.3 mW | tt | 23.7 mW | met |
+| power_lp | at most 65 mW | 56.4 mW | tt | 8.6 mW | met |
+| vce_max | at most 1.4 V | 1.355 V | slow_cold, 3.6 V | 0.045 V | met |
+| bias_startup | at most 10 us | 1.01 us | slow_hot, 1 us ramp | 8.99 us | met |
+| bias_stability | at least 45 deg | 68.7 deg | fast_hot | 23.7 deg | met |
+| p1db_hl (stretch, model) | at least -10 dBm | -9.08 dBm | slow_cold | 0.92 dB | met |
+| nf_ssb (stretch, estimate) | at most 15 dB | 17.97 dB | slow_hot | -2.97 dB | missed |
 
-| Drawn core (signoff/mixer_core.toml) | Limit | Worst | Corner | Margin | Status |
-| --- | --- | --- | --- | --- | --- |
-| drc (kit KLayout deck), lvs | zero errors, match | passed | | | met |
-| core_s11, extracted core alone | at most -8 dB | -9.60 dB | fast_hot | 1.60 dB | met |
-| core_area (stretch) | | 16,162 um² | | | reported |
+Each drawn block is also judged alone by its own configuration, on its extraction:
 
-The design margins over the whole operating range (every gain at least 5.5 dB, S11 at most -8.5 dB, the largest collector-emitter voltage at most 1.37 V at the -5 dBm largest RF input, every phase margin at least 55 deg) hold at the four corners and at the seven crossings of `make crossings` (Crossing runs document, `make crossings` at commit fe017c2, whose cells are those of d81a682; only core_match's gmin changed after it). The tightest are LP gain at 29.5 GHz (5.96 dB at slow_hot), S11 (-9.01 dB at the ss_bcs crossing) and the largest collector-emitter voltage (1.365 V at the ff_wcs crossing). LP power is 56.5 mW at tt and 64.2 mW at the ss_bcs crossing.
+| Block (configuration) | Row | Limit | Worst | Corner | Area | Verdict |
+| --- | --- | --- | --- | --- | --- | --- |
+| mixer core (signoff/mixer_core.toml) | core_s11 | at most -8 dB | -9.60 dB | fast_hot | 16,162 um² | SIGNOFF PASS |
+| LO balun (signoff/lo_balun.toml) | balun_swing | at least 150 mV | 238.6 mV | slow_hot | 13,802 um² | SIGNOFF PASS |
+| IF buffer (signoff/if_buffer.toml) | buffer_gain | at least -3.5 dB | -4.19 dB | slow_hot | 67,375 um² | SIGNOFF OPEN (pending) |
+| bias cell (signoff/bias.toml) | bias_start | at most 10 us | 5.41 us | slow_hot, 1 us ramp | 26,469 um² | SIGNOFF PASS |
 
-The model's linearity follows the transistors' own sweeps on the same circuit (`make two-tone` and `make p1db` in the same clean clone): its IIP3 lies 0.10 to 0.62 dB below the transistors' in both modes at tt, slow_hot and slow_cold, and its P1dB 0.08 and 0.26 dB below theirs at tt and slow_cold, so no linearity row is flattered at the corners compared (fast_hot has no transistor sweep). The leakage bench compares the model with transistor LO-only runs of seeds 1 and 4 carrying their own mismatch: the model reads 1.35 dB low and 0.31 dB high, inside the bench's 3 dB bound. The only unmet row is the stretch row nf_ssb.
+DRC (the kit's KLayout deck) and LVS pass on all four blocks. signoff/canalmixer.toml ends in SIGNOFF OPEN, because the planted output DC block slip is no longer caught through model_gain (pending). Of the design margins over the whole range (every gain at least 5.5 dB, S11 at most -8.5 dB, the largest collector-emitter voltage at most 1.37 V at the -5 dBm largest RF input, every phase margin at least 55 deg), the four corners hold all but one: the LP gain at 29.5 GHz is 5.10 dB at slow_hot, where the schematic balun and buffer gave 5.96 dB (pending, gain_margin_lp_29g5). `make crossings` has not been run on the drawn LO balun and IF buffer, so the crossings are not reported for this circuit.
 
-Three planted faults are caught: a load resistor width slip in the core's schematic, which the layout script draws too, fails function_tt; an output DC block slip in the IF buffer fails model_gain; and a tail emitter via drawn on the collector fails lvs. `.ci/run` took 11 min 37 s on 8 cores, of which `make check` took 697 s. No bench of that run fell back to a transient operating point. One leakage sample found its DC solution only at another gmin, accepted through its tail-current check. The datasheet (doc/datasheet.rst) has the model's parameters at every corner, the plots and what was not simulated, and the drawn core is pictured below.
+Every DC operating point of that run was found without a failed gmin step, a source step or a transient operating point, and no leakage sample needed another gmin. The whole circuit starts its DC solution from the bias cell's logic levels in the bench's mode (design notes, Operating point).
+
+Four planted faults run: a load resistor width slip in the core's schematic fails function_tt, a tail emitter via drawn on the collector fails lvs:mixer_core, and the balun's CE drop resistor drawn at the CB branch's length fails lvs:lo_balun. The output DC block slip in the IF buffer is the listed miss above. The datasheet (doc/datasheet.rst) has the model's parameters at every corner, the plots and what was not simulated, and the four drawn blocks are pictured below.
 
 ![the four drawn blocks](doc/blocks_layout.png)
-
-The LO balun, IF buffer and bias cell are now drawn too (`make layout`, pictured below) and each is judged alone by its own configuration: at commit e784641 signoff/lo_balun.toml ends in SIGNOFF PASS (balun_swing 238.6 mV at worst, 13,802 um²), signoff/bias.toml in SIGNOFF PASS (bias_start 5.41 us at worst, 26,469 um²) and signoff/if_buffer.toml in SIGNOFF OPEN (buffer_gain -4.19 dB at slow_hot against -3.5 dB, pending, 67,375 um²). The whole circuit runs on the extracted core, LO balun and IF buffer, with the bias cell as a schematic and the routes between the blocks as estimates (signoff/pending, bias_in_circuit and top_level_drawn). The clean-clone `.ci/run` of commit e784641 did not end green: the stress bench found no DC operating point at slow_cold (a self-heating NaN at the first iteration), and the tables above are still those of commit 48efe9a.
 
 ## Tools
 
