@@ -20,6 +20,7 @@ from meas import spectrum  # noqa: E402
 # its own operating point
 FAILURES = ("transient op started", "error", "timestep too small")
 STEPPING = "gmin stepping failed"
+UNSOLVED = "operating point could not be simulated"
 
 
 class BenchError(Exception):
@@ -126,13 +127,16 @@ class Corner:
                 try:
                     shared.simulate(name, deck_text, params, csparams, checks_state=checks_state, options=options, folder=folder)
                 except BenchError as error:
-                    logs = "".join((folder / log).read_text(errors="replace") for log in ("run.log", "run.err") if (folder / log).exists())
                     # the samples' gmin retries look for ngspice's own words in the message
-                    unsolved = "operating point could not be simulated"
-                    failed.write_text(f"{error}" + (f" (ngspice: the {unsolved})" if unsolved in logs.lower() else ""))
+                    failed.write_text(f"{error}" + (f" (ngspice: the {UNSOLVED})" if UNSOLVED in run_logs(folder).lower() else ""))
                     raise BenchError(failed.read_text()) from None
                 (folder / "done").write_text("")
         return folder, (folder / "run.log").read_text(errors="replace")
+
+
+def run_logs(folder):
+    """A run's stdout and stderr, as far as they were written."""
+    return "".join((folder / name).read_text(errors="replace") for name in ("run.log", "run.err") if (folder / name).exists())
 
 
 def body(path):

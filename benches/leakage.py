@@ -13,7 +13,7 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from blocks import BenchError, Corner, deck, emf, printed, read
+from blocks import UNSOLVED, BenchError, Corner, deck, emf, printed, read, run_logs
 from meas import model_fit, spectrum
 from meas.ip3 import dbm
 from model_bench import LO_HZ, MODEL, block_deck, fit_load, run_model
@@ -65,14 +65,9 @@ def solved(corner, name, deck_text, params, csparams=None, nominal=False):
                 return corner.shared(attempt, deck_text, params, csparams, checks_state=True, options=options), retry
             return corner.simulate(attempt, deck_text, params, csparams, checks_state=True, options=options), retry
         except BenchError as error:
-            if "operating point could not be simulated" not in str(error) + run_logs(corner, attempt):
+            if UNSOLVED not in (str(error) + run_logs(corner.folder / attempt)).lower():
                 raise
     raise BenchError(f"{name}: no operating point at any gmin of {', '.join(GMIN_RETRIES)} (see {corner.folder / attempt / 'run.log'})")
-
-
-def run_logs(corner, attempt):
-    folder = corner.folder / attempt
-    return "".join((folder / log_name).read_text(errors="replace") for log_name in ("run.log", "run.err") if (folder / log_name).exists())
 
 
 def offsets_run(corner, name, nominal=False):
