@@ -1,8 +1,5 @@
 Canalmixer core input match, extracted core alone, both modes
 .include ../cells/bias.sp
-* the core and bias alone need none of the raised gmin of the whole circuit, and at 1e-10 the
-* hl operating point failed at fast_hot, so this deck solves at ngspice's default
-.option gmin=1e-12
 .param vdd=3.3
 .param lp_level=0
 
@@ -35,7 +32,7 @@ xqbal vbal vbal bal_emitter 0 npn13G2 Nx=1
 xrbal bal_emitter 0 0 rppd w=1u l=3.85u
 xrbuf vbuf buf_base 0 rppd w=1u l=230u
 xqbuf vbuf buf_base buf_emitter 0 npn13G2 Nx=1
-xrbufe buf_emitter 0 0 rppd w=2u l=2.741u
+xrbufe buf_emitter 0 0 rppd w=2u l=2.74u
 
 .ac lin 31 26.5g 29.5g
 

@@ -682,8 +682,11 @@ Drawn bias cell in the whole circuit
 
 Operating point of core_match at fast_hot
    When the deck's stand-in for the buffer reference resistor followed the drawn buffer's 2.74 um
-   (from 2.741 um), the fast_hot operating point of core_match failed. The stand-in keeps 2.741 um.
-   The DC solutions of these decks are this sensitive, so each change is run at every corner.
+   (from 2.741 um), the fast_hot operating point of core_match failed, and at the configured gmin
+   of 1e-10 its HL operating point had failed there before. Both came from the bias cell's logic
+   (Operating point). With the deck's own nodeset of those nodes, core_match solves at 2.74 um and
+   the configured gmin at all four corners with the same S11 (-9.60 dB at fast_hot, signoff sim),
+   so the stand-in now follows the drawn buffer and the deck sets no gmin of its own.
 
 Model
 ~~~~~
