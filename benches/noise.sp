@@ -4,9 +4,6 @@ Canalmixer ssb noise figure estimate with the quad frozen at lo phases
 
 * the balun is left out so that a source can hold the quad at one lo phase (0.18 V peak a side);
 * the same source carries the lo in the transient that sets the conversion gain
-* the eight frozen phases each solve their operating point from scratch, and at fast_hot one of
-* them fails at the configured gmin of 1e-10 but none does at 3e-10
-.option gmin=3e-10
 
 vsupply vcc 0 {vdd}
 rmode lp 0 1k

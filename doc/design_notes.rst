@@ -774,8 +774,10 @@ Operating points of the mismatch samples
    a sample only through the deck's own tail-current check. The LO-only run accepts a solution
    from true gmin stepping in the same way, through its tail current. The noise bench's frozen
    phases each solve their operating point from scratch, and one failed at fast_hot at 1e-10,
-   so that deck sets gmin=3e-10, at which tt, slow_cold and slow_hot give the same figures as at
-   1e-10.
+   so that deck set gmin=3e-10 for a time. With the bias logic started at its levels (Operating
+   point) every phase solves at the configured 1e-10 at all four corners, and nf_ssb is the same to
+   four digits (17.975 dB at slow_hot, signoff sim), so the deck no longer sets its own gmin. No
+   sample of the clean-clone run of commit d1c30a3 needed a gmin retry either.
 
 
 Linearity sweeps without the quad's tails
