@@ -48,7 +48,7 @@ Each drawn block is also judged alone by its own configuration, on its extractio
 
 DRC (the kit's KLayout deck) and LVS pass on all four blocks. signoff/canalmixer.toml ends in SIGNOFF OPEN, because the planted output DC block slip is no longer caught through model_gain (pending). Of the design margins over the whole range (every gain at least 5.5 dB, S11 at most -8.5 dB, the largest collector-emitter voltage at most 1.37 V at the -5 dBm largest RF input, every phase margin at least 55 deg), the four corners hold all but one: the LP gain at 29.5 GHz is 5.10 dB at slow_hot, where the schematic balun and buffer gave 5.96 dB (pending, gain_margin_lp_29g5). `make crossings` has not been run on the drawn LO balun and IF buffer, so the crossings are not reported for this circuit.
 
-Every DC operating point of that run was found without a failed gmin step, a source step or a transient operating point, and no leakage sample needed another gmin. The whole circuit starts its DC solution from the bias cell's logic levels in the bench's mode (design notes, Operating point).
+The same figures came out of the clean-clone `.ci/run` of commit 6a68b43, which took 17 min 21 s on 8 cores (`make check` 1041 s). Every DC operating point of those runs was found without a failed gmin step, a source step or a transient operating point, and no leakage sample needed another gmin. The whole circuit starts its DC solution from the bias cell's logic levels in the bench's mode (design notes, Operating point).
 
 Four planted faults run: a load resistor width slip in the core's schematic fails function_tt, a tail emitter via drawn on the collector fails lvs:mixer_core, and the balun's CE drop resistor drawn at the CB branch's length fails lvs:lo_balun. The output DC block slip in the IF buffer is the listed miss above. The datasheet (doc/datasheet.rst) has the model's parameters at every corner, the plots and what was not simulated, and the four drawn blocks are pictured below.
 
