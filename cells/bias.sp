@@ -42,7 +42,8 @@ xmrunn running stopped gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.
 xmrunp running stopped vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * vb_cb follows the supply until the reference runs.
-* the rf stack then conducts from about two vbe, so q3 and q4 never hold the supply with no current
+* the rf stack then conducts from about two vbe, so on a ramp of 1 us or longer q3 and q4 never hold
+* the supply with no current
 xmvbup vb_cb running vcc vcc sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ holds vb_cb near the supply against the core pull-down
 
 * current outputs to the other blocks

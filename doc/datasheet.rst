@@ -92,12 +92,18 @@ The whole-circuit testbenches add 40 fF of pad capacitance at rf, lo and ifout, 
 Operating conditions
 --------------------
 
-The supply range is 3.0 to 3.6 V and the temperature range is -40 to 85 C. Every row of the
-specification is judged at the four corners below. slow_cold pairs slow devices with cold and the
-lowest supply (headroom), fast_hot pairs fast devices with hot and the highest supply, and slow_hot
-pairs slow devices with hot and the lowest supply, where the input match and the gain at 29.5 GHz
-are at their worst. The device stress row runs at 3.6 V at every corner. The other pairings within
-the ranges are run in the Crossing runs document.
+The supply range is 3.0 to 3.6 V and the temperature range is -40 to 85 C. VCC must rise from 0 V in
+1 us or longer. On a 300 ns ramp Q3 and Q4 of the core were seen to exceed 1.4 V collector-emitter,
+and on a 20 ns ramp the tail, cascode, balun and buffer devices as well. bias_startup counts the RF
+branch and tail currents. In HL, Q3 and Q4 leave saturation only once hl_n has fallen and closed the
+Rc switches, which comes later: 1.9 us after the end of a 1 us ramp at slow_hot, where bias_startup
+is 1.01 us (one-off runs on commit 10ee01e, Design notes, Device stress).
+
+Every row of the specification is judged at the four corners below. slow_cold pairs slow devices
+with cold and the lowest supply (headroom), fast_hot pairs fast devices with hot and the highest
+supply, and slow_hot pairs slow devices with hot and the lowest supply, where the input match and
+the gain at 29.5 GHz are at their worst. The device stress row runs at 3.6 V at every corner. The
+other pairings within the ranges are run in the Crossing runs document.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -154,22 +160,28 @@ law, which keeps every stack voltage a temperature-flat distance below VCC.
      - 1.30 mA
      - gain_lp_*, s11_lp, power_lp, iip3_lp
 
-The mode can be changed with the supply up. The stress bench powers up one mixer with lp low and one
-with lp tied to VCC, then toggles the first to LP and back, and every HBT stays within the 1.4 V
-collector-emitter rule through both changes. The bias cell orders a change so that the LP current
-never meets the low HL collector resistance.
+The mode can be changed with the supply up and no RF input applied. A change from LP to HL with the
+-5 dBm largest input and the LO running was seen to take the IF follower above 1.4 V
+collector-emitter at 3.6 V and -40 C (one-off runs on commit 10ee01e, Design notes, Device stress).
+The stress bench powers up one mixer with lp low and one with lp tied to VCC, then toggles the first
+to LP and back with the RF and LO off, and every HBT stays within the 1.4 V collector-emitter rule
+through both changes. The bias cell orders a change so that the LP current never meets the low HL
+collector resistance.
 
 Largest RF input
 ~~~~~~~~~~~~~~~~
 
-The largest RF input is -5 dBm available from 50 ohm, within the spread of the HL input P1dB
-(-7.1 to -3.0 dBm over the corners, model). Up to that level,
-in either mode and with the LO at 0 dBm, every HBT stays within 1.4 V collector-emitter at 3.6 V.
-The stress bench drives a -5 dBm tone at 28 GHz through a 6 ns record in each mode, then ramps the
-supply in 1 us with lp low (toggled to LP and back) and with lp tied to VCC. The largest
-collector-emitter voltage is 1.355 V, on the IF follower at slow_cold in the power-up with lp toggled (stress, the clean-clone .ci/run of commit d1c30a3). On the
-core-only extraction the crossing runs stayed at or under 1.365 V (Q4 in the HL record, ff MOS with
-wcs passives at 27 C); they have not been rerun on the drawn balun and buffer.
+The largest RF input is -5 dBm available from 50 ohm, above the HL input P1dB at every corner
+(-9.08 to -6.82 dBm, model, Linearity). Up to that level, in either mode held steady, with the LO at
+0 dBm and an input that rises over 20 ns or longer, every HBT stays within 1.4 V collector-emitter
+at 3.6 V. In LP a -5 dBm input switched on in 2 ns was seen to take the IF follower to 1.45 V
+(one-off runs on commit 10ee01e, Design notes, Device stress). The stress bench drives a -5 dBm tone
+at 28 GHz in each mode and judges the last 2.1 ns of a 6 ns record, which leaves out the turn-on,
+then, with the RF and LO off, ramps the supply in 1 us with lp low (toggled to LP and back) and with
+lp tied to VCC. The largest collector-emitter voltage is 1.355 V, on the IF follower at slow_cold in
+the power-up with lp toggled (stress, the clean-clone .ci/run of commit d1c30a3). On the core-only
+extraction the crossing runs stayed at or under 1.365 V (Q4 in the HL record, ff MOS with wcs
+passives at 27 C); they have not been rerun on the drawn balun and buffer.
 
 .. list-table:: Largest collector-emitter voltage by device class at 3.6 V and -5 dBm (stress, the clean-clone .ci/run of commit d1c30a3)
    :header-rows: 1

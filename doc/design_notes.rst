@@ -412,6 +412,24 @@ RF stage at the largest input
    the 43 ohm emitter resistors gave up (Rc fixed part 456 ohm), and Q4 peaks at 1.35 V there
    (stress, signoff run, extracted core).
 
+Fast supply ramps, input steps and mode changes under signal
+   No bench runs these cases. One-off copies of the stress and startup decks (signoff sim on commit
+   10ee01e, extracted core, balun and buffer, bias schematic, 3.6 V) gave the following. A 300 ns
+   supply ramp at fast_hot with the RF and LO off took Q4 to 1.78 V with lp low and Q3 to 1.63 V
+   with lp tied to VCC, and a 20 ns ramp took Q4 to 3.39 V and the tail, cascode, balun and buffer
+   devices to 1.78 to 2.54 V (1.17 V on a 1 us ramp). At the 1.78 V peak c4 followed VCC at 2.22 V
+   through Rc and xcs4, while vb_cb, held up only by xmvbup, had fallen from 1.62 to 0.99 V once
+   running rose, so Q4 held the supply at 1.9 uA. At slow_cold, with the LO at 0 dBm and -5 dBm at
+   26.5 GHz, a change from LP to HL (lp from VCC to 0 V in 10 ns through 1 kohm) took the IF
+   follower to 1.50 V (1.55 V at 28.0 GHz), and the tone switched on in 0.5 or 2 ns in LP took it to
+   1.45 V. Switched on over 20 ns, the tone left every HBT at or under 1.36 V at slow_cold,
+   fast_hot, slow_hot and tt at -40 C, and in HL a 0.5 ns step gave 1.37 V at slow_cold. After a 1
+   us ramp to 3.0 V at slow_hot in HL, Q3 sat at 0.18 V 1 us after the ramp, with its current
+   already within 2.5 % of its end value, and passed 0.5 V 1.9 us after it (0.56 V settled). The
+   specification calls lp a static pin and sets neither a supply ramp nor an input envelope, so the
+   circuit is kept and the datasheet states a ramp of 1 us or longer, a mode change with no RF input
+   and an input that rises over 20 ns or longer.
+
 Mismatch
 ~~~~~~~~
 

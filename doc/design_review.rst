@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the
-plan, working concrete cases by hand from the kit's model cards. A second reading of the plan
-against the specification added cases R1 and R2. A review of the first landed circuit added
-cases 10 to 14, and a review of the circuit as first signed off, with a reading of the revised plan,
-added cases 15 to 27. The table keeps each failing case, its severity, the fix and the testbench or
-run that covers it.
+The plan was reviewed before design work by reviewers who had only the specification and the plan,
+working concrete cases by hand from the kit's model cards. A second reading of the plan against
+the specification added cases R1 and R2. A review of the first landed circuit added cases 10 to
+14, and a review of the circuit as first signed off, with a reading of the revised plan, added
+cases 15 to 27. Runs of the datasheet's operating conditions added case 28. The table keeps each
+failing case, its severity, the fix and the testbench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -239,3 +239,9 @@ run that covers it.
      - blocks the power-down mode as first planned
      - Not built yet: the mode belongs to later work.
      - not built yet
+   * - 28
+     - A supply ramp under 1 us, a mode change under signal or a -5 dBm input stepped on in LP
+       takes an HBT above 1.4 V.
+     - datasheet wrong
+     - Conditions stated in the datasheet.
+     - one-off runs (Design notes, Device stress), no bench
