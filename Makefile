@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all model check test signoff conversion two-tone p1db crossings crossing-runs probes cases lock clean layout layout-plot plots results
+.PHONY: all model check test latchup signoff conversion two-tone p1db crossings crossing-runs probes cases lock clean layout layout-plot plots results
 
 all: $(VENV)/ready probes model
 
@@ -37,10 +37,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: test signoff
+check: test latchup signoff
 
 # one drawing script a block, named as its cell
-BLOCKS := $(notdir $(basename $(filter-out layout/plot_% layout/kit.py,$(wildcard layout/*.py))))
+BLOCKS := $(notdir $(basename $(filter-out layout/plot_% layout/check_% layout/kit.py,$(wildcard layout/*.py))))
 
 layout: $(BLOCKS:%=build/layout/%.gds)
 
@@ -49,6 +49,11 @@ layout: $(BLOCKS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py layout/kit.py cells/%.sp
 	mkdir -p $(dir $@) build/layout/tmp_$*
 	TMPDIR=$(CURDIR)/build/layout/tmp_$* $(KLAYOUT_PYTHON) layout/$*.py $@
+
+# the substrate tie reach of each part of every drawn block's N+Activ (LU.b), which the kit deck that
+# the sign-off runs judges only shape by shape
+latchup: layout
+	$(KLAYOUT_PYTHON) layout/check_latchup.py $(BLOCKS:%=build/layout/%.gds)
 
 # the four blocks side by side (core, balun, buffer, bias)
 layout-plot: layout

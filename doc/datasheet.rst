@@ -512,7 +512,10 @@ Layout
 
 Every block is drawn from the kit's PCells by its own script, which takes each device size from
 the block's schematic. The areas are the bounding boxes of the drawn blocks (BLOCK.area_um2), and
-each block passes the kit's KLayout DRC deck and LVS in its own configuration.
+each block passes the kit's KLayout DRC deck and LVS in its own configuration. Every part of each
+block's active lies within 20 um of a well or substrate tie (LU.a and LU.b of the kit's design
+rules, 7.2). The sign-off's DRC judges LU.a part by part and LU.b shape by shape, and
+``make latchup`` judges LU.b part by part.
 
 .. list-table:: Drawn blocks (each block's configuration in the clean-clone .ci/run of commit d1c30a3)
    :header-rows: 1

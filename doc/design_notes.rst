@@ -6,12 +6,13 @@ The design
 
 Canalmixer is built from four blocks: the mixer core (micromixer RF stage, coupling capacitors,
 quad, tails and loads), the CE/CB LO balun, the CE/CC IF buffer and the bias cell. All four are
-drawn. The whole circuit runs on the extracted core, LO balun and IF buffer with the bias cell as
-a schematic, and the routes between the blocks are estimated wire loads. Every whole-circuit
-figure in this part comes from ``signoff run signoff/canalmixer.toml`` in the clean-clone .ci/run
-of commit d1c30a3, on that circuit. The crossings and the transistor two-tone and P1dB sweeps were
-last run on the core-only extraction (the clean clone of commit 48efe9a and ``make crossings`` at
-commit fe017c2), and are named as such where they appear.
+drawn, with every part of each active within 20 um of a well or substrate tie (LU.a and LU.b). The
+whole circuit runs on the extracted core, LO balun and IF buffer with the bias cell as a schematic,
+and the routes between the blocks are estimated wire loads. Every whole-circuit figure in this part
+comes from ``signoff run signoff/canalmixer.toml`` in the clean-clone .ci/run of commit d1c30a3, on
+that circuit. The crossings and the transistor two-tone and P1dB sweeps were last run on the
+core-only extraction (the clean clone of commit 48efe9a and ``make crossings`` at commit fe017c2),
+and are named as such where they appear.
 
 Input stage
    Q1 (diode) and Q3 (common base) sit in parallel at the input behind the 2 pF DC block, each
@@ -684,6 +685,15 @@ Mode changes coupled into the bias mirrors
    beside vcc. No logic net couples more than 6 fF to an output or 3.4 fF to a mirror gate, and
    vce_max then held at all four corners. Two overlapping lanes of one net placed two merged
    Via3 cuts (V3.a), so overlapping lanes now share one track via.
+
+Substrate tie out of reach in the bias cell
+   The bias cell's bottom row had its substrate tie below it alone, and the active of its tallest
+   nmos ends 21.9 um above that tie: four parts of N+ Activ lay more than 20 um from every tie
+   (LU.b). The kit's KLayout deck passed them, since it flags an N+ Activ shape only when no part
+   of it comes within 20 um of a tie. A second tie now runs along the top of the row, and
+   ``make latchup`` (layout/check_latchup.py) checks each part of every block's N+ Activ in
+   ``make check``. The bias cell's area and its bias_start figure (5.41 us, ``signoff run
+   signoff/bias.toml``) did not move.
 
 Drawn bias cell in the whole circuit
    The extraction leaves the body of each rppd stripe as a net held only by capacitance, 31 of

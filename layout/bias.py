@@ -267,6 +267,9 @@ logic = [net for net in LOGIC + BOUNDARY if net in nets]
 gates = [net for net in GATES if net in nets]
 nets = ["gnd"] + logic + sorted(nets - {"gnd", "vcc", *logic, *gates}) + gates + ["vcc"]
 row_top = max(part.height for part, gap, kind in bottom_parts)
+# a substrate tie runs along the top of the bottom row as well as below it, since the active of the
+# tallest nmos ends 21.9 um above the lower tie, over the 20 um of the latch-up rule LU.b
+upper_tie = row_top + 0.25
 channel_bottom = row_top + 1.5
 track_y = {}
 y = channel_bottom
@@ -376,7 +379,7 @@ ntap = variant("ntap1", {"w": "1u", "l": microns(round(RIGHT - LEFT + 2.6, 2))})
 instance(ntap, db.DTrans(db.DTrans.R90, db.DVector(RIGHT, well_y)))
 box(NWELL, LEFT - 3.0, near_line - max(part.height for part in near_parts) + 1.0, RIGHT + 0.5, far_line + 1.3)
 pins.append(("vcc", TIE_X, well_y + 0.5, 1, 2))
-for tie_y in [-2.9] + [base - 2.9 for base, end in leaker_runs]:
+for tie_y in [-2.9, upper_tie] + [base - 2.9 for base, end in leaker_runs]:
     instance(variant("ptap1", {"w": microns(round(RIGHT - LEFT + 2.6, 2)), "l": "1u"}), db.DTrans(db.DVector(LEFT - 2.6, tie_y)))
     pins.append(("gnd", TIE_X, tie_y + 0.5, 1, 4))
 

@@ -46,11 +46,11 @@ Each drawn block is also judged alone by its own configuration, on its extractio
 | IF buffer (signoff/if_buffer.toml) | buffer_gain | at least -3.5 dB | -4.19 dB | slow_hot | 67,375 um² | SIGNOFF OPEN (pending) |
 | bias cell (signoff/bias.toml) | bias_start | at most 10 us | 5.41 us | slow_hot, 1 us ramp | 26,469 um² | SIGNOFF PASS |
 
-DRC (the kit's KLayout deck) and LVS pass on all four blocks. signoff/canalmixer.toml ends in SIGNOFF OPEN, because the planted output DC block slip is no longer caught through model_gain (pending). Of the design margins over the whole range (every gain at least 5.5 dB, S11 at most -8.5 dB, the largest collector-emitter voltage at most 1.37 V at the -5 dBm largest RF input, every phase margin at least 55 deg), the four corners hold all but one: the LP gain at 29.5 GHz is 5.10 dB at slow_hot, where the schematic balun and buffer gave 5.96 dB (pending, gain_margin_lp_29g5). `make crossings` has not been run on the drawn LO balun and IF buffer, so the crossings are not reported for this circuit.
+DRC (the kit's KLayout deck) and LVS pass on all four blocks. The kit deck's LU.b flags an N+ Activ shape only when no part of it lies within 20 um of a substrate tie, so `make latchup` checks the reach of each part on all four blocks, and finds none out of reach (signoff/pending, latchup_reach). signoff/canalmixer.toml ends in SIGNOFF OPEN, because the planted output DC block slip is no longer caught through model_gain (pending). Of the design margins over the whole range (every gain at least 5.5 dB, S11 at most -8.5 dB, the largest collector-emitter voltage at most 1.37 V at the -5 dBm largest RF input, every phase margin at least 55 deg), the four corners hold all but one: the LP gain at 29.5 GHz is 5.10 dB at slow_hot, where the schematic balun and buffer gave 5.96 dB (pending, gain_margin_lp_29g5). `make crossings` has not been run on the drawn LO balun and IF buffer, so the crossings are not reported for this circuit.
 
 The same figures came out of the clean-clone `.ci/run` of commit 6a68b43, which took 17 min 21 s on 8 cores (`make check` 1041 s). Every DC operating point of those runs was found without a failed gmin step, a source step or a transient operating point, and no leakage sample needed another gmin. The whole circuit starts its DC solution from the bias cell's logic levels in the bench's mode (design notes, Operating point).
 
-Four planted faults run: a load resistor width slip in the core's schematic fails function_tt, a tail emitter via drawn on the collector fails lvs:mixer_core, and the balun's CE drop resistor drawn at the CB branch's length fails lvs:lo_balun. The output DC block slip in the IF buffer is the listed miss above. The datasheet (doc/datasheet.rst) has the model's parameters at every corner, the plots and what was not simulated, and the four drawn blocks are pictured below.
+Four planted faults run: a load resistor width slip in the core's schematic fails function_tt, a tail emitter via drawn on the collector fails lvs:mixer_core, and the balun's CE drop resistor drawn at the CB branch's length fails lvs:lo_balun. The output DC block slip in the IF buffer is the listed miss above. A fifth, the bias cell's substrate tie along the top of its bottom row left out (tests/faults/bias_upper_tie_dropped.patch), passes the sign-off's DRC and is found by layout/check_latchup.py in tests/test_latchup.py. The datasheet (doc/datasheet.rst) has the model's parameters at every corner, the plots and what was not simulated, and the four drawn blocks are pictured below.
 
 ![the four drawn blocks](doc/blocks_layout.png)
 
@@ -77,7 +77,8 @@ From a fresh clone:
 | `make model` | the real-number model in model/, built by Verilator into build/model/Vtestbench |
 | `make two-tone` | the whole circuit's two-tone runs on the extracted core (28.0 and 28.5 GHz, -30 to -8 dBm per tone, HL and LP at tt, slow_hot and slow_cold) and the IP3 fit of each, into build/two_tone/CORNER_MODE/ |
 | `make p1db` | one 28.0 GHz tone through the whole circuit on the extracted core (HL, tt and slow_cold, -30 to 0 dBm) and the input P1dB of each, into build/p1db/CORNER/ |
-| `make check` | the model build, the tests of the spectrum, IP3, compression, model-fit and crossing-report code and of the built model, then the core layout, then `signoff run` on every configuration in signoff/ |
+| `make check` | the model build, the tests of the spectrum, IP3, compression, model-fit and crossing-report code, of the built model and of the latch-up reach check, then the four layouts and their substrate tie reach (`make latchup`), then `signoff run` on every configuration in signoff/ |
+| `make latchup` | the four layouts, then layout/check_latchup.py on them: every part of each N+ Activ outside an NWell within 20 um of a substrate tie (LU.b) |
 | `make layout` | the four drawn blocks, build/layout/BLOCK.gds, each from its script layout/BLOCK.py (mixer_core, lo_balun, if_buffer, bias) on the shared drawing helpers in layout/kit.py |
 | `make layout-plot` | the picture of the four drawn blocks in doc/ |
 | `make crossings` | the core layout, then the conversion, S11, core_match, start-up, stability and stress benches once at each crossing of process, supply and temperature, then the crossing runs document from their output |
